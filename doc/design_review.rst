@@ -1,0 +1,210 @@
+.. ==============================================================================
+.. design_review.rst          review findings and their state
+.. ==============================================================================
+
+=============
+Design review
+=============
+
+1 Findings of the plan review
+=============================
+
+The table below carries findings R1 to R11 of the plan's design review,
+each with the run or test that covers it and its state. The figures of a
+finding are filled in as the issue that owns it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 22 18 12
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - S11 misses -10 dB at slow_hot
+     - Z_Y near 1.1 kohm gives R_in near 82 ohm, and Cgd1 multiplied by
+       gm1 R_F of 16 gives C_in near 3.65 pF per side. S11 at 500 MHz is
+       -8.4 to -9.6 dB at slow_hot before wiring.
+     - high
+     - Cascode N1C on N1, gm1 R_F near 8, long-channel P1, gm1 from the
+       full R_in expression at slow_hot, 3 pF input budget.
+     - match bench on the gm_cell schematic at all corners, then on the
+       extracted netlist.
+     - open, gm_cell not built
+   * - R2
+     - OIP3 budget does not close
+     - Node Y carries 15 times the input into N3, so N3 distortion
+       dominates and OIP3 lands near +1 to +4 dBm. Y sits at 2.63 V at
+       slow_hot with about 0.3 V of swing left.
+     - high
+     - gm1 R_F near 8, small gm3, source degeneration on N2 sized from
+       an OIP3 sweep at slow_hot.
+     - twotone at slow_hot with tones from -40 to -20 dBm, 3:1 slope and
+       the swing at Y.
+     - open, gm_cell not built
+   * - R3
+     - halved_degeneration can fail no row
+     - Without degeneration the fault halved R_F, which lowers Gm by 0.4
+       to 1.9 dB and improves OIP3 and S11.
+     - high
+     - N2 gets its own R_S, halved in schematic and layout by the fault.
+       A fault that fails no row stays a listed miss.
+     - signoff faults at schematic level, then on the extracted netlist.
+     - open, gm_cell not built
+   * - R4
+     - doubled_load cannot fail vce_max
+     - With 2 R_L the collectors sit near 1.35 V, below V_E, so every
+       quad Vce falls while gain and OIP3 collapse.
+     - high
+     - doubled_load names spec:oip3 and spec:conversion_gain as two
+       entries.
+     - signoff faults at schematic level.
+     - open, load not built
+   * - R5
+     - Deleting the top guard ring fails neither DRC nor LVS
+     - LU.b forces ties near every NMOS, so with inner taps the outer
+       ring is redundant.
+     - high
+     - Each sub-block's own ring is its only substrate tie, and the fault
+       deletes the gm_cell's ring.
+     - deleted_guard_ring fault with LU.b reported.
+     - in part. The quad and the three test cells tie the substrate only
+       through their ring (section 3). The fault comes with the gm_cell
+       layout.
+   * - R6
+     - Supply current has no margin
+     - The budget summed to 30.0 mA at tt without N3, and an rppd-fed
+       reference rises about 20 % at fast_cold to about 36 mA.
+     - high
+     - Supply-independent reference with start-up, 25 mA at tt, N3
+       counted inside the quad current.
+     - twotone idd_ma at fast_cold on the schematic, and an .op table of
+       branch currents.
+     - open, bias not built
+   * - R7
+     - LO buffer bias contradicts the quad
+     - Emitters above 1.9 V put the on device at Vce -0.28 V with the
+       quad bases at 2.42 V, or the off device at 1.565 V at fast_cold.
+     - high
+     - High collector at V_E + Vbe through R_CM, 0.25 V peak drive,
+       emitters near 1.15 V, base bias tracking VDD.
+     - .op of Vce and Vbc of every npn13G2 at tt and fast_cold, and the
+       swing bench.
+     - open, lo_buffer not built
+   * - R8
+     - Quad on devices saturate
+     - The budget left out the LO peak. On devices sit at Vce 0.43 V at
+       tt at rest and 0.19 to 0.28 V at slow_hot with swing.
+     - high
+     - V_C - V_E - V_LO - v_out at least 0.45 V at slow_hot and full
+       swing, R_L near 100 ohm, 0.25 V LO drive.
+     - swing bench at slow_hot printing the smallest quad Vce.
+     - open, swing bench not built
+   * - R9
+     - CI cannot end within 60 minutes
+     - At 2 ps and 220 ns an extracted twotone run takes about 12
+       minutes, 88 minutes on two cores in all.
+     - high
+     - Short bench forms in CI, long forms outside, a timed extracted
+       run before the top layout, a compute table in doc/.
+     - timed short twotone on the first extracted gm_cell and quad, and
+       the CI wall time of each landing.
+     - open. The layout-only run of section 3 is the first entry of the
+       wall-time record.
+   * - R10
+     - The match bench cannot measure DC and loads the bias
+     - ac dec from 0 Hz is refused, and a 50 ohm port to ground pulls
+       about 35 mA from a pin near 1.75 V.
+     - medium
+     - DC-coupled input, a port whose centre tap follows the pins' mean,
+       ac lin from 0 Hz.
+     - match bench printing S11 at 0 Hz, and an .op check that the pin
+       moves less than 10 mV with the port connected.
+     - open, match bench not built
+   * - R11
+     - npn13G2 le is ignored by the model
+     - le only feeds an unused parameter, so a stretched device passes
+       LVS and simulates at 2.5 times its rated current.
+     - medium
+     - le and we stay at the PCell default, sizing by Nx, Ic / Nx at most
+       3 mA.
+     - npn_device refuses another le or we, and an .op check of Ic / Nx
+       on every npn13G2.
+     - in part. The primitive test refuses le 1.2 and 0.89 um and we
+       0.12 um, and the PCell body carries le 0.9u and we 0.07u
+       (section 3). The .op check comes with the mixer schematic.
+
+2 Cases of the second plan review
+=================================
+
+The second review (issue 3) was worked by reading alone. The cases below
+held for the plan and are kept open against the parts that they concern.
+They keep the issue's numbers. Its case 2, an LO input with no DC bias,
+did not hold, because the plan already AC-couples the LO and biases the
+buffer bases from a divider on VDD (plan section 1.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 25 20
+
+   * - No.
+     - Case
+     - Failing case
+     - Rule kept
+     - State
+   * - S1
+     - The feedthrough figure depends on the baseband level
+     - LO leakage from a fixed mismatch stays constant while the wanted
+       sideband follows the tone. With 0.1 mA of tail mismatch and Gm of
+       55 mS, the ratio 2 x 0.1 mA / (Gm x Vdiff) is -28.8 dBc at -13 dBm
+       available (0.1 V peak) and -18.8 dBc at -23 dBm. The plan fixes
+       -10 dBm for the bench, but the specification row does not state a
+       level and no datasheet prints it.
+     - The feedthrough bench holds one available tone level at every
+       corner and sample, and the datasheet prints that level beside
+       lo_ft_dbc.
+     - not built, on the pending row of spec lo_feedthrough
+   * - S3
+     - The DC-coupled baseband port has no common-mode range
+     - The input biases itself at X, which moves with corner. A floating
+       bench source follows X, but a DC-coupled driver 0.2 V off X with
+       50 ohm per side and 150 ohm common-mode input resistance draws
+       1 mA per side, doubles the drop across R_F and lifts Y by about
+       0.65 V, which leaves P1 almost no headroom at 3.135 V.
+     - The baseband pins get a stated common-mode range that the input
+       bias accepts, and the benches drive DC-coupled 50 ohm sources at
+       both ends of it.
+     - not built, on the pending row of cell gm_cell
+
+3 Runs
+======
+
+The layouts of this release were built by ``make layout`` and judged by
+``signoff run signoff/mixer.toml`` on a clean clone, which ended in
+SIGNOFF OPEN with drc, lvs and pex passing on every drawn cell. The whole
+``.ci/run`` took 47 s of wall time on the 8-core development machine, of
+which build and sign-off took 21 s and the tests the rest. The areas below
+are the ones that run printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Area (um2)
+   * - npn_device
+     - one npn13G2 Nx 2 in a ptap ring
+     - 105.37
+   * - guard_ring
+     - sg13_hv_nmos in a ptap ring and sg13_hv_pmos in an ntap ring
+     - 89.977
+   * - npn_quad
+     - quad of npn13G2 Nx 1 with 0.5 um between bodies
+     - 621.85
+   * - quad
+     - mixer switching quad, npn13G2 Nx 4
+     - 1046

@@ -1,0 +1,151 @@
+# ==============================================================================
+# npn_quad.tcl          common-centroid npn13G2 switching quad
+# ==============================================================================
+
+namespace eval rusquad {
+    variable quad_rules {
+        ring_width     0.60
+        ring_gap       0.60
+        collector_bus  1.00
+        base_bus       0.80
+        base_gap       0.50
+        base_stub      1.00
+        via_size       0.60
+        jog_half       2.20
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Quad
+# ------------------------------------------------------------------------------
+# Six bodies stand in one row, D Q1 Q3 Q4 Q2 D. Q1 and Q2 form the pair on EP,
+# Q3 and Q4 the pair on EN, so each pair is centred on the row (ABBA). The
+# mirror about the centre maps Q1 to Q2 and Q3 to Q4, which swaps LOP with LON
+# and OUTP with OUTN, so the left half carries OUTP and the right half OUTN.
+# The two base buses change track at the centre, so that LOP and LON see the
+# same wiring apart from one Metal3 jog.
+proc rusquad::npn_quad {name nx {gap 0}} {
+    variable quad_rules
+
+    whole  npn_quad Nx  $nx  1 10
+    number npn_quad gap $gap 0
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "npn_quad: cell name '$name' is not a plain identifier"
+    }
+    dict with quad_rules {}
+
+    set device [npn_device $nx]
+    set pins   [npn_pins $nx]
+    lassign [dict get $pins C]       cx1 cy1 cx2 cy2
+    lassign [dict get $pins B]       bx1 by1 bx2 by2
+    lassign [dict get $pins E]       ex1 ey1 ex2 ey2
+    lassign [dict get $pins outline] ox1 oy1 ox2 oy2
+    set pitch [expr {$ox2 - $ox1 + $gap}]
+
+    set ring_name ${name}_ring
+    load $name -silent
+
+    # --------------------------------------------------------------------------
+    # Bodies
+    # --------------------------------------------------------------------------
+    set order {dummy Q1 Q3 Q4 Q2 dummy}
+    for {set k 0} {$k < 6} {incr k} {
+        set x($k) [expr {$k * $pitch}]
+        place $device body$k $x($k) 0
+    }
+    set centre [expr {2.5 * $pitch + ($ox1 + $ox2) / 2.0}]
+
+    # --------------------------------------------------------------------------
+    # Tracks
+    # --------------------------------------------------------------------------
+    set collector_low  [expr {$oy2 + $ring_gap}]
+    set collector_high [expr {$collector_low + $collector_bus}]
+    set track_a_high   [expr {$oy1 - $base_gap}]
+    set track_a_low    [expr {$track_a_high - $base_bus}]
+    set track_b_high   [expr {$track_a_low - $base_gap}]
+    set track_b_low    [expr {$track_b_high - $base_bus}]
+
+    set inner_x1 [expr {$ox1 - $ring_gap}]
+    set inner_x2 [expr {$x(5) + $ox2 + $ring_gap}]
+    set inner_y1 [expr {$track_b_low - $ring_gap}]
+    set inner_y2 [expr {$collector_high + $ring_gap}]
+
+    # --------------------------------------------------------------------------
+    # Collectors
+    # --------------------------------------------------------------------------
+    foreach k {1 2 3 4} {
+        rect [expr {$x($k) + $cx1}] $cy2 [expr {$x($k) + $cx2}] $collector_high metal1
+    }
+    pin OUTP metal1 [expr {$x(1) + $cx1}] $collector_low [expr {$x(2) + $cx2}] $collector_high
+    pin OUTN metal1 [expr {$x(3) + $cx1}] $collector_low [expr {$x(4) + $cx2}] $collector_high
+
+    # --------------------------------------------------------------------------
+    # Bases
+    # --------------------------------------------------------------------------
+    set half_stub [expr {$base_stub / 2.0}]
+    set base_centre [expr {($bx1 + $bx2) / 2.0}]
+    foreach k {1 2 3 4} track {a b b a} {
+        set xs [expr {$x($k) + $base_centre}]
+        set stub_low [set track_${track}_low]
+        rect [expr {$xs - $half_stub}] $stub_low [expr {$xs + $half_stub}] $by1 metal1
+        set via_high [expr {$stub_low + $base_bus}]
+        rect [expr {$xs - $half_stub}] $stub_low [expr {$xs + $half_stub}] $via_high via1
+        set stub($k) $xs
+    }
+
+    set half_via [expr {$base_bus / 2.0}]
+    set left_end  [expr {$stub(1) - $half_stub}]
+    set right_end [expr {$stub(4) + $half_stub}]
+
+    # LOP: track a on the left, down through the centre, track b on the right
+    pin LOP metal2 $left_end $track_a_low [expr {$centre + $half_via}] $track_a_high
+    rect [expr {$centre - $half_via}] $track_b_low [expr {$centre + $half_via}] $track_a_high metal2
+    rect [expr {$centre - $half_via}] $track_b_low [expr {$stub(3) + $half_stub}] $track_b_high metal2
+
+    # LON: track b on the left, over the centre on Metal3, track a on the right
+    set jog_left  [expr {$centre - $jog_half}]
+    set jog_right [expr {$centre + $jog_half}]
+    set via_span  [expr {$base_bus}]
+    pin LON metal2 [expr {$stub(2) - $half_stub}] $track_b_low [expr {$jog_left + $via_span}] $track_b_high
+    rect $jog_left $track_b_low [expr {$jog_left + $via_span}] $track_b_high via2
+    rect $jog_left $track_b_low [expr {$jog_left + $via_span}] $track_a_high metal3
+    rect $jog_left $track_a_low $jog_right $track_a_high metal3
+    rect [expr {$jog_right - $via_span}] $track_a_low $jog_right $track_a_high via2
+    rect [expr {$jog_right - $via_span}] $track_a_low $right_end $track_a_high metal2
+
+    # --------------------------------------------------------------------------
+    # Emitters
+    # --------------------------------------------------------------------------
+    pin EN metal2 [expr {$x(2) + $ex2}] $ey1 [expr {$x(3) + $ex1}] $ey2
+    pin EP metal3 [expr {$x(1) + $ex1}] $ey1 [expr {$x(4) + $ex2}] $ey2
+    foreach k {1 4} {
+        rect [expr {$x($k) + $ex1}] $ey1 [expr {$x($k) + $ex2}] $ey2 via2
+    }
+
+    # --------------------------------------------------------------------------
+    # Dummies
+    # --------------------------------------------------------------------------
+    # Each dummy has collector, base and emitter on the ring, so it carries no
+    # current and only keeps the etch and stress of the end devices equal.
+    foreach k {0 5} side {left right} {
+        rect [expr {$x($k) + $cx1}] $cy2 [expr {$x($k) + $cx2}] $inner_y2 metal1
+        set xs [expr {$x($k) + $base_centre}]
+        rect [expr {$xs - $half_stub}] $inner_y1 [expr {$xs + $half_stub}] $by1 metal1
+        if {$side eq "left"} {
+            rect [expr {$inner_x1 - $ring_width}] $ey1 [expr {$x($k) + $ex1}] $ey2 metal2
+            rect [expr {$inner_x1 - $ring_width + 0.05}] $ey1 [expr {$inner_x1 - 0.05}] $ey2 via1
+        } else {
+            rect [expr {$x($k) + $ex2}] $ey1 [expr {$inner_x2 + $ring_width}] $ey2 metal2
+            rect [expr {$inner_x2 + 0.05}] $ey1 [expr {$inner_x2 + $ring_width - 0.05}] $ey2 via1
+        }
+    }
+
+    # --------------------------------------------------------------------------
+    # Ring
+    # --------------------------------------------------------------------------
+    guard_ring $ring_name [list $inner_x1 $inner_y1 $inner_x2 $inner_y2] $ring_width ptap
+    place $ring_name ring 0 0
+    pin VSS metal1 [expr {$inner_x1 - $ring_width}] $inner_y1 $inner_x1 $inner_y2
+
+    return $name
+}

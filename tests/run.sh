@@ -1,0 +1,112 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# run.sh          Rusquad tests, primitives and PCell script
+# ==============================================================================
+set -u
+cd "$(dirname "$0")/.."
+
+kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+magicrc=$kit/libs.tech/magic/ihp-sg13g2.magicrc
+scratch=build/tests
+rm -rf "$scratch"
+mkdir -p "$scratch"
+
+passed=0
+failed=0
+
+report() {
+    if [ "$1" = pass ]; then
+        passed=$((passed + 1)); echo "pass  $2"
+    else
+        failed=$((failed + 1)); echo "FAIL  $2: $3"
+    fi
+}
+
+# ------------------------------------------------------------------------------
+# Primitives in Magic
+# ------------------------------------------------------------------------------
+RUSQUAD_SCRIPT=tests/primitives.tcl magic -dnull -noconsole -rcfile "$magicrc" \
+    scripts/magic_batch.tcl < /dev/null > "$scratch/primitives.log" 2>&1
+status=$?
+grep -E '^(pass|FAIL)  ' "$scratch/primitives.log"
+summary=$(grep -E '^primitives: [0-9]+ passed, [0-9]+ failed$' "$scratch/primitives.log")
+if [ $status -ne 0 ] || [ -z "$summary" ]; then
+    report fail primitives "Magic ended with status $status and no summary"
+    tail -5 "$scratch/primitives.log"
+else
+    set -- $summary
+    passed=$((passed + $2))
+    failed=$((failed + $4))
+fi
+
+# ------------------------------------------------------------------------------
+# Magic batch driver
+# ------------------------------------------------------------------------------
+echo 'error "deliberate test error"' > "$scratch/broken.tcl"
+RUSQUAD_SCRIPT=$scratch/broken.tcl magic -dnull -noconsole -rcfile "$magicrc" \
+    scripts/magic_batch.tcl < /dev/null > "$scratch/broken.log" 2>&1
+status=$?
+if [ $status -ne 0 ] && grep -q "deliberate test error" "$scratch/broken.log"; then
+    report pass batch_script_error
+else
+    report fail batch_script_error "status $status"
+fi
+
+env -u RUSQUAD_SCRIPT magic -dnull -noconsole -rcfile "$magicrc" \
+    scripts/magic_batch.tcl < /dev/null > "$scratch/unnamed.log" 2>&1
+status=$?
+if [ $status -ne 0 ] && grep -q "names no layout script" "$scratch/unnamed.log"; then
+    report pass batch_no_script
+else
+    report fail batch_no_script "status $status"
+fi
+
+# ------------------------------------------------------------------------------
+# PCell script
+# ------------------------------------------------------------------------------
+pcell() {
+    local name=$1 expect=$2 pattern=$3 path=$4
+    shift 4
+    KLAYOUT_PATH=$path klayout -zz -r scripts/npn_device.py "$@" \
+        > "$scratch/$name.log" 2>&1
+    local status=$?
+    if [ "$expect" = ok ] && [ $status -eq 0 ]; then
+        report pass "$name"
+    elif [ "$expect" = refused ] && [ $status -ne 0 ] && grep -q -- "$pattern" "$scratch/$name.log"; then
+        report pass "$name"
+    else
+        report fail "$name" "status $status, expected $expect"
+        tail -3 "$scratch/$name.log"
+    fi
+}
+
+good=$kit/libs.tech/klayout
+nokit=${PDK_ROOT:-/opt/pdk}/nokit/libs.tech/klayout
+out=$scratch/npn13g2_nx3.gds
+
+pcell pcell_builds       ok      ""                      "$good"  -rd nx=3 -rd out=$out
+pcell pcell_no_kit       refused "technology sg13g2 is not loaded" "$nokit" -rd nx=3 -rd out=$out
+pcell pcell_technology   refused "technology nokit is not loaded"  "$good"  -rd nx=3 -rd out=$out -rd technology=nokit
+pcell pcell_library      refused "PCell library nokit is not loaded" "$good" -rd nx=3 -rd out=$out -rd library=nokit
+pcell pcell_word_nx      refused "Nx is not a whole number"  "$good" -rd nx=three -rd out=$out
+pcell pcell_nx_below     refused "Nx 0 lies outside"         "$good" -rd nx=0 -rd out=$out
+pcell pcell_nx_above     refused "Nx 11 lies outside"        "$good" -rd nx=11 -rd out=$out
+pcell pcell_no_output    refused "missing argument out"      "$good" -rd nx=3
+
+# The Nx 3 body must carry the PCell's le and we and three emitter steps of
+# 1.85 um more than Nx 1 in its collector bar.
+pins=$scratch/npn13g2_nx3.pins
+if [ -s "$pins" ] && grep -q '^le  *0.9u$' "$pins" && grep -q '^we  *0.07u$' "$pins"; then
+    report pass pcell_default_emitter
+else
+    report fail pcell_default_emitter "le or we differ from 0.9u and 0.07u in $pins"
+fi
+collector=$(awk '$1 == "C" {gsub(/[{}]/, ""); printf "%.3f", $4 - $2}' "$pins" 2>/dev/null)
+if [ "$collector" = "5.550" ]; then
+    report pass pcell_collector_bar
+else
+    report fail pcell_collector_bar "collector bar of Nx 3 is '$collector' um, expected 5.550"
+fi
+
+echo "$passed passed, $failed failed"
+[ $failed -eq 0 ]

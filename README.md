@@ -1,0 +1,55 @@
+# Rusquad
+
+Rusquad is a Tcl library of Magic layout primitives for IHP SG13G2 SiGe RF
+work. Its first block is a double-balanced upconversion Gilbert mixer on one
+3.3 V supply: a CMOS noise-cancelling transconductor for a DC to 500 MHz
+baseband, an npn13G2 switching quad, an emitter-coupled LO buffer and a
+resistive load. The npn13G2 bodies are drawn by the kit's SG13_dev PCell
+through KLayout, and everything around them is drawn by Magic Tcl. This
+release carries the switching quad and the primitives npn_device,
+guard_ring and npn_quad, each with a test cell, through DRC, LVS and
+extraction.
+
+## 1 Set-up
+
+Two commands are used. The first builds every layout and netlist from
+source and runs the sign-off, the second runs the tests.
+
+```
+make signoff
+make test
+```
+
+CI runs both through `bash .ci/run` on a clean clone.
+
+## 2 Tools
+
+The following tools are needed. They are taken from the machine, and the
+kit is found under `$PDK_ROOT` (default `/opt/pdk`).
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of the configuration signoff/mixer.toml |
+| KLayout | npn13G2 bodies from the SG13_dev PCell, with KLAYOUT_PATH at the kit's klayout folder |
+| Magic | layouts from the Tcl primitives, with the kit's magicrc |
+| Netgen, ngspice | used by signoff for LVS and simulation |
+| IHP SG13G2 kit | models, decks, PCells and Magic technology |
+
+## 3 Sign-off verdict
+
+The last line of `signoff run signoff/mixer.toml` is the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands in signoff/pending with its reason and that the block is not signed
+off. The locked specification is signoff/mixer.limits.toml, which the
+configuration includes.
+
+## 4 Layout
+
+| Folder | Contents |
+|---|---|
+| rusquad/ | the Magic Tcl primitives |
+| scripts/ | the PCell script and the Magic batch driver |
+| layout/ | one Magic script for each cell |
+| cells/ | hand-written SPICE schematics |
+| doc/ | primitives and design review |
+| tests/ | tests of the primitives and the PCell script |
