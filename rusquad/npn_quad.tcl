@@ -10,7 +10,6 @@ namespace eval rusquad {
         base_bus       0.80
         base_gap       0.50
         base_stub      1.00
-        via_size       0.60
         jog_half       2.20
     }
 }
@@ -105,13 +104,12 @@ proc rusquad::npn_quad {name nx {gap 0}} {
     # LON: track b on the left, over the centre on Metal3, track a on the right
     set jog_left  [expr {$centre - $jog_half}]
     set jog_right [expr {$centre + $jog_half}]
-    set via_span  [expr {$base_bus}]
-    pin LON metal2 [expr {$stub(2) - $half_stub}] $track_b_low [expr {$jog_left + $via_span}] $track_b_high
-    rect $jog_left $track_b_low [expr {$jog_left + $via_span}] $track_b_high via2
-    rect $jog_left $track_b_low [expr {$jog_left + $via_span}] $track_a_high metal3
+    pin LON metal2 [expr {$stub(2) - $half_stub}] $track_b_low [expr {$jog_left + $base_bus}] $track_b_high
+    rect $jog_left $track_b_low [expr {$jog_left + $base_bus}] $track_b_high via2
+    rect $jog_left $track_b_low [expr {$jog_left + $base_bus}] $track_a_high metal3
     rect $jog_left $track_a_low $jog_right $track_a_high metal3
-    rect [expr {$jog_right - $via_span}] $track_a_low $jog_right $track_a_high via2
-    rect [expr {$jog_right - $via_span}] $track_a_low $right_end $track_a_high metal2
+    rect [expr {$jog_right - $base_bus}] $track_a_low $jog_right $track_a_high via2
+    rect [expr {$jog_right - $base_bus}] $track_a_low $right_end $track_a_high metal2
 
     # --------------------------------------------------------------------------
     # Emitters

@@ -67,13 +67,10 @@ proc rusquad::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc rusquad::place {cell instance x y {orientation ""}} {
+proc rusquad::place {cell instance x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
-    if {$orientation ne ""} {
-        $orientation
-    }
 }
 
 source [file join $rusquad::library_dir npn_device.tcl]

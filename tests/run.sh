@@ -42,24 +42,22 @@ fi
 # ------------------------------------------------------------------------------
 # Magic batch driver
 # ------------------------------------------------------------------------------
-echo 'error "deliberate test error"' > "$scratch/broken.tcl"
-RUSQUAD_SCRIPT=$scratch/broken.tcl magic -dnull -noconsole -rcfile "$magicrc" \
-    scripts/magic_batch.tcl < /dev/null > "$scratch/broken.log" 2>&1
-status=$?
-if [ $status -ne 0 ] && grep -q "deliberate test error" "$scratch/broken.log"; then
-    report pass batch_script_error
-else
-    report fail batch_script_error "status $status"
-fi
+batch_refuses() {
+    local name=$1 pattern=$2
+    shift 2
+    env "$@" magic -dnull -noconsole -rcfile "$magicrc" \
+        scripts/magic_batch.tcl < /dev/null > "$scratch/$name.log" 2>&1
+    local status=$?
+    if [ $status -ne 0 ] && grep -q -- "$pattern" "$scratch/$name.log"; then
+        report pass "$name"
+    else
+        report fail "$name" "status $status"
+    fi
+}
 
-env -u RUSQUAD_SCRIPT magic -dnull -noconsole -rcfile "$magicrc" \
-    scripts/magic_batch.tcl < /dev/null > "$scratch/unnamed.log" 2>&1
-status=$?
-if [ $status -ne 0 ] && grep -q "names no layout script" "$scratch/unnamed.log"; then
-    report pass batch_no_script
-else
-    report fail batch_no_script "status $status"
-fi
+echo 'error "deliberate test error"' > "$scratch/broken.tcl"
+batch_refuses batch_script_error "deliberate test error" RUSQUAD_SCRIPT="$scratch/broken.tcl"
+batch_refuses batch_no_script    "names no layout script" -u RUSQUAD_SCRIPT
 
 # ------------------------------------------------------------------------------
 # PCell script
