@@ -2,6 +2,7 @@
 # Makefile          Rusquad layouts, sign-off and tests
 # ==============================================================================
 
+SHELL        := /bin/bash
 PDK_ROOT     ?= /opt/pdk
 KIT          := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_PATH := $(KIT)/libs.tech/klayout
@@ -11,11 +12,11 @@ BUILD        := build
 GDS          := $(BUILD)/gds
 
 CELLS        := npn_device guard_ring npn_quad quad
-DEVICES      := 1 2 4
+DEVICES      := 2 4
 
 export KLAYOUT_PATH
 
-.PHONY: all layout signoff test clean
+.PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -49,6 +50,50 @@ $(GDS)/%.gds: layout/%.tcl $(LIBRARY) $(BODIES) | $(GDS)
 
 $(GDS):
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Studies outside CI
+# ------------------------------------------------------------------------------
+# Each corner is given as HBT library, temperature and supply, after the
+# locked corners of signoff/mixer.limits.toml.
+CORNERS          := tt slow_hot fast_cold
+corner_tt        := hbt_typ 27 3.3
+corner_slow_hot  := hbt_wcs 85 3.135
+corner_fast_cold := hbt_bcs 0  3.465
+STUDIES          := $(BUILD)/studies
+
+studies: study-quad-leak study-quad-routes
+
+study-quad-leak: layout
+	signoff run signoff/mixer.toml --only pex
+	@for corner in $(CORNERS); do \
+	    for netlist in pex schematic; do \
+	        flag=$$([ $$netlist = schematic ] && echo --schematic); \
+	        line=$$(signoff sim signoff/mixer.toml quad_leak --corner $$corner $$flag | grep "^quad_leak") \
+	            || exit 1; \
+	        echo "$$netlist $$line"; \
+	    done; \
+	done
+
+# The route resistances are the hand estimates of doc/primitives.rst, at the
+# kit's typical sheet and via values and, at slow_hot, at its high ones.
+ROUTE_RUNS := tt:typical:2.24:0.95 slow_hot:typical:2.24:0.95 fast_cold:typical:2.24:0.95 \
+              slow_hot:high:3.29:1.79
+
+study-quad-routes:
+	@for item in $(ROUTE_RUNS); do \
+	    IFS=: read corner values route_ep route_en <<< "$$item"; \
+	    set -- $$(case $$corner in tt) echo $(corner_tt);; slow_hot) echo $(corner_slow_hot);; \
+	                               fast_cold) echo $(corner_fast_cold);; esac); \
+	    run=$(STUDIES)/quad_routes/$$corner-$$values; mkdir -p $$run; \
+	    cp $(KIT)/libs.tech/ngspice/.spiceinit $$run/; \
+	    printf '* quad_routes at %s\n.lib cornerHBT.lib %s\n.temp %s\n.param vdd = %s\n.include %s\n' \
+	        $$corner $$1 $$2 $$3 $(CURDIR)/studies/quad_routes.sp > $$run/run.sp; \
+	    printf '.param route_ep = %s\n.param route_en = %s\n.end\n' $$route_ep $$route_en >> $$run/run.sp; \
+	    (cd $$run && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || exit 1; \
+	    grep -q "^quad_leak_dbc = -*[0-9]" $$run/run.log || { tail -5 $$run/run.log; exit 1; }; \
+	    echo "quad_routes $$corner $$values ($$route_ep, $$route_en ohm): $$(grep '^quad_' $$run/run.log | tr '\n' ' ')"; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests

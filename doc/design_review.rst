@@ -73,7 +73,7 @@ finding are filled in as the issue that owns it lands.
        deletes the gm_cell's ring.
      - deleted_guard_ring fault with LU.b reported.
      - in part. The quad and the three test cells tie the substrate only
-       through their ring (section 3). The fault comes with the gm_cell
+       through their ring (section 4). The fault comes with the gm_cell
        layout.
    * - R6
      - Supply current has no margin
@@ -113,8 +113,8 @@ finding are filled in as the issue that owns it lands.
        run before the top layout, a compute table in doc/.
      - timed short twotone on the first extracted gm_cell and quad, and
        the CI wall time of each landing.
-     - open. The layout-only run of section 3 is the first entry of the
-       wall-time record.
+     - open. The layout-only runs of section 4 are the first entries of
+       the wall-time record.
    * - R10
      - The match bench cannot measure DC and loads the bias
      - ac dec from 0 Hz is refused, and a 50 ohm port to ground pulls
@@ -136,7 +136,7 @@ finding are filled in as the issue that owns it lands.
        on every npn13G2.
      - in part. The primitive test refuses le 1.2 and 0.89 um and we
        0.12 um, and the PCell body carries le 0.9u and we 0.07u
-       (section 3). The .op check comes with the mixer schematic.
+       (section 4). The .op check comes with the mixer schematic.
 
 2 Cases of the second plan review
 =================================
@@ -166,7 +166,8 @@ buffer bases from a divider on VDD (plan section 1.1).
        level and no datasheet prints it.
      - The feedthrough bench holds one available tone level at every
        corner and sample, and the datasheet prints that level beside
-       lo_ft_dbc.
+       lo_ft_dbc. The plan now sets -14 dBm, the peak envelope of the
+       two -20 dBm tones of the twotone bench (finding C4).
      - not built, on the pending row of spec lo_feedthrough
    * - S3
      - The DC-coupled baseband port has no common-mode range
@@ -180,7 +181,60 @@ buffer bases from a divider on VDD (plan section 1.1).
        both ends of it.
      - not built, on the pending row of cell gm_cell
 
-3 Runs
+3 Findings of the runs on the landed quad
+========================================
+
+The runs on the landed quad (plan review, section 5) gave the findings
+below. They keep the review's numbers. Q4 held and needs no fix here, and
+Q6 and Q7 belong to the transconductor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 25 20
+
+   * - No.
+     - Finding
+     - Fix
+     - Test or run
+     - State
+   * - Q1
+     - The quad's off device sets vce_max at fast_cold and full swing, and
+       a fixed emitter level cannot hold 1.5 V.
+     - The quad's emitter level follows VDD, with VDD - V_E in the window
+       of plan section 1.3.
+     - op bench at the three corners and the swing bench, with the LO
+       buffer and the mixer.
+     - open, LO buffer and mixer not built
+   * - Q2
+     - The quad's EP and EN wiring differed by 1.7 fF to VSS, and the
+       extracted quad leaked LO with no device mismatch.
+     - EP and EN swap tracks over every bar and agree within 0.8 % to
+       VSS and 0.02 % to each output (primitives, section 5.1).
+     - ``make study-quad-leak``. The extracted quad leaks at -79 to
+       -80 dBc against -47 dBc for the previous layout, with the 2.7 mA
+       feedthrough signal (primitives, section 5.3).
+     - met for the mixer's quad at Nx 4. The Nx 2 test cell is 2.5 %
+       apart to VSS, a listed miss.
+   * - Q3
+     - Magic's extraction gives the quad's wiring no resistance.
+     - Hand estimate of every emitter and base route (primitives, section
+       5.2): EP 2.24 ohm and EN 0.95 ohm to each device at typical values.
+     - ``make study-quad-routes`` puts the estimate in series with each
+       emitter. The unequal routes leak LO at -49 to -52 dBc at typical
+       values and -47.4 dBc at slow_hot with high values.
+     - estimate written. In a single row the outer pair lies a pitch
+       further from the centre, so EP keeps about 1.3 ohm more than EN.
+       The leak is inside the quad's -36 dBc share but is not seen by the
+       extraction that signoff simulates.
+   * - Q5
+     - A Gm floor of 46 mS at slow_hot gives a conversion gain near
+       -0.6 dB there once the quad's 0.42 dB is counted.
+     - The floor is Gm (R_L parallel 50 ohm) of at least 1.85 at
+       slow_hot (plan section 1.2).
+     - gm_cell benches at slow_hot and the twotone bench.
+     - open, gm_cell not built
+
+4 Runs
 ======
 
 The layouts of this release were built by ``make layout`` and judged by

@@ -63,8 +63,9 @@ the pair on EP and Q3 and Q4 the pair on EN, so each pair is centred on
 the row. The end dummies have collector, base and emitter on the ring.
 
 The mirror about the row's centre maps Q1 to Q2 and Q3 to Q4. It swaps LOP
-with LON and OUTP with OUTN, so the wiring of one half is the wiring of the
-other with the differential nets exchanged.
+with LON and OUTP with OUTN and maps EP and EN onto themselves, so the
+wiring of one half is the wiring of the other with the differential nets
+exchanged.
 
 * Collectors rise on Metal1 to one bus per half, OUTP on the left and OUTN
   on the right. The buses do not cross.
@@ -73,10 +74,21 @@ other with the differential nets exchanged.
   opposite. LOP changes track on Metal2 at the centre, and LON crosses it on
   a Metal3 jog of 4.4 um. The jog is the only difference between the two
   nets.
-* EN joins Q3 and Q4 by a Metal2 bridge between their emitter bars. EP
-  joins Q1 and Q2 by a Metal3 strip over the whole row.
+* EP and EN run on two Metal3 tracks, 1.02 um wide, that overlap the upper
+  and the lower edge of the emitter bars by 0.62 um. The tracks swap nets
+  over the middle of every bar. The net that owns the bar joins its two
+  pieces through the bar, with vias from the upper track on one half and
+  from the lower track on the other, and the other net steps between the
+  tracks on Metal3. Each net so covers half of every bar on each track, and
+  no emitter route changes metal layer between its port and its device.
+* The steps over the outer bars are 1.02 um wide and those over the inner
+  bars 0.5 um. These widths balance EP and EN in the extraction at Nx 4
+  (section 5), where the outer bars face the dummies and the inner bars do
+  not.
 
-The parameters are Nx of each body and the gap between body outlines.
+The parameters are Nx of each body, from 2 to 10, and the gap between body
+outlines. Nx 1 is refused, because its emitter bar of 1.49 um leaves no room
+for a step and a via on each half.
 
 5 Switching quad
 ================
@@ -97,8 +109,8 @@ listed below.
      - Metal2
      - bases, from the LO buffer
    * - EP, EN
-     - Metal3, Metal2
-     - emitters, from the transconductor
+     - Metal3
+     - emitters, from the transconductor, both at the centre of the row
    * - VSS
      - Metal1
      - guard ring, substrate
@@ -108,12 +120,48 @@ long sides, well inside the 20 um of rule LU.b. The row is therefore not
 split into strips although it is wider than 40 um.
 
 The cell measures 1046 um2 in the sign-off run recorded in the design
-review, section 3.
+review, section 4.
 
-The wiring capacitances of the pex netlist of that run are listed below in
-mirrored pairs. Collector wiring is equal to the last digit. The base nets
-differ by 0.3 % to VSS and by 5 to 7 % in their small coupling to the
-emitter nets, which is the Metal3 jog of LON.
+5.1 Wiring capacitance
+----------------------
+
+The table below gives the wiring capacitances of EP and EN from the pex
+netlist of the CI run (``build/signoff/mixer/netlists/quad.spice``). EP
+and EN agree within 0.8 % to VSS and within 0.02 % to each output. Their
+couplings to the bases differ by up to 8 %, because LON's Metal3 jog lies
+under the centre of the lower track, which carries EP there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance to
+     - EP (fF)
+     - EN (fF)
+     - EP over EN
+   * - VSS
+     - 2.475
+     - 2.456
+     - +0.79 %
+   * - OUTP
+     - 0.986
+     - 0.986
+     - +0.02 %
+   * - OUTN
+     - 0.986
+     - 0.986
+     - +0.02 %
+   * - LOP
+     - 0.751
+     - 0.814
+     - -7.8 %
+   * - LON
+     - 0.811
+     - 0.812
+     - -0.2 %
+
+EP couples to EN by 9.76 fF. The other nets of the same netlist are listed
+below in mirrored pairs. The collectors are equal to the last digit, and
+the bases differ by 1.7 % to VSS through LON's jog.
 
 .. list-table::
    :header-rows: 1
@@ -127,22 +175,139 @@ emitter nets, which is the Metal3 jog of LON.
      - OUTN to VSS
      - 4.491
    * - LOP to VSS
-     - 3.397
+     - 3.456
      - LON to VSS
-     - 3.388
-   * - LOP to EN
-     - 0.749
-     - LON to EN
-     - 0.716
-   * - LOP to EP
-     - 0.769
-     - LON to EP
-     - 0.824
-   * - EP to OUTP
-     - 1.113
-     - EP to OUTN
-     - 1.113
+     - 3.399
+   * - LOP to OUTP
+     - 0.068
+     - LON to OUTN
+     - 0.068
+
+The test cell ``npn_quad`` (Nx 2, 0.5 um gaps) gives 1.871 fF for EP and
+1.919 fF for EN to VSS, 2.5 % apart, and 0.501 against 0.499 fF to each
+output. The step widths are set for the mixer's Nx 4, so the test cell
+misses the 2 % balance to VSS. This stays a listed miss of the primitive at
+small Nx.
 
 Extraction of the quad is capacitive only. Magic gives npn13G2 wiring no
 resistance, and its resistance extraction can fail on cells without MOS
 devices, so the cell keeps signoff's default parasitics.
+
+5.2 Route resistance
+--------------------
+
+Magic extracts no resistance for the quad's wiring, so the resistance of
+each route is estimated by hand from the drawn squares and via cuts. The
+kit's Magic extraction gives 110 mohm per square for Metal1, 88 mohm for
+Metal2 to Metal5 and 9 ohm per via cut at typical values, and 135 mohm,
+103 mohm and 20 ohm at its high-resistance corner. A via array's cuts are
+counted in the built GDS. A route that leaves its current along a via array
+is counted to one third of that array's length.
+
+Each emitter route runs from its port at the centre of the row (x 33.4 um)
+to the via array through which it enters its device's bar.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Metal3 squares
+     - Via2 cuts
+     - Typical (ohm)
+     - High (ohm)
+   * - EP to Q1 and Q2
+     - 18.1 (6.0 lower track, 2.7 step, 8.6 upper track, 0.9 along the
+       array)
+     - 14
+     - 2.24
+     - 3.29
+   * - EN to Q3 and Q4
+     - 3.6 (2.7 upper track, 0.9 along the array)
+     - 14
+     - 0.95
+     - 1.79
+
+Each base route runs from the centre of its net's crossing (x 33.4 um) to
+the bottom of the device's base bar. The Metal2 tracks are 0.8 um wide, the
+stubs 1.0 um, and every via array of the base routes has four cuts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Squares
+     - Vias
+     - Typical (ohm)
+   * - LOP to Q1
+     - 23.0 Metal2, 3.0 Metal1
+     - one Via1 array
+     - 4.60
+   * - LOP to Q4
+     - 9.3 Metal2, 4.3 Metal1
+     - one Via1 array
+     - 3.54
+   * - LON to Q3
+     - 3.9 Metal3, 5.4 Metal2, 4.3 Metal1
+     - one Via2 and one Via1 array
+     - 5.79
+   * - LON to Q2
+     - 2.3 Metal3, 20.7 Metal2, 3.0 Metal1
+     - one Via2 and one Via1 array
+     - 6.85
+
+The EP route is longer than the EN route by the pitch of one body, because
+in a single row the outer pair lies a pitch further from the centre than
+the inner pair. The pairs' emitters are therefore degenerated unequally,
+which shifts their switching and leaks LO. Section 5.3 gives the size of
+that leak.
+
+5.3 LO leak of the quad alone
+-----------------------------
+
+``benches/quad_leak.sp`` drives the quad with ideal tails of 5 mA, a
+baseband current of 2.7 mA peak per side at 100 MHz (the -14 dBm
+feedthrough tone at a Gm of 60 mS), 0.25 V of LO per side at 5 GHz, R_L of
+100 ohm and the 100 ohm differential load. It gives the LO at the output
+over the upper sideband. ``make study-quad-leak`` runs it through
+``signoff sim`` on the pex netlist and on the schematic at each corner.
+``studies/quad_routes.sp`` runs the same bench on the schematic devices
+with the route resistances of section 5.2 in series with each emitter, and
+``make study-quad-routes`` runs it. No device mismatch is drawn in either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt (dBc)
+     - slow_hot (dBc)
+     - fast_cold (dBc)
+   * - schematic
+     - -89.6
+     - -86.3
+     - -92.1
+   * - pex, wiring capacitance
+     - -79.9
+     - -79.3
+     - -80.1
+   * - pex of the quad of commit 8921486, before the change
+     - -47.2
+     - -47.8
+     - -46.8
+   * - schematic with the typical route resistances
+     - -50.8
+     - -49.1
+     - -52.2
+   * - schematic with the high route resistances
+     -
+     - -47.4
+     -
+
+The balanced capacitances bring the extracted leak within about 10 dB of
+the schematic. The unequal route resistances set the quad's own leak at
+-47 dBc at worst, which the extraction does not show. The quad's share of
+the feedthrough row is -36 dBc (plan section 1.2).
+
+The sideband of the bench was compared with a hand calculation on an ideal
+multiplier quad, (2 / pi) x 5.4 mA x 33.3 ohm = 0.1146 V, and a tail
+difference of 27 uA leaks at the calculated -40.0 dBc. Both are tests of
+``make test``.

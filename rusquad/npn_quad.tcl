@@ -11,6 +11,12 @@ namespace eval rusquad {
         base_gap       0.50
         base_stub      1.00
         jog_half       2.20
+        emitter_track  1.02
+        bar_overlap    0.62
+        outer_step     1.02
+        inner_step     0.50
+        step_space     0.30
+        via_endcap     0.05
     }
 }
 
@@ -26,7 +32,7 @@ namespace eval rusquad {
 proc rusquad::npn_quad {name nx {gap 0}} {
     variable quad_rules
 
-    whole  npn_quad Nx  $nx  1 10
+    whole  npn_quad Nx  $nx  2 10
     number npn_quad gap $gap 0
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "npn_quad: cell name '$name' is not a plain identifier"
@@ -114,11 +120,78 @@ proc rusquad::npn_quad {name nx {gap 0}} {
     # --------------------------------------------------------------------------
     # Emitters
     # --------------------------------------------------------------------------
-    pin EN metal2 [expr {$x(2) + $ex2}] $ey1 [expr {$x(3) + $ex1}] $ey2
-    pin EP metal3 [expr {$x(1) + $ex1}] $ey1 [expr {$x(4) + $ex2}] $ey2
-    foreach k {1 4} {
-        rect [expr {$x($k) + $ex1}] $ey1 [expr {$x($k) + $ex2}] $ey2 via2
+    # EP and EN run on two Metal3 tracks over the emitter bars, from the middle
+    # of the first gap of the row to the middle of the last, and the tracks
+    # swap nets over the middle of every bar. There the net that owns the bar
+    # joins its two pieces through the bar itself, by vias from one track on
+    # one half of the bar and from the other track on the other half, while
+    # the other net steps between the tracks on Metal3. Each net so covers
+    # half of every bar on each track, and no emitter route leaves Metal3
+    # before the via array into its own bar.
+    set upper_low  [expr {$ey2 - $bar_overlap}]
+    set upper_high [expr {$upper_low + $emitter_track}]
+    set lower_high [expr {$ey1 + $bar_overlap}]
+    set lower_low  [expr {$lower_high - $emitter_track}]
+    set bar_centre [expr {($ex1 + $ex2) / 2.0}]
+    set half_gap   [expr {($pitch - $ex2 + $ex1) / 2.0}]
+
+    # Region k runs from the swap over bar k to the swap over bar k + 1, and
+    # regions 0 and 4 end in the middle of the outer gaps.
+    set owner  {- EP EN EN EP}
+    set uppers {EN EP EN EP EN}
+    set bounds [list [expr {$x(1) + $ex1 - $half_gap}]]
+    foreach k {1 2 3 4} {
+        lappend bounds [expr {$x($k) + $bar_centre}]
     }
+    lappend bounds [expr {$x(4) + $ex2 + $half_gap}]
+
+    # The steps over the inner bars are narrower than those over the outer
+    # bars. The two widths balance the extracted capacitance of EP and EN at
+    # Nx 4, where the outer bars face the dummies and the inner ones do not.
+    set half_steps [list 0 [expr {$outer_step / 2.0}] [expr {$inner_step / 2.0}] \
+                           [expr {$inner_step / 2.0}] [expr {$outer_step / 2.0}]]
+
+    for {set k 0} {$k < 5} {incr k} {
+        set upper_net [lindex $uppers $k]
+        set lower_net [expr {$upper_net eq "EP" ? "EN" : "EP"}]
+        foreach level {upper lower} net [list $upper_net $lower_net] {
+            set from [lindex $bounds $k]
+            set to   [lindex $bounds [expr {$k + 1}]]
+            if {$k > 0} {
+                set half [lindex $half_steps $k]
+                set from [expr {[lindex $owner $k] eq $net ? $from + $half + $step_space : $from - $half}]
+            }
+            if {$k < 4} {
+                set half [lindex $half_steps [expr {$k + 1}]]
+                set to [expr {[lindex $owner [expr {$k + 1}]] eq $net ? $to - $half - $step_space : $to + $half}]
+            }
+            rect $from [set ${level}_low] $to [set ${level}_high] metal3
+        }
+    }
+
+    foreach k {1 2 3 4} {
+        set centre [lindex $bounds $k]
+        set half   [lindex $half_steps $k]
+        rect [expr {$centre - $half}] $lower_low [expr {$centre + $half}] $upper_high metal3
+
+        set clear [expr {$half + $step_space + $via_endcap}]
+        foreach region [list [expr {$k - 1}] $k] from [list [expr {$x($k) + $ex1}] [expr {$centre + $clear}]] \
+                                                  to   [list [expr {$centre - $clear}] [expr {$x($k) + $ex2}]] {
+            if {[lindex $uppers $region] eq [lindex $owner $k]} {
+                rect $from $upper_low $to $ey2 via2
+            } else {
+                rect $from $ey1 $to $lower_high via2
+            }
+        }
+    }
+
+    # Ports in the middle of the centre region
+    set middle   [expr {([lindex $bounds 2] + [lindex $bounds 3]) / 2.0}]
+    set half_pin [expr {$emitter_track / 2.0}]
+    set centre_upper [lindex $uppers 2]
+    set centre_lower [expr {$centre_upper eq "EP" ? "EN" : "EP"}]
+    pin $centre_upper metal3 [expr {$middle - $half_pin}] $upper_low [expr {$middle + $half_pin}] $upper_high
+    pin $centre_lower metal3 [expr {$middle - $half_pin}] $lower_low [expr {$middle + $half_pin}] $lower_high
 
     # --------------------------------------------------------------------------
     # Dummies

@@ -102,6 +102,7 @@ refuses guard_ring_bad_name     "*cell name 'a b' is not a plain identifier" {ru
 # npn_quad
 # ------------------------------------------------------------------------------
 refuses npn_quad_word_nx       "*Nx 'x' is not a whole*" {rusquad::npn_quad quad_a x}
+refuses npn_quad_nx_below      "*Nx 1 lies outside 2 to 10" {rusquad::npn_quad quad_f 1}
 refuses npn_quad_nx_above      "*Nx 11 lies outside*"    {rusquad::npn_quad quad_b 11}
 refuses npn_quad_negative_gap  "*gap -1 is below the least allowed 0" {rusquad::npn_quad quad_c 4 -1}
 refuses npn_quad_word_gap      "*gap 'wide' is not a number" {rusquad::npn_quad quad_d 4 wide}

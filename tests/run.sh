@@ -106,5 +106,46 @@ else
     report fail pcell_collector_bar "collector bar of Nx 3 is '$collector' um, expected 5.550"
 fi
 
+# ------------------------------------------------------------------------------
+# Quad leak bench
+# ------------------------------------------------------------------------------
+# The bench runs on an ideal multiplier quad. Its sideband is by hand
+# (2 / pi) x 5.4 mA x (100 ohm || 50 ohm) = 0.11459 V, less 0.04 dB for the
+# tanh switching at 0.25 V of LO per side, and a tail difference dI leaks LO
+# at 20 log(dI / 2.7 mA), -40.00 dBc for 27 uA.
+figure() {
+    awk -v name="$2" '$1 == name && $2 == "=" && $3 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ {print $3}' \
+        "$scratch/$1.log"
+}
+
+within() {
+    awk -v value="$1" -v expect="$2" -v tolerance="$3" \
+        'BEGIN {exit !(value != "" && value - expect <= tolerance && expect - value <= tolerance)}'
+}
+
+bench_case() {
+    local name=$1 figure_name=$2 expect=$3 tolerance=$4
+    (cd tests/cases && ngspice -b "$name.sp") > "$scratch/$name.log" 2>&1
+    local value
+    value=$(figure "$name" "$figure_name")
+    if within "$value" "$expect" "$tolerance"; then
+        report pass "${name}_$figure_name"
+    else
+        report fail "${name}_$figure_name" "got '$value', expected $expect within $tolerance"
+    fi
+}
+
+bench_case quad_balanced   quad_usb_v    0.11459 0.0013
+bench_case quad_balanced   quad_leak_dbc -200    100
+bench_case quad_tail_plus  quad_leak_dbc -40.00  0.1
+bench_case quad_tail_minus quad_leak_dbc -40.00  0.1
+
+(cd tests/cases && ngspice -b quad_missing.sp) > "$scratch/quad_missing.log" 2>&1
+if [ -z "$(figure quad_missing quad_leak_dbc)" ]; then
+    report pass quad_missing_gives_no_figure
+else
+    report fail quad_missing_gives_no_figure "a figure was printed without a quad"
+fi
+
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

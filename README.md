@@ -41,7 +41,9 @@ The last line of `signoff run signoff/mixer.toml` is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending with its reason and that the block is not signed
 off. The locked specification is signoff/mixer.limits.toml, which the
-configuration includes.
+configuration includes. Rows keyed `release:` are parts, faults, views and
+studies not built yet, which signoff does not judge, and no release is cut
+while any row of signoff/pending stands.
 
 ## 4 Layout
 
@@ -51,5 +53,7 @@ configuration includes.
 | scripts/ | the PCell script and the Magic batch driver |
 | layout/ | one Magic script for each cell |
 | cells/ | hand-written SPICE schematics |
+| benches/ | ngspice benches that signoff runs |
+| studies/ | decks run outside CI by `make studies` |
 | doc/ | primitives and design review |
-| tests/ | tests of the primitives and the PCell script |
+| tests/ | tests of the primitives, the PCell script and the benches |
