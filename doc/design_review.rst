@@ -237,12 +237,27 @@ Q6 and Q7 belong to the transconductor.
 4 Runs
 ======
 
-The layouts of this release were built by ``make layout`` and judged by
-``signoff run signoff/mixer.toml`` on a clean clone, which ended in
-SIGNOFF OPEN with drc, lvs and pex passing on every drawn cell. The whole
-``.ci/run`` took 47 s of wall time on the 8-core development machine, of
-which build and sign-off took 21 s and the tests the rest. The areas below
-are the ones that run printed.
+The layouts were built by ``make layout`` and judged by ``signoff run
+signoff/mixer.toml`` on a clean clone with an empty HOME, which ended in
+SIGNOFF OPEN with drc, lvs and pex passing on every drawn cell. The table
+below gives the wall time of ``.ci/run`` at each landing, on the 8-core
+development machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Landing
+     - Build and sign-off (s)
+     - Whole run (s)
+   * - switching quad (issue 4)
+     - 21
+     - 47
+   * - balanced quad routes (issue 11)
+     - 16
+     - 40
+
+The areas and wiring capacitances below are the ones that the run of
+issue 11 printed.
 
 .. list-table::
    :header-rows: 1
@@ -250,15 +265,20 @@ are the ones that run printed.
    * - Cell
      - Contents
      - Area (um2)
+     - Wiring (fF)
    * - npn_device
      - one npn13G2 Nx 2 in a ptap ring
      - 105.37
+     - 1.59
    * - guard_ring
      - sg13_hv_nmos in a ptap ring and sg13_hv_pmos in an ntap ring
      - 89.977
+     - 2.06
    * - npn_quad
-     - quad of npn13G2 Nx 1 with 0.5 um between bodies
-     - 621.85
+     - quad of npn13G2 Nx 2 with 0.5 um between bodies
+     - 774.7
+     - 27.25
    * - quad
      - mixer switching quad, npn13G2 Nx 4
      - 1046
+     - 39.58
