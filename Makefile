@@ -16,7 +16,7 @@ DEVICES      := 2 4
 
 export KLAYOUT_PATH
 
-.PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes
+.PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -93,6 +93,30 @@ study-quad-routes:
 	    (cd $$run && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || exit 1; \
 	    grep -q "^quad_leak_dbc = -*[0-9]" $$run/run.log || { tail -5 $$run/run.log; exit 1; }; \
 	    echo "quad_routes $$corner $$values ($$route_ep, $$route_en ohm): $$(grep '^quad_' $$run/run.log | tr '\n' ' ')"; \
+	done
+
+# ------------------------------------------------------------------------------
+# Transconductor benches on the schematic
+# ------------------------------------------------------------------------------
+# The match, two-tone and operating-point benches also run with the port's
+# centre tied at both ends of the stated baseband common-mode range.
+GM_BENCHES := gm_match gm_op gm_noise gm_twotone
+GM_ENDS    := gm_match gm_twotone gm_op
+GM_RANGE   := 0.92 1.00
+
+gm-cell:
+	@set -e; for corner in $(CORNERS); do \
+	    for case in $(GM_BENCHES:%=%:) $(foreach level,$(GM_RANGE),$(GM_ENDS:%=%:$(level))); do \
+	        bench=$${case%%:*}; level=$${case#*:}; \
+	        signoff sim signoff/mixer.toml $$bench --corner $$corner --schematic \
+	            $${level:+--at port_cm=$$level} > /dev/null; \
+	        run=$$(ls -td build/signoff/mixer.sim.$$bench/spec/$$bench/$$corner* | head -n 1); \
+	        figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null \
+	                   | grep -E '^gm_[a-z0-9_]+ +=' | grep -v '_margin_x' \
+	                   | sed -E 's/^(gm_[a-z0-9_]+) += +([^ ]+).*/\1=\2/'); \
+	        test -n "$$figures" || { echo "$$bench $$corner: no figures in $$run"; exit 1; }; \
+	        echo "$$bench $$corner $${level:+port_cm=$$level}:" $$figures; \
+	    done; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -34,7 +34,10 @@ finding are filled in as the issue that owns it lands.
        full R_in expression at slow_hot, 3 pF input budget.
      - match bench on the gm_cell schematic at all corners, then on the
        extracted netlist.
-     - open, gm_cell not built
+     - met on the schematic. ``make gm-cell`` gives S11 of -17.1 dB
+       worst to 500 MHz at slow_hot with 0.25 pF per pin, R_in 55.4 ohm
+       and 2.31 pF per side (gm_cell datasheet, section 6). The extracted
+       netlist is open.
    * - R2
      - OIP3 budget does not close
      - Node Y carries 15 times the input into N3, so N3 distortion
@@ -45,7 +48,11 @@ finding are filled in as the issue that owns it lands.
        an OIP3 sweep at slow_hot.
      - twotone at slow_hot with tones from -40 to -20 dBm, 3:1 slope and
        the swing at Y.
-     - open, gm_cell not built
+     - in part. The P3 path of Q7 replaced N3. ``make gm-cell`` gives an
+       IM3 slope of 3.06 and IIP3 of 9.33 dBm at slow_hot, and at least
+       0.134 V of Vds - Vdsat on every device over the -20 dBm window.
+       The mixer OIP3 estimate is 10.38 dBm there, under the issue's +11
+       dBm target (gm_cell datasheet, section 9).
    * - R3
      - halved_degeneration can fail no row
      - Without degeneration the fault halved R_F, which lowers Gm by 0.4
@@ -73,7 +80,7 @@ finding are filled in as the issue that owns it lands.
        deletes the gm_cell's ring.
      - deleted_guard_ring fault with LU.b reported.
      - in part. The quad and the three test cells tie the substrate only
-       through their ring (section 4). The fault comes with the gm_cell
+       through their ring (section 5). The fault comes with the gm_cell
        layout.
    * - R6
      - Supply current has no margin
@@ -113,7 +120,7 @@ finding are filled in as the issue that owns it lands.
        run before the top layout, a compute table in doc/.
      - timed short twotone on the first extracted gm_cell and quad, and
        the CI wall time of each landing.
-     - open. The layout-only runs of section 4 are the first entries of
+     - open. The layout-only runs of section 5 are the first entries of
        the wall-time record.
    * - R10
      - The match bench cannot measure DC and loads the bias
@@ -124,7 +131,11 @@ finding are filled in as the issue that owns it lands.
        ac lin from 0 Hz.
      - match bench printing S11 at 0 Hz, and an .op check that the pin
        moves less than 10 mV with the port connected.
-     - open, match bench not built
+     - met on the schematic. gm_match runs .ac lin from 0 Hz and gives
+       S11 at 0 Hz of -25.9 dB worst (slow_hot). With a DC-coupled 50
+       ohm source on each pin at either end of the stated common-mode
+       range, the pins move at most 3.8 mV from their floating level
+       (gm_cell datasheet, section 5).
    * - R11
      - npn13G2 le is ignored by the model
      - le only feeds an unused parameter, so a stretched device passes
@@ -136,7 +147,7 @@ finding are filled in as the issue that owns it lands.
        on every npn13G2.
      - in part. The primitive test refuses le 1.2 and 0.89 um and we
        0.12 um, and the PCell body carries le 0.9u and we 0.07u
-       (section 4). The .op check comes with the mixer schematic.
+       (section 5). The .op check comes with the mixer schematic.
 
 2 Cases of the second plan review
 =================================
@@ -179,14 +190,18 @@ buffer bases from a divider on VDD (plan section 1.1).
      - The baseband pins get a stated common-mode range that the input
        bias accepts, and the benches drive DC-coupled 50 ohm sources at
        both ends of it.
-     - not built, on the pending row of cell gm_cell
+     - met on the gm_cell schematic. The stated range is 0.92 to 1.00 V,
+       and an input common-mode loop on the I_aux sinks holds X, so the
+       current through R_F stays within 0.27 to 0.56 mA over it. The
+       match, twotone and op benches run at both ends at three corners
+       (gm_cell datasheet, section 5). The mixer's benches are open.
 
 3 Findings of the runs on the landed quad
 ========================================
 
 The runs on the landed quad (plan review, section 5) gave the findings
 below. They keep the review's numbers. Q4 held and needs no fix here, and
-Q6 and Q7 belong to the transconductor.
+Q6 and Q7 belong to the transconductor (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -232,9 +247,63 @@ Q6 and Q7 belong to the transconductor.
      - The floor is Gm (R_L parallel 50 ohm) of at least 1.85 at
        slow_hot (plan section 1.2).
      - gm_cell benches at slow_hot and the twotone bench.
-     - open, gm_cell not built
+     - met on the gm_cell schematic, 1.877 at slow_hot from Gm of 56.3 mS
+       at 100 MHz. The mixer's twotone bench is open.
 
-4 Runs
+4 Findings on the transconductor
+================================
+
+The sizing runs of the plan review (section 5) and its review of the
+transconductor change (section 6) gave the findings below, which the
+gm_cell schematic of issue 12 answers. The figures come from ``make
+gm-cell`` and are listed per corner in the gm_cell datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 25 20
+
+   * - No.
+     - Finding
+     - Fix
+     - Test or run
+     - State
+   * - Q6
+     - An NMOS follower N3 from Y does not fit between VDD and the quad
+       emitter.
+     - The cancelling path is P3, a degenerated PMOS from VDD driven by
+       the other half's Y through a level shift.
+     - gm_op prints the terms of the Gm hand check. By hand 68.71 mS at
+       tt against 66.62 mS simulated at 0 Hz (gm_cell datasheet, section
+       7).
+     - met on the schematic
+   * - Q7
+     - P3 with an ideal loop drew 27.6 mA at tt for the cell and tails,
+       and a fixed I_aux let P3 run from 3.45 to 7.5 mA.
+     - A level-shift loop referred to a P3 and R_S3 replica, an input
+       common-mode loop on the I_aux sinks, and 5 mA tails.
+     - gm_op, gm_noise and gm_twotone at three corners. P3 carries 2.691
+       to 2.750 mA, the cell and tails draw 21.96, 22.02 and 22.62 mA,
+       the least tail at -20 dBm is 2.12 mA, and the noise figure is
+       6.35 dB with P3 and 9.78 dB with its gates held at slow_hot.
+     - met on the schematic but for the OIP3 estimate at slow_hot (R2)
+   * - C1
+     - The current through R_F reached 3.5 mA per side at fast_cold.
+     - The level shift lets Y sit 0.12 to 0.17 V above X, and the
+       current through R_F is held to at most 1 mA at fast_cold.
+     - gm_op at three corners. The current through R_F is 0.456, 0.317
+       and 0.560 mA at tt, slow_hot and fast_cold, and 0.27 to 0.56 mA
+       over the common-mode range.
+     - met on the schematic. idd_ma of the mixer at fast_cold is open.
+   * - C3
+     - S11 at slow_hot missed with wiring because R_in rises as Z_Y
+       falls.
+     - Z_in to 500 MHz from the full Z_Y, with 0.25 pF per pin in the
+       match bench.
+     - gm_match at slow_hot with the wiring allowance gives -17.1 dB
+       worst to 500 MHz.
+     - met on the schematic
+
+5 Runs
 ======
 
 The layouts were built by ``make layout`` and judged by ``signoff run

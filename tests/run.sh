@@ -147,5 +147,21 @@ else
     report fail quad_missing_gives_no_figure "a figure was printed without a quad"
 fi
 
+# ------------------------------------------------------------------------------
+# Measurement scripts
+# ------------------------------------------------------------------------------
+python3 tests/measure_tests.py > "$scratch/measure.log" 2>&1
+status=$?
+grep -E '^(pass|FAIL)  ' "$scratch/measure.log"
+summary=$(grep -E '^measure: [0-9]+ passed, [0-9]+ failed$' "$scratch/measure.log")
+if [ $status -ne 0 ] || [ -z "$summary" ]; then
+    report fail measure "python3 ended with status $status, summary ${summary:-missing}"
+    tail -5 "$scratch/measure.log"
+else
+    set -- $summary
+    passed=$((passed + $2))
+    failed=$((failed + $4))
+fi
+
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

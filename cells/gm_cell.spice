@@ -1,0 +1,120 @@
+* ==============================================================================
+* gm_cell.spice          noise-cancelling transconductor, both halves
+* ==============================================================================
+
+.subckt gm_cell XP XN EP EN IBN IBP VDD VSS
+
+* ------------------------------------------------------------------------------
+* Bias references
+* ------------------------------------------------------------------------------
+* IBN and IBP each carry 50 uA from the bias cell, into an NMOS and out of a
+* PMOS diode. The PMOS mirror also feeds a diode that sets N1C's gate.
+xnr   IBN   IBN   VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
+xpr   IBP   IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
+xpc   CAS   IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
+xnc   CAS   CAS   VSS   VSS   sg13_hv_nmos w=1u  l=0.9u  ng=1
+
+* ------------------------------------------------------------------------------
+* Halves
+* ------------------------------------------------------------------------------
+xhp   XP YP LSP LSN EP IBP CAS SHIFT SINK VDD VSS gm_half
+xhn   XN YN LSN LSP EN IBP CAS SHIFT SINK VDD VSS gm_half
+
+* ------------------------------------------------------------------------------
+* P3 replica
+* ------------------------------------------------------------------------------
+* A tenth of P3 over ten units of R_S3 in series carries a tenth of P3's
+* design current, so its gate is the level that both P3 gates must sit at.
+xp3r  GREF  GREF  P3R   P3R   sg13_hv_pmos w=30u l=0.45u ng=3
+xrr1  VDD   R1    VSS   rppd w=4u l=1.29u b=0
+xrr2  R1    R2    VSS   rppd w=4u l=1.29u b=0
+xrr3  R2    R3    VSS   rppd w=4u l=1.29u b=0
+xrr4  R3    R4    VSS   rppd w=4u l=1.29u b=0
+xrr5  R4    R5    VSS   rppd w=4u l=1.29u b=0
+xrr6  R5    R6    VSS   rppd w=4u l=1.29u b=0
+xrr7  R6    R7    VSS   rppd w=4u l=1.29u b=0
+xrr8  R7    R8    VSS   rppd w=4u l=1.29u b=0
+xrr9  R8    R9    VSS   rppd w=4u l=1.29u b=0
+xrr10 R9    P3R   VSS   rppd w=4u l=1.29u b=0
+xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=26.6u l=2u ng=5
+
+* ------------------------------------------------------------------------------
+* Level-shift loop
+* ------------------------------------------------------------------------------
+* The pair compares the mean of the two P3 gates with the replica's gate and
+* sets the shift current of both halves. The capacitor keeps the loop well
+* below the 5 MHz spacing of the closest test tones, because a faster loop
+* turns the even-order products of node Y into IM3.
+xea1  D1    LSPF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
+xea2  D1    LSNF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
+xea3  SHIFT GREF  TAIL  VSS   sg13_hv_nmos w=20u l=1u    ng=2
+xea4  D1    D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
+xea5  SHIFT D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
+xeat  TAIL  IBN   VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
+xcc   SHIFT VDD   cap_cmim w=80u l=80u
+
+* ------------------------------------------------------------------------------
+* Input common-mode loop
+* ------------------------------------------------------------------------------
+* A single finger of N1 at the bias current sets the level that both inputs
+* are held at, and the pair moves the I_aux sinks to hold them there. N1
+* then carries its design current whatever the DC level of a driver on the
+* pins, whose current the sinks take up instead.
+xpi   XREF  IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
+xn1r  XREF  XREF  VSS   VSS   sg13_hv_nmos w=6.57u l=0.45u ng=1
+xeb1  D2    XPF   T2    T2    sg13_hv_pmos w=10u l=1u    ng=1
+xeb2  D2    XNF   T2    T2    sg13_hv_pmos w=10u l=1u    ng=1
+xeb3  SINK  XREF  T2    T2    sg13_hv_pmos w=20u l=1u    ng=2
+xeb4  D2    D2    VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
+xeb5  SINK  D2    VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
+xebt  T2    IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
+xcc2  SINK  VSS   cap_cmim w=40u l=40u
+
+* ------------------------------------------------------------------------------
+* Loop input filters
+* ------------------------------------------------------------------------------
+* The two loop pairs see their four inputs through 100 ns low-pass filters. The
+* pairs would otherwise rectify the signal swing of the pins and of the P3
+* gates into a common-mode error at the tone spacing, and their loops would
+* put it back on the P3 gates and the pins, where it mixes into IM3.
+xflp  LSP   LSPF  VSS   rhigh w=0.5u l=36.8u b=0
+xfln  LSN   LSNF  VSS   rhigh w=0.5u l=36.8u b=0
+xfxp  XP    XPF   VSS   rhigh w=0.5u l=36.8u b=0
+xfxn  XN    XNF   VSS   rhigh w=0.5u l=36.8u b=0
+xclp  LSPF  VSS   cap_cmim w=26u l=26u
+xcln  LSNF  VSS   cap_cmim w=26u l=26u
+xcxp  XPF   VSS   cap_cmim w=26u l=26u
+xcxn  XNF   VSS   cap_cmim w=26u l=26u
+.ends gm_cell
+
+* ==============================================================================
+* One half
+* ==============================================================================
+.subckt gm_half X Y LS LSO E IBP CAS SHIFT SINK VDD VSS
+
+* ------------------------------------------------------------------------------
+* Shunt-feedback stage
+* ------------------------------------------------------------------------------
+xn1   N1D   X     VSS   VSS   sg13_hv_nmos w=390u  l=0.45u ng=39
+xn1c  Y     CAS   N1D   VSS   sg13_hv_nmos w=150u  l=0.45u ng=15
+xp1   Y     IBP   VDD   VDD   sg13_hv_pmos w=560u  l=2u    ng=56
+xrf   Y     X     VSS   rppd w=2u l=2.38u b=0
+xaux  X     SINK  VSS   VSS   sg13_hv_nmos w=160u l=1u    ng=16
+
+* ------------------------------------------------------------------------------
+* Common-source path
+* ------------------------------------------------------------------------------
+xn2   E     X     N2S   VSS   sg13_hv_nmos w=3830u l=0.45u ng=383
+xrs   N2S   VSS   VSS   rppd w=20u l=0.86u b=0
+
+* ------------------------------------------------------------------------------
+* Level shift and cancelling path
+* ------------------------------------------------------------------------------
+* The shift current drops across R_ls from the P3 gate down to Y, and the MIM
+* capacitor across R_ls carries the signal past the P3 gate's own load.
+xish  LS    SHIFT VDD   VDD   sg13_hv_pmos w=40u   l=2u    ng=2
+xrls  LS    Y     VSS   rppd w=1u l=22.2u b=0
+xcls  LS    Y     cap_cmim w=37u l=37u
+xp3   E     LSO   P3S   P3S   sg13_hv_pmos w=300u l=0.45u ng=30
+xrs3  VDD   P3S   VSS   rppd w=4u l=1.29u b=0
+.ends gm_half

@@ -8,7 +8,7 @@ resistive load. The npn13G2 bodies are drawn by the kit's SG13_dev PCell
 through KLayout, and everything around them is drawn by Magic Tcl. This
 release carries the switching quad and the primitives npn_device,
 guard_ring and npn_quad, each with a test cell, through DRC, LVS and
-extraction.
+extraction, and the transconductor's schematic with its benches.
 
 ## 1 Set-up
 
@@ -20,7 +20,9 @@ make signoff
 make test
 ```
 
-CI runs both through `bash .ci/run` on a clean clone.
+CI runs both through `bash .ci/run` on a clean clone. The transconductor's
+benches run outside CI on its schematic at the three corners with `make
+gm-cell`, which prints the figures of its datasheet.
 
 ## 2 Tools
 
@@ -53,7 +55,7 @@ while any row of signoff/pending stands.
 | scripts/ | the PCell script and the Magic batch driver |
 | layout/ | one Magic script for each cell |
 | cells/ | hand-written SPICE schematics |
-| benches/ | ngspice benches that signoff runs |
+| benches/ | ngspice benches that signoff runs, with their post-scripts |
 | studies/ | decks run outside CI by `make studies` |
-| doc/ | primitives and design review |
-| tests/ | tests of the primitives, the PCell script and the benches |
+| doc/ | primitives, transconductor datasheet and design review |
+| tests/ | tests of the primitives, the PCell script, the benches and their post-scripts |
