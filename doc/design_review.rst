@@ -324,6 +324,9 @@ development machine.
    * - balanced quad routes (issue 11)
      - 16
      - 40
+   * - transconductor schematic and benches (issue 12)
+     - 17
+     - 52
 
 The areas and wiring capacitances below are the ones that the run of
 issue 11 printed.
