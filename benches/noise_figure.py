@@ -1,11 +1,11 @@
 # ==============================================================================
 # noise_figure.py          noise figures from the .noise run log
 # ==============================================================================
-import argparse
 import math
 import os
 import re
-import sys
+
+from post_common import Parser, fail, run_folder
 
 BOLTZMANN   = 1.380649e-23
 REFERENCE_K = 290.0
@@ -14,30 +14,14 @@ ZERO_C_K    = 273.15
 NAMES = ("gm_noise_in_v", "gm_noise_held_in_v", "gm_temp_c", "gm_source_ohm")
 
 
-def fail(message):
-    sys.stderr.write("noise_figure: " + message + "\n")
-    sys.exit(1)
-
-
 # ------------------------------------------------------------------------------
 # Arguments
 # ------------------------------------------------------------------------------
-class Parser(argparse.ArgumentParser):
-    # argparse prints its usage over several lines, so its errors go through
-    # fail to keep to one line.
-    def error(self, message):
-        fail(message)
-
-
 parser = Parser(prog="noise_figure.py")
 parser.add_argument("folder", nargs="?")
 arguments = parser.parse_args()
 
-folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-if not folder:
-    fail("no run folder, give one as argument or set SIGNOFF_DIR")
-if not os.path.isdir(folder):
-    fail("run folder %s does not exist" % folder)
+folder = run_folder(arguments.folder)
 
 # ------------------------------------------------------------------------------
 # Run log

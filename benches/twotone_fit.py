@@ -1,13 +1,13 @@
 # ==============================================================================
 # twotone_fit.py          two-tone IM3, IIP3 and slopes from a sweep
 # ==============================================================================
-import argparse
 import math
 import os
 import re
-import sys
 
 import numpy
+
+from post_common import Parser, fail, run_folder
 
 COLUMNS          = ("time", "iout", "vin")
 PORT_OHM         = 50.0
@@ -15,21 +15,9 @@ QUAD_FACTOR      = 0.953
 SAMPLES_PER_TURN = 8
 
 
-def fail(message):
-    sys.stderr.write("twotone_fit: " + message + "\n")
-    sys.exit(1)
-
-
 # ------------------------------------------------------------------------------
 # Arguments
 # ------------------------------------------------------------------------------
-class Parser(argparse.ArgumentParser):
-    # argparse prints its usage over several lines, so its errors go through
-    # fail to keep to one line.
-    def error(self, message):
-        fail(message)
-
-
 parser = Parser(prog="twotone_fit.py")
 parser.add_argument("folder", nargs="?")
 parser.add_argument("--f1",         type=float, default=100e6)
@@ -49,11 +37,7 @@ if arguments.window <= 0:
 if arguments.load <= 0:
     fail("--load must be positive")
 
-folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-if not folder:
-    fail("no run folder, give one as argument or set SIGNOFF_DIR")
-if not os.path.isdir(folder):
-    fail("run folder %s does not exist" % folder)
+folder = run_folder(arguments.folder)
 
 # ------------------------------------------------------------------------------
 # Tones and window

@@ -281,24 +281,34 @@ expect_refusal("twotone_missing_folder", TWOTONE, os.path.join(scratch, "absent"
                "does not exist")
 expect_refusal("twotone_no_folder", TWOTONE, None, "no run folder")
 
-folder = folder_for("garbled")
-sweep(folder)
-path = os.path.join(folder, "tones_m30.dat")
-with open(path) as stream:
-    lines = stream.readlines()
-lines[100] = lines[100].replace("e-", "x-", 1)
-with open(path, "w") as stream:
-    stream.writelines(lines)
+def edited_sweep(name, file_name, edit):
+    folder = folder_for(name)
+    sweep(folder)
+    path = os.path.join(folder, file_name)
+    with open(path) as stream:
+        lines = stream.readlines()
+    edit(lines)
+    with open(path, "w") as stream:
+        stream.writelines(lines)
+    return folder
+
+
+def garble(lines):
+    lines[100] = lines[100].replace("e-", "x-", 1)
+
+
+def shorten(lines):
+    lines[100] = " ".join(lines[100].split()[:2]) + "\n"
+
+
+def skip_sample(lines):
+    del lines[2000]
+
+
+folder = edited_sweep("garbled", "tones_m30.dat", garble)
 expect_refusal("twotone_garbled_row", TWOTONE, folder, "line 101 is not numeric")
 
-folder = folder_for("short_row")
-sweep(folder)
-path = os.path.join(folder, "tones_m30.dat")
-with open(path) as stream:
-    lines = stream.readlines()
-lines[100] = " ".join(lines[100].split()[:2]) + "\n"
-with open(path, "w") as stream:
-    stream.writelines(lines)
+folder = edited_sweep("short_row", "tones_m30.dat", shorten)
 expect_refusal("twotone_short_row", TWOTONE, folder, "has 2 fields for 3 columns")
 
 folder = folder_for("missing_column")
@@ -312,14 +322,7 @@ sweep(folder)
 open(os.path.join(folder, "tones_m15.dat"), "w").close()
 expect_refusal("twotone_empty_file", TWOTONE, folder, "is empty")
 
-folder = folder_for("uneven_step")
-sweep(folder)
-path = os.path.join(folder, "tones_m35.dat")
-with open(path) as stream:
-    lines = stream.readlines()
-del lines[2000]
-with open(path, "w") as stream:
-    stream.writelines(lines)
+folder = edited_sweep("uneven_step", "tones_m35.dat", skip_sample)
 expect_refusal("twotone_uneven_step", TWOTONE, folder, "no uniform time step")
 
 folder = folder_for("linear")

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh          Rusquad tests, primitives and PCell script
+# run.sh          Rusquad tests of primitives, scripts and benches
 # ==============================================================================
 set -u
 cd "$(dirname "$0")/.."
@@ -22,22 +22,28 @@ report() {
     fi
 }
 
+# A suite writes its cases and a summary line to its log, and its counts
+# join the totals only when it ended cleanly with that summary.
+suite() {
+    local name=$1 status=$2 log=$scratch/$1.log summary
+    grep -E '^(pass|FAIL)  ' "$log"
+    summary=$(grep -E "^$name: [0-9]+ passed, [0-9]+ failed\$" "$log")
+    if [ $status -ne 0 ] || [ -z "$summary" ]; then
+        report fail "$name" "ended with status $status, summary ${summary:-missing}"
+        tail -5 "$log"
+    else
+        set -- $summary
+        passed=$((passed + $2))
+        failed=$((failed + $4))
+    fi
+}
+
 # ------------------------------------------------------------------------------
 # Primitives in Magic
 # ------------------------------------------------------------------------------
 RUSQUAD_SCRIPT=tests/primitives.tcl magic -dnull -noconsole -rcfile "$magicrc" \
     scripts/magic_batch.tcl < /dev/null > "$scratch/primitives.log" 2>&1
-status=$?
-grep -E '^(pass|FAIL)  ' "$scratch/primitives.log"
-summary=$(grep -E '^primitives: [0-9]+ passed, [0-9]+ failed$' "$scratch/primitives.log")
-if [ $status -ne 0 ] || [ -z "$summary" ]; then
-    report fail primitives "Magic ended with status $status and no summary"
-    tail -5 "$scratch/primitives.log"
-else
-    set -- $summary
-    passed=$((passed + $2))
-    failed=$((failed + $4))
-fi
+suite primitives $?
 
 # ------------------------------------------------------------------------------
 # Magic batch driver
@@ -151,17 +157,7 @@ fi
 # Measurement scripts
 # ------------------------------------------------------------------------------
 python3 tests/measure_tests.py > "$scratch/measure.log" 2>&1
-status=$?
-grep -E '^(pass|FAIL)  ' "$scratch/measure.log"
-summary=$(grep -E '^measure: [0-9]+ passed, [0-9]+ failed$' "$scratch/measure.log")
-if [ $status -ne 0 ] || [ -z "$summary" ]; then
-    report fail measure "python3 ended with status $status, summary ${summary:-missing}"
-    tail -5 "$scratch/measure.log"
-else
-    set -- $summary
-    passed=$((passed + $2))
-    failed=$((failed + $4))
-fi
+suite measure $?
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]
