@@ -16,7 +16,7 @@ DEVICES      := 2 4
 
 export KLAYOUT_PATH
 
-.PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell
+.PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -116,6 +116,34 @@ gm-cell:
 	                   | sed -E 's/^(gm_[a-z0-9_]+) += +([^ ]+).*/\1=\2/'); \
 	        test -n "$$figures" || { echo "$$bench $$corner: no figures in $$run"; exit 1; }; \
 	        echo "$$bench $$corner $${level:+port_cm=$$level}:" $$figures; \
+	    done; \
+	done
+
+# ------------------------------------------------------------------------------
+# Mixer benches on the schematic
+# ------------------------------------------------------------------------------
+# The match bench runs in signoff with the port floating, and here also with
+# its centre tied at both ends of the baseband common-mode range. The LO
+# drive bench runs at both ends of the stated LO range and at its middle.
+# Each corner's start-up run must leave the reference within its limit.
+LO_RANGE    := -6 -3 0
+MIXER_CASES := op: startup: $(GM_RANGE:%=match:port_cm=%) $(LO_RANGE:%=lo_drive:lo_dbm=%)
+
+mixer:
+	@set -e; for corner in $(CORNERS); do \
+	    for case in $(MIXER_CASES); do \
+	        bench=$${case%%:*}; setting=$${case#*:}; \
+	        signoff sim signoff/mixer.toml $$bench --corner $$corner --schematic \
+	            $${setting:+--at $$setting} > /dev/null; \
+	        run=$$(ls -td build/signoff/mixer.sim.$$bench/spec/$$bench/$$corner* | head -n 1); \
+	        figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null \
+	                   | grep -E '^[a-z][a-z0-9_]* += +[-0-9.]' \
+	                   | sed -E 's/^([a-z0-9_]+) += +([^ ]+).*/\1=\2/'); \
+	        test -n "$$figures" || { echo "$$bench $$corner: no figures in $$run"; exit 1; }; \
+	        echo "$$bench $$corner $$setting:" $$figures; \
+	        if [ $$bench = startup ] && ! grep -qx 'startup_ok = 1' $$run/post.log; then \
+	            echo "startup $$corner: the reference did not return within its limit"; exit 1; \
+	        fi; \
 	    done; \
 	done
 

@@ -42,16 +42,19 @@ xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=26.6u l=2u ng=5
 * Level-shift loop
 * ------------------------------------------------------------------------------
 * The pair compares the mean of the two P3 gates with the replica's gate and
-* sets the shift current of both halves. The capacitor keeps the loop well
-* below the 5 MHz spacing of the closest test tones, because a faster loop
-* turns the even-order products of node Y into IM3.
+* sets the shift current of both halves. The capacitor slows the loop,
+* because a loop that followed the 5 MHz spacing of the closest test tones
+* would turn the even-order products of node Y into IM3. R_z in series with
+* the capacitor puts a zero near 3 MHz, without which the loop rang for
+* microseconds behind its 100 ns input filters.
 xea1  D1    LSPF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
 xea2  D1    LSNF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
 xea3  SHIFT GREF  TAIL  VSS   sg13_hv_nmos w=20u l=1u    ng=2
 xea4  D1    D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
 xea5  SHIFT D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
 xeat  TAIL  IBN   VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
-xcc   SHIFT VDD   cap_cmim w=80u l=80u
+xcc   SHZ   VDD   cap_cmim w=80u l=80u
+xrz   SHIFT SHZ   VSS   rppd w=1u l=20u b=0
 
 * ------------------------------------------------------------------------------
 * Input common-mode loop

@@ -49,9 +49,9 @@ finding are filled in as the issue that owns it lands.
      - twotone at slow_hot with tones from -40 to -20 dBm, 3:1 slope and
        the swing at Y.
      - in part. The P3 path of Q7 replaced N3. ``make gm-cell`` gives an
-       IM3 slope of 3.06 and IIP3 of 9.33 dBm at slow_hot, and at least
+       IM3 slope of 3.06 and IIP3 of 9.35 dBm at slow_hot, and at least
        0.134 V of Vds - Vdsat on every device over the -20 dBm window.
-       The mixer OIP3 estimate is 10.38 dBm there, under the issue's +11
+       The mixer OIP3 estimate is 10.40 dBm there, under the issue's +11
        dBm target (gm_cell datasheet, section 9).
    * - R3
      - halved_degeneration can fail no row
@@ -91,7 +91,11 @@ finding are filled in as the issue that owns it lands.
        counted inside the quad current.
      - twotone idd_ma at fast_cold on the schematic, and an .op table of
        branch currents.
-     - open, bias not built
+     - in part. The bias cell's constant-gm core with rppd gives 25.20,
+       25.30 and 27.34 uA at tt, slow_hot and fast_cold, and the mixer
+       schematic draws 25.69, 25.64 and 28.00 mA at rest, and 28.32 mA
+       at fast_cold with -3 dBm of LO (mixer datasheet, sections 4 and
+       5, from ``make mixer``). The twotone idd_ma is open.
    * - R7
      - LO buffer bias contradicts the quad
      - Emitters above 1.9 V put the on device at Vce -0.28 V with the
@@ -101,7 +105,11 @@ finding are filled in as the issue that owns it lands.
        emitters near 1.15 V, base bias tracking VDD.
      - .op of Vce and Vbc of every npn13G2 at tt and fast_cold, and the
        swing bench.
-     - open, lo_buffer not built
+     - met on the schematic but for the swing bench. R_CM sets the high
+       collector at VDD - 0.57 V, and the op bench gives a buffer Vce of
+       1.045 to 1.091 V and Vbc of -0.18 V or less at rest. With -6 to 0
+       dBm of LO the buffer's Vce stays within 0.549 and 1.317 V at the
+       three corners (mixer datasheet, section 5).
    * - R8
      - Quad on devices saturate
      - The budget left out the LO peak. On devices sit at Vce 0.43 V at
@@ -110,7 +118,9 @@ finding are filled in as the issue that owns it lands.
      - V_C - V_E - V_LO - v_out at least 0.45 V at slow_hot and full
        swing, R_L near 100 ohm, 0.25 V LO drive.
      - swing bench at slow_hot printing the smallest quad Vce.
-     - open, swing bench not built
+     - in part. With the LO alone the least quad Vce is 0.859 V at
+       slow_hot (lo_drive, mixer datasheet, section 5). The swing bench
+       is open.
    * - R9
      - CI cannot end within 60 minutes
      - At 2 ps and 220 ns an extracted twotone run takes about 12
@@ -145,9 +155,11 @@ finding are filled in as the issue that owns it lands.
        3 mA.
      - npn_device refuses another le or we, and an .op check of Ic / Nx
        on every npn13G2.
-     - in part. The primitive test refuses le 1.2 and 0.89 um and we
-       0.12 um, and the PCell body carries le 0.9u and we 0.07u
-       (section 5). The .op check comes with the mixer schematic.
+     - met on the schematic. The primitive test refuses le 1.2 and 0.89
+       um and we 0.12 um, and the PCell body carries le 0.9u and we
+       0.07u (section 5). The op bench prints Ic / Nx of every npn13G2,
+       at most 0.659 mA at fast_cold at rest (mixer datasheet, section
+       4).
 
 2 Cases of the second plan review
 =================================
@@ -194,7 +206,9 @@ buffer bases from a divider on VDD (plan section 1.1).
        and an input common-mode loop on the I_aux sinks holds X, so the
        current through R_F stays within 0.27 to 0.56 mA over it. The
        match, twotone and op benches run at both ends at three corners
-       (gm_cell datasheet, section 5). The mixer's benches are open.
+       (gm_cell datasheet, section 5). The mixer's match bench gives
+       -19.3 dB worst at both ends (mixer datasheet, section 6). The
+       mixer's twotone bench is open.
 
 3 Findings of the runs on the landed quad
 ========================================
@@ -219,7 +233,10 @@ Q6 and Q7 belong to the transconductor (section 4).
        of plan section 1.3.
      - op bench at the three corners and the swing bench, with the LO
        buffer and the mixer.
-     - open, LO buffer and mixer not built
+     - in part. V_E follows VDD through R_CM. With -6 to 0 dBm of LO,
+       VDD - V_E is 1.506 to 1.567 V at the three corners, and the
+       largest quad Vce with the LO alone is 1.326 V at fast_cold
+       (lo_drive, mixer datasheet, section 5). The swing bench is open.
    * - Q2
      - The quad's EP and EN wiring differed by 1.7 fF to VSS, and the
        extracted quad leaked LO with no device mismatch.
@@ -283,7 +300,7 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
        common-mode loop on the I_aux sinks, and 5 mA tails.
      - gm_op, gm_noise and gm_twotone at three corners. P3 carries 2.691
        to 2.750 mA, the cell and tails draw 21.96, 22.02 and 22.62 mA,
-       the least tail at -20 dBm is 2.12 mA, and the noise figure is
+       the least tail at -20 dBm is 2.11 mA, and the noise figure is
        6.35 dB with P3 and 9.78 dB with its gates held at slow_hot.
      - met on the schematic but for the OIP3 estimate at slow_hot (R2)
    * - C1
@@ -293,7 +310,20 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
      - gm_op at three corners. The current through R_F is 0.456, 0.317
        and 0.560 mA at tt, slow_hot and fast_cold, and 0.27 to 0.56 mA
        over the common-mode range.
-     - met on the schematic. idd_ma of the mixer at fast_cold is open.
+     - met on the schematic. With the bias cell the op bench of the
+       mixer gives 0.457, 0.317 and 0.565 mA. idd_ma of the twotone at
+       fast_cold is open.
+   * - C2
+     - With V_E at VDD - 1.45 V and the buffer's emitters left at
+       1.15 V, the buffer's off device saw about 1.6 V at tt and 1.7 V
+       at fast_cold.
+     - The buffer's bases sit a constant drop below VDD, set by R_bias
+       and a reference-derived current, so its emitters follow VDD about
+       0.3 V under V_E.
+     - op and lo_drive at three corners. V_E lies 0.241 to 0.372 V over
+       the buffer's mean emitter, and the buffer's Vce stays within 0.549
+       and 1.317 V over -6 to 0 dBm of LO (mixer datasheet, section 5).
+     - met on the schematic. The swing bench is open.
    * - C3
      - S11 at slow_hot missed with wiring because R_in rises as Z_Y
        falls.
@@ -354,3 +384,34 @@ issue 11 printed.
      - mixer switching quad, npn13G2 Nx 4
      - 1046
      - 39.58
+
+6 Findings of the mixer schematic
+=================================
+
+The start-up runs of the mixer schematic gave the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 25 20
+
+   * - No.
+     - Finding
+     - Fix
+     - Test or run
+     - State
+   * - M1
+     - The gm_cell's level-shift loop rang after a disturbance. In the
+       startup bench with P3's current saved, P3 swung from 0.25 to 5.05
+       mA over 1.5 to 3 us at tt against its 2.745 mA at rest, with a
+       period near 310 ns and about 20 % decay a cycle. The loop's 100 ns
+       input filters sat inside its crossover. The gm_twotone bench's
+       200 ns of settling was chosen while the loop rang, and has not
+       been tried shorter since.
+     - R_z of 5.3 kohm in series with the loop's 9.6 pF capacitor puts a
+       zero near 3 MHz.
+     - The same run with R_z held P3 within 2.667 and 2.773 mA over 1.5 to
+       3 us at tt and slow_hot, and within 2.984 and 3.028 mA at
+       fast_cold. The probe was an edited copy of the startup deck and is
+       not kept.
+     - met on the schematic. The gm_cell figures come from ``make
+       gm-cell`` after the change (gm_cell datasheet, section 6).

@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure_tests.py          tests of the two-tone and noise scripts
+# measure_tests.py          tests of the bench post-scripts
 # ==============================================================================
 import math
 import os
@@ -12,6 +12,7 @@ import numpy
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TWOTONE = os.path.join(ROOT, "benches", "twotone_fit.py")
 NOISE   = os.path.join(ROOT, "benches", "noise_figure.py")
+STARTUP = os.path.join(ROOT, "benches", "startup_check.py")
 
 F1           = 100e6
 F2           = 120e6
@@ -402,6 +403,126 @@ expect_refusal("noise_negative_noise", NOISE, folder, "not positive")
 
 expect_refusal("noise_no_log", NOISE, folder_for("noise_empty"), "cannot read")
 expect_refusal("noise_no_folder", NOISE, None, "no run folder")
+
+# ------------------------------------------------------------------------------
+# Start-up check
+# ------------------------------------------------------------------------------
+# The records ramp the supply from 0 to 3.3 V in 1 us and run to 3 us in
+# 10 ns steps, with a reference of 25 uA. A bump of +2 uA that decays from
+# the ramp's end gives 8 % there by hand.
+RAMP       = 1e-6
+REFERENCE  = 25.0
+START_TIME = numpy.linspace(0, 3e-6, 301)
+
+
+def startup_record(name, core, held=None, supply=None, idd=None, edit=None):
+    folder = folder_for(name)
+    held = numpy.full_like(START_TIME, REFERENCE) if held is None else held
+    supply = numpy.minimum(START_TIME / RAMP, 1) * 3.3 if supply is None else supply
+    idd = 20 + 30 * numpy.exp(-((START_TIME - 0.5e-6) / 0.1e-6) ** 2) if idd is None else idd
+    lines = ["time core held supply idd"]
+    for row in zip(START_TIME, core, held, supply, idd):
+        lines.append(" ".join("%.9e" % value for value in row))
+    if edit is not None:
+        lines = edit(lines)
+    with open(os.path.join(folder, "startup.dat"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    return folder
+
+
+def settling(bump_pct, at=RAMP, width=0.2e-6):
+    after = START_TIME >= at
+    core = numpy.where(START_TIME < RAMP, REFERENCE * START_TIME / RAMP, REFERENCE)
+    core = core + after * REFERENCE * bump_pct / 100 * numpy.exp(-(START_TIME - at) / width)
+    return core
+
+
+folder = startup_record("startup_hand", settling(8))
+expect_figures("startup_hand_case", STARTUP, folder, {
+    "startup_ramp_end_s":  (1e-6, 1e-9),
+    "startup_ref_op_ua":   (25.0, 1e-4),
+    "startup_error_pct":   (8.0, 1e-3),
+    "startup_error_at_s":  (1e-6, 1e-9),
+    "startup_idd_peak_ma": (50.0, 1e-3),
+    "startup_ok":          (1, 0),
+})
+expect_figures("startup_environment_folder", STARTUP, None,
+               {"startup_error_pct": (8.0, 1e-3)}, environment_folder=folder)
+
+folder = startup_record("startup_above_limit", settling(10.1))
+expect_figures("startup_just_above_limit", STARTUP, folder,
+               {"startup_error_pct": (10.1, 1e-3), "startup_ok": (0, 0)})
+
+folder = startup_record("startup_below_limit", settling(-9.9))
+expect_figures("startup_just_within_limit_low", STARTUP, folder,
+               {"startup_error_pct": (9.9, 1e-3), "startup_ok": (1, 0)})
+
+folder = startup_record("startup_low_past_limit", settling(-10.1))
+expect_figures("startup_just_past_limit_low", STARTUP, folder,
+               {"startup_error_pct": (10.1, 1e-3), "startup_ok": (0, 0)})
+
+# The worst deviation is found whichever sign and place it has
+early = settling(0) + (START_TIME == 1.2e-6) * 0.11 * REFERENCE \
+                    - (START_TIME == 2e-6) * 0.05 * REFERENCE
+folder = startup_record("startup_worst_first", early)
+expect_figures("startup_worst_first", STARTUP, folder,
+               {"startup_error_pct": (11.0, 1e-3), "startup_error_at_s": (1.2e-6, 1e-9)})
+
+late = settling(0) + (START_TIME == 1.2e-6) * 0.05 * REFERENCE \
+                   - (START_TIME == 2.5e-6) * 0.11 * REFERENCE
+folder = startup_record("startup_worst_last", late)
+expect_figures("startup_worst_last", STARTUP, folder,
+               {"startup_error_pct": (11.0, 1e-3), "startup_error_at_s": (2.5e-6, 1e-9)})
+
+# A deviation during the ramp is not judged
+during = settling(0) + (START_TIME == 0.5e-6) * 0.5 * REFERENCE
+folder = startup_record("startup_during_ramp", during)
+expect_figures("startup_deviation_during_ramp", STARTUP, folder,
+               {"startup_error_pct": (0.0, 1e-3), "startup_ok": (1, 0)})
+
+folder = startup_record("startup_no_column", settling(8),
+                        edit=lambda lines: [lines[0].replace("held", "kept")] + lines[1:])
+expect_refusal("startup_no_column", STARTUP, folder, "no column held")
+
+folder = startup_record("startup_garbled", settling(8),
+                        edit=lambda lines: lines[:50] + [lines[50].replace("e", "x", 1)] + lines[51:])
+expect_refusal("startup_garbled_row", STARTUP, folder, "not numeric")
+
+folder = startup_record("startup_short_row", settling(8),
+                        edit=lambda lines: lines[:50] + [" ".join(lines[50].split()[:4])] + lines[51:])
+expect_refusal("startup_short_row", STARTUP, folder, "fields for 5 columns")
+
+folder = startup_record("startup_not_finite", settling(8),
+                        edit=lambda lines: lines[:50] + [lines[50].rsplit(" ", 1)[0] + " nan"] + lines[51:])
+expect_refusal("startup_not_finite", STARTUP, folder, "not finite")
+
+folder = startup_record("startup_empty", settling(8), edit=lambda lines: [])
+expect_refusal("startup_empty", STARTUP, folder, "is empty")
+
+folder = startup_record("startup_time_back", settling(8),
+                        edit=lambda lines: lines[:3] + [lines[4], lines[3]] + lines[5:])
+expect_refusal("startup_time_back", STARTUP, folder, "does not rise")
+
+varying = numpy.full_like(START_TIME, REFERENCE)
+varying[-1] = 26.0
+folder = startup_record("startup_two_references", settling(8), held=varying)
+expect_refusal("startup_two_references", STARTUP, folder, "more than one")
+
+folder = startup_record("startup_zero_reference", settling(8),
+                        held=numpy.zeros_like(START_TIME))
+expect_refusal("startup_zero_reference", STARTUP, folder, "not positive")
+
+folder = startup_record("startup_ramp_to_end", settling(8),
+                        supply=START_TIME / START_TIME[-1] * 3.3)
+expect_refusal("startup_run_ends_at_ramp_end", STARTUP, folder, "ends where")
+
+dip = numpy.minimum(START_TIME / RAMP, 1) * 3.3
+dip[200] = 3.0
+folder = startup_record("startup_supply_dips", settling(8), supply=dip)
+expect_refusal("startup_supply_leaves", STARTUP, folder, "leaves its last value")
+
+expect_refusal("startup_no_record", STARTUP, folder_for("startup_none"), "cannot read")
+expect_refusal("startup_no_folder", STARTUP, None, "no run folder")
 
 scratch_folder.cleanup()
 print("measure: %d passed, %d failed" % (passed, failed))

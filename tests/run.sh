@@ -154,6 +154,68 @@ else
 fi
 
 # ------------------------------------------------------------------------------
+# Mixer op and LO drive benches
+# ------------------------------------------------------------------------------
+# The benches run on a stand-in mixer whose npn13G2 nodes are forced, with
+# the kit's typical models. The two orders of each case put the least and
+# greatest Vce and Vbc on other devices, and the figures are by hand from
+# the levels in the case files.
+standin_case() {
+    local name=$1 run=$scratch/$1
+    mkdir -p "$run"
+    cp "$kit/libs.tech/ngspice/.spiceinit" "$run/"
+    printf '* %s on the stand-in mixer\n.lib %s mos_tt\n.lib %s hbt_typ\n.temp 27\n.include %s\n' \
+        "$name" "$kit/libs.tech/ngspice/models/cornerMOShv.lib" \
+        "$kit/libs.tech/ngspice/models/cornerHBT.lib" "$PWD/tests/cases/$name.sp" > "$run/run.sp"
+    (cd "$run" && PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2 ngspice -b run.sp) \
+        > "$scratch/$name.log" 2>&1
+}
+
+standin_figure() {
+    local name=$1 figure_name=$2 expect=$3 tolerance=$4 value
+    value=$(figure "$name" "$figure_name")
+    if within "$value" "$expect" "$tolerance"; then
+        report pass "${name}_$figure_name"
+    else
+        report fail "${name}_$figure_name" "got '$value', expected $expect within $tolerance"
+    fi
+}
+
+for order in a b; do
+    standin_case op_order_$order
+    standin_figure op_order_$order idd_ma             10    1e-4
+    standin_figure op_order_$order npn_vce_min_quad_v 1.10  1e-4
+    standin_figure op_order_$order npn_vce_min_lo_v   1.05  1e-4
+    standin_figure op_order_$order npn_vce_max_v      1.25  1e-4
+    standin_figure op_order_$order npn_vbc_max_v      -0.20 1e-4
+    largest=$(awk '$1 ~ /_ic_per_nx_ma$/ && $1 !~ /^npn_/ {if ($3 > m) m = $3} END {print m}' \
+              "$scratch/op_order_$order.log")
+    standin_figure op_order_$order npn_ic_per_nx_max_ma "$largest" 1e-9
+
+    standin_case lo_drive_order_$order
+    standin_figure lo_drive_order_$order lo_drive_v         0.25  1e-4
+    standin_figure lo_drive_order_$order npn_vce_min_quad_v 1.10  1e-4
+    standin_figure lo_drive_order_$order npn_vce_max_quad_v 1.25  1e-4
+    standin_figure lo_drive_order_$order npn_vce_min_lo_v   0.80  1e-4
+    standin_figure lo_drive_order_$order npn_vce_max_lo_v   1.35  1e-4
+    standin_figure lo_drive_order_$order npn_vbc_max_v      0.05  1e-4
+    standin_figure lo_drive_order_$order idd_ma             10    1e-4
+done
+standin_figure op_order_a v_e_below_vdd 1.70 1e-4
+standin_figure op_order_b v_e_below_vdd 1.60 1e-4
+standin_figure lo_drive_order_a v_lo_emitter_below_e 0.20 1e-4
+standin_figure lo_drive_order_b v_lo_emitter_below_e 0.30 1e-4
+
+for bench in op lo_drive; do
+    standin_case ${bench}_no_buffer
+    if [ -z "$(figure ${bench}_no_buffer npn_vce_min_lo_v)" ]; then
+        report pass ${bench}_no_buffer_gives_no_figure
+    else
+        report fail ${bench}_no_buffer_gives_no_figure "a buffer figure was printed without a buffer"
+    fi
+done
+
+# ------------------------------------------------------------------------------
 # Measurement scripts
 # ------------------------------------------------------------------------------
 python3 tests/measure_tests.py > "$scratch/measure.log" 2>&1

@@ -1,0 +1,98 @@
+# ==============================================================================
+# startup_check.py          reference current after the supply ramp
+# ==============================================================================
+import math
+import os
+
+import numpy
+
+from post_common import Parser, fail, run_folder
+
+COLUMNS   = ("time", "core", "held", "supply", "idd")
+LIMIT_PCT = 10.0
+SETTLED   = 1e-3
+
+
+# ------------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------------
+parser = Parser(prog="startup_check.py")
+parser.add_argument("folder", nargs="?")
+arguments = parser.parse_args()
+
+folder = run_folder(arguments.folder)
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+name = os.path.join(folder, "startup.dat")
+try:
+    with open(name, errors="replace") as stream:
+        lines = [(number, line.split()) for number, line in enumerate(stream, 1)]
+except OSError as error:
+    fail("cannot read %s: %s" % (name, error.strerror))
+
+lines = [(number, fields) for number, fields in lines if fields]
+if not lines:
+    fail("startup.dat is empty")
+
+header = lines[0][1]
+for column in COLUMNS:
+    if column not in header:
+        fail("startup.dat has no column %s" % column)
+if len(lines) < 3:
+    fail("startup.dat holds fewer than two rows")
+
+values = numpy.empty((len(lines) - 1, len(header)))
+for row, (number, fields) in enumerate(lines[1:]):
+    if len(fields) != len(header):
+        fail("startup.dat line %d has %d fields for %d columns" % (number, len(fields), len(header)))
+    try:
+        values[row] = [float(field) for field in fields]
+    except ValueError:
+        fail("startup.dat line %d is not numeric" % number)
+if not numpy.isfinite(values).all():
+    fail("startup.dat holds a value that is not finite")
+
+record = {column: values[:, header.index(column)] for column in COLUMNS}
+time = record["time"]
+if numpy.any(numpy.diff(time) <= 0):
+    fail("startup.dat has a time that does not rise")
+
+# ------------------------------------------------------------------------------
+# Ramp end and deviation
+# ------------------------------------------------------------------------------
+# The ramp ends where the supply first comes within 0.1 % of its last value,
+# and the run must go on past that point.
+held = record["held"]
+if numpy.max(held) != numpy.min(held):
+    fail("startup.dat gives more than one operating-point value")
+reference = held[0]
+if reference <= 0:
+    fail("operating-point reference current of %g uA is not positive" % reference)
+
+supply = record["supply"]
+final = supply[-1]
+if final <= 0:
+    fail("supply ends at %g V, not above 0" % final)
+reached = numpy.nonzero(numpy.abs(supply - final) <= SETTLED * final)[0]
+start = reached[0]
+if start == len(time) - 1:
+    fail("the run ends where the supply ramp ends, at %g s" % time[start])
+if numpy.any(numpy.abs(supply[start:] - final) > SETTLED * final):
+    fail("the supply leaves its last value after %g s" % time[start])
+
+core = record["core"][start:]
+deviation = numpy.abs(core - reference) / reference * 100
+worst = int(numpy.argmax(deviation))
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+print("startup_ramp_end_s = %.4g" % time[start])
+print("startup_ref_op_ua = %.4f" % reference)
+print("startup_ref_end_ua = %.4f" % core[-1])
+print("startup_error_pct = %.4f" % deviation[worst])
+print("startup_error_at_s = %.4g" % time[start + worst])
+print("startup_idd_peak_ma = %.4f" % numpy.max(record["idd"]))
+print("startup_ok = %d" % (deviation[worst] <= LIMIT_PCT))

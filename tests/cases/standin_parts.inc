@@ -1,0 +1,46 @@
+* ==============================================================================
+* standin_parts.inc          stand-in sub-cells of the mixer
+* ==============================================================================
+
+.subckt standin_quad OUTP OUTN LOP LON EP EN VSS
+xq1   OUTP  LOP   EP    VSS   npn13G2 Nx=4 le=0.9u we=0.07u
+xq2   OUTN  LON   EP    VSS   npn13G2 Nx=4 le=0.9u we=0.07u
+xq3   OUTP  LON   EN    VSS   npn13G2 Nx=4 le=0.9u we=0.07u
+xq4   OUTN  LOP   EN    VSS   npn13G2 Nx=4 le=0.9u we=0.07u
+.ends standin_quad
+
+.subckt standin_lo QP QN VDD VSS
+xq1   QN    BP    EB    VSS   npn13G2 Nx=3 le=0.9u we=0.07u
+xq2   QP    BN    EB    VSS   npn13G2 Nx=3 le=0.9u we=0.07u
+veb   EB    VSS   {lo_e}
+vbp   BP    VSS   {lo_bp}
+vbn   BN    VSS   {lo_bn}
+vcm   CM    VSS   3.0
+xnt   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+.ends standin_lo
+
+.subckt standin_gm VDD VSS
+xhp   VDD   VSS   standin_half
+xeat  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xnrp  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+.ends standin_gm
+
+.subckt standin_half VDD VSS
+xn1   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xaux  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xn2   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xp1   VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+xish  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+xp3   VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+.ends standin_half
+
+.subckt standin_bias VDD VSS
+xna   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xnb   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xno1  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xno2  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xsu   VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+xpo1  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+xpo2  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+xpo3  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+.ends standin_bias

@@ -8,7 +8,8 @@ resistive load. The npn13G2 bodies are drawn by the kit's SG13_dev PCell
 through KLayout, and everything around them is drawn by Magic Tcl. This
 release carries the switching quad and the primitives npn_device,
 guard_ring and npn_quad, each with a test cell, through DRC, LVS and
-extraction, and the transconductor's schematic with its benches.
+extraction, the transconductor's schematic with its benches, and the
+mixer's schematic with its LO buffer, load, bias and decap cells.
 
 ## 1 Set-up
 
@@ -20,7 +21,10 @@ make signoff
 make test
 ```
 
-CI runs both through `bash .ci/run` on a clean clone. The transconductor's
+CI runs both through `bash .ci/run` on a clean clone, and between them
+`make mixer`, which runs the mixer schematic's operating-point, start-up,
+match and LO drive benches at the three corners and fails if the
+reference does not return after the supply ramp. The transconductor's
 benches run outside CI on its schematic at the three corners with `make
 gm-cell`, which prints the figures of its datasheet.
 
@@ -57,5 +61,5 @@ while any row of signoff/pending stands.
 | cells/ | hand-written SPICE schematics |
 | benches/ | ngspice benches that signoff runs, with their post-scripts |
 | studies/ | decks run outside CI by `make studies` |
-| doc/ | primitives, transconductor datasheet and design review |
+| doc/ | primitives, transconductor and mixer datasheets, design review |
 | tests/ | tests of the primitives, the PCell script, the benches and their post-scripts |
