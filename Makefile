@@ -96,56 +96,51 @@ study-quad-routes:
 	done
 
 # ------------------------------------------------------------------------------
-# Transconductor benches on the schematic
+# Benches on the schematic
 # ------------------------------------------------------------------------------
-# The match, two-tone and operating-point benches also run with the port's
-# centre tied at both ends of the stated baseband common-mode range.
-GM_BENCHES := gm_match gm_op gm_noise gm_twotone
-GM_ENDS    := gm_match gm_twotone gm_op
-GM_RANGE   := 0.92 1.00
-
-gm-cell:
+# run_cases runs each case of $(1), a bench and an optional --at setting
+# written as bench:setting, at every corner, and prints the figures whose
+# lines match $(2). The bench named in $(3) must also print $(3)_ok = 1.
+define run_cases
 	@set -e; for corner in $(CORNERS); do \
-	    for case in $(GM_BENCHES:%=%:) $(foreach level,$(GM_RANGE),$(GM_ENDS:%=%:$(level))); do \
-	        bench=$${case%%:*}; level=$${case#*:}; \
-	        signoff sim signoff/mixer.toml $$bench --corner $$corner --schematic \
-	            $${level:+--at port_cm=$$level} > /dev/null; \
-	        run=$$(ls -td build/signoff/mixer.sim.$$bench/spec/$$bench/$$corner* | head -n 1); \
-	        figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null \
-	                   | grep -E '^gm_[a-z0-9_]+ +=' | grep -v '_margin_x' \
-	                   | sed -E 's/^(gm_[a-z0-9_]+) += +([^ ]+).*/\1=\2/'); \
-	        test -n "$$figures" || { echo "$$bench $$corner: no figures in $$run"; exit 1; }; \
-	        echo "$$bench $$corner $${level:+port_cm=$$level}:" $$figures; \
-	    done; \
-	done
-
-# ------------------------------------------------------------------------------
-# Mixer benches on the schematic
-# ------------------------------------------------------------------------------
-# The match bench runs in signoff with the port floating, and here also with
-# its centre tied at both ends of the baseband common-mode range. The LO
-# drive bench runs at both ends of the stated LO range and at its middle.
-# Each corner's start-up run must leave the reference within its limit.
-LO_RANGE    := -6 -3 0
-MIXER_CASES := op: startup: $(GM_RANGE:%=match:port_cm=%) $(LO_RANGE:%=lo_drive:lo_dbm=%)
-
-mixer:
-	@set -e; for corner in $(CORNERS); do \
-	    for case in $(MIXER_CASES); do \
+	    for case in $(1); do \
 	        bench=$${case%%:*}; setting=$${case#*:}; \
 	        signoff sim signoff/mixer.toml $$bench --corner $$corner --schematic \
 	            $${setting:+--at $$setting} > /dev/null; \
 	        run=$$(ls -td build/signoff/mixer.sim.$$bench/spec/$$bench/$$corner* | head -n 1); \
 	        figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null \
-	                   | grep -E '^[a-z][a-z0-9_]* += +[-0-9.]' \
+	                   | grep -E '^$(2)' | grep -v '_margin_x' \
 	                   | sed -E 's/^([a-z0-9_]+) += +([^ ]+).*/\1=\2/'); \
 	        test -n "$$figures" || { echo "$$bench $$corner: no figures in $$run"; exit 1; }; \
 	        echo "$$bench $$corner $$setting:" $$figures; \
-	        if [ $$bench = startup ] && ! grep -qx 'startup_ok = 1' $$run/post.log; then \
-	            echo "startup $$corner: the reference did not return within its limit"; exit 1; \
+	        if [ "$$bench" = "$(3)" ] && ! grep -qx '$(3)_ok = 1' $$run/post.log; then \
+	            echo "$$bench $$corner: $(3)_ok is not 1"; exit 1; \
 	        fi; \
 	    done; \
 	done
+endef
+
+# The transconductor's match, two-tone and operating-point benches also run
+# with the port's centre tied at both ends of the stated baseband
+# common-mode range.
+GM_BENCHES := gm_match gm_op gm_noise gm_twotone
+GM_ENDS    := gm_match gm_twotone gm_op
+GM_RANGE   := 0.92 1.00
+GM_CASES   := $(GM_BENCHES:%=%:) $(foreach level,$(GM_RANGE),$(GM_ENDS:%=%:port_cm=$(level)))
+
+gm-cell:
+	$(call run_cases,$(GM_CASES),gm_[a-z0-9_]+ +=,)
+
+# The mixer's match bench runs in signoff with the port floating, and here
+# also with its centre tied at both ends of the baseband common-mode range.
+# The LO drive bench runs at both ends of the stated LO range and at its
+# middle. Each corner's start-up run must leave the reference within its
+# limit.
+LO_RANGE    := -6 -3 0
+MIXER_CASES := op: startup: $(GM_RANGE:%=match:port_cm=%) $(LO_RANGE:%=lo_drive:lo_dbm=%)
+
+mixer:
+	$(call run_cases,$(MIXER_CASES),[a-z][a-z0-9_]* += +[-0-9.],startup)
 
 # ------------------------------------------------------------------------------
 # Tests

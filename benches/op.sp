@@ -29,6 +29,8 @@ let idd = -i(vdd) * 1e3
 echo "idd_ma = $&idd"
 
 * Transconductor, XP half and shared loops
+* R_F carries what P1 and the shift source feed into node Y and N1 does not
+* drain.
 let gm_n1     = @n.xdut.xgm.xhp.xn1.nsg13_hv_nmos[ids] * 1e3
 let gm_p1     = abs(@n.xdut.xgm.xhp.xp1.nsg13_hv_pmos[ids]) * 1e3
 let gm_shift  = abs(@n.xdut.xgm.xhp.xish.nsg13_hv_pmos[ids]) * 1e3

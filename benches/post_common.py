@@ -5,6 +5,8 @@ import argparse
 import os
 import sys
 
+import numpy
+
 PROGRAM = os.path.splitext(os.path.basename(sys.argv[0]))[0]
 
 
@@ -27,3 +29,37 @@ def run_folder(argument):
     if not os.path.isdir(folder):
         fail("run folder %s does not exist" % folder)
     return folder
+
+
+def read_record(folder, name, columns):
+    # A wrdata record: a header of vector names, then rows of numbers.
+    try:
+        with open(os.path.join(folder, name), errors="replace") as stream:
+            lines = [(number, line.split()) for number, line in enumerate(stream, 1)]
+    except OSError as error:
+        fail("cannot read %s: %s" % (name, error.strerror))
+
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        fail("%s is empty" % name)
+
+    header = lines[0][1]
+    for column in columns:
+        if column not in header:
+            fail("%s has no column %s" % (name, column))
+    if len(lines) < 3:
+        fail("%s holds fewer than two rows" % name)
+
+    values = numpy.empty((len(lines) - 1, len(header)))
+    for row, (number, fields) in enumerate(lines[1:]):
+        if len(fields) != len(header):
+            fail("%s line %d has %d fields for %d columns"
+                 % (name, number, len(fields), len(header)))
+        try:
+            values[row] = [float(field) for field in fields]
+        except ValueError:
+            fail("%s line %d is not numeric" % (name, number))
+    if not numpy.isfinite(values).all():
+        fail("%s holds a value that is not finite" % name)
+
+    return {column: values[:, header.index(column)] for column in columns}

@@ -1,12 +1,9 @@
 # ==============================================================================
 # startup_check.py          reference current after the supply ramp
 # ==============================================================================
-import math
-import os
-
 import numpy
 
-from post_common import Parser, fail, run_folder
+from post_common import Parser, fail, read_record, run_folder
 
 COLUMNS   = ("time", "core", "held", "supply", "idd")
 LIMIT_PCT = 10.0
@@ -25,36 +22,7 @@ folder = run_folder(arguments.folder)
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
-name = os.path.join(folder, "startup.dat")
-try:
-    with open(name, errors="replace") as stream:
-        lines = [(number, line.split()) for number, line in enumerate(stream, 1)]
-except OSError as error:
-    fail("cannot read %s: %s" % (name, error.strerror))
-
-lines = [(number, fields) for number, fields in lines if fields]
-if not lines:
-    fail("startup.dat is empty")
-
-header = lines[0][1]
-for column in COLUMNS:
-    if column not in header:
-        fail("startup.dat has no column %s" % column)
-if len(lines) < 3:
-    fail("startup.dat holds fewer than two rows")
-
-values = numpy.empty((len(lines) - 1, len(header)))
-for row, (number, fields) in enumerate(lines[1:]):
-    if len(fields) != len(header):
-        fail("startup.dat line %d has %d fields for %d columns" % (number, len(fields), len(header)))
-    try:
-        values[row] = [float(field) for field in fields]
-    except ValueError:
-        fail("startup.dat line %d is not numeric" % number)
-if not numpy.isfinite(values).all():
-    fail("startup.dat holds a value that is not finite")
-
-record = {column: values[:, header.index(column)] for column in COLUMNS}
+record = read_record(folder, "startup.dat", COLUMNS)
 time = record["time"]
 if numpy.any(numpy.diff(time) <= 0):
     fail("startup.dat has a time that does not rise")

@@ -7,7 +7,7 @@ import re
 
 import numpy
 
-from post_common import Parser, fail, run_folder
+from post_common import Parser, fail, read_record, run_folder
 
 COLUMNS          = ("time", "iout", "vin")
 PORT_OHM         = 50.0
@@ -91,44 +91,11 @@ if arguments.design not in files:
     fail("no tones file for the design level %g dBm in %s" % (arguments.design, folder))
 
 
-def read_record(name):
-    try:
-        with open(os.path.join(folder, name), errors="replace") as stream:
-            lines = [(number, line.split()) for number, line in enumerate(stream, 1)]
-    except OSError as error:
-        fail("cannot read %s: %s" % (name, error.strerror))
-
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        fail("%s is empty" % name)
-
-    header = lines[0][1]
-    for column in COLUMNS:
-        if column not in header:
-            fail("%s has no column %s" % (name, column))
-    if len(lines) < 3:
-        fail("%s holds fewer than two rows" % name)
-
-    values = numpy.empty((len(lines) - 1, len(header)))
-    for row, (number, fields) in enumerate(lines[1:]):
-        if len(fields) != len(header):
-            fail("%s line %d has %d fields for %d columns"
-                 % (name, number, len(fields), len(header)))
-        try:
-            values[row] = [float(field) for field in fields]
-        except ValueError:
-            fail("%s line %d is not numeric" % (name, number))
-    if not numpy.isfinite(values).all():
-        fail("%s holds a value that is not finite" % name)
-
-    return {column: values[:, header.index(column)] for column in COLUMNS}
-
-
 # ------------------------------------------------------------------------------
 # Spectra
 # ------------------------------------------------------------------------------
 def measure(name):
-    record = read_record(name)
+    record = read_record(folder, name, COLUMNS)
     time = record["time"]
 
     # wrdata prints nine significant figures, so the steps are held to 1 % of
