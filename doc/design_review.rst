@@ -340,7 +340,8 @@ The layouts were built by ``make layout`` and judged by ``signoff run
 signoff/mixer.toml`` on a clean clone with an empty HOME, which ended in
 SIGNOFF OPEN with drc, lvs and pex passing on every drawn cell. The table
 below gives the wall time of ``.ci/run`` at each landing, on the 8-core
-development machine.
+development machine. From issue 13 the whole run also holds ``make
+mixer``, which took 131 s of the 209 s.
 
 .. list-table::
    :header-rows: 1
@@ -357,6 +358,9 @@ development machine.
    * - transconductor schematic and benches (issue 12)
      - 17
      - 52
+   * - mixer schematic and its benches (issue 13)
+     - 20
+     - 209
 
 The areas and wiring capacitances below are the ones that the run of
 issue 11 printed.
