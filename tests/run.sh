@@ -129,10 +129,8 @@ within() {
         'BEGIN {exit !(value != "" && value - expect <= tolerance && expect - value <= tolerance)}'
 }
 
-bench_case() {
-    local name=$1 figure_name=$2 expect=$3 tolerance=$4
-    (cd tests/cases && ngspice -b "$name.sp") > "$scratch/$name.log" 2>&1
-    local value
+expect_figure() {
+    local name=$1 figure_name=$2 expect=$3 tolerance=$4 value
     value=$(figure "$name" "$figure_name")
     if within "$value" "$expect" "$tolerance"; then
         report pass "${name}_$figure_name"
@@ -141,17 +139,27 @@ bench_case() {
     fi
 }
 
+expect_no_figure() {
+    local name=$1 figure_name=$2 missing=$3
+    if [ -z "$(figure "$name" "$figure_name")" ]; then
+        report pass "${name}_gives_no_figure"
+    else
+        report fail "${name}_gives_no_figure" "a figure was printed without $missing"
+    fi
+}
+
+bench_case() {
+    (cd tests/cases && ngspice -b "$1.sp") > "$scratch/$1.log" 2>&1
+    expect_figure "$@"
+}
+
 bench_case quad_balanced   quad_usb_v    0.11459 0.0013
 bench_case quad_balanced   quad_leak_dbc -200    100
 bench_case quad_tail_plus  quad_leak_dbc -40.00  0.1
 bench_case quad_tail_minus quad_leak_dbc -40.00  0.1
 
 (cd tests/cases && ngspice -b quad_missing.sp) > "$scratch/quad_missing.log" 2>&1
-if [ -z "$(figure quad_missing quad_leak_dbc)" ]; then
-    report pass quad_missing_gives_no_figure
-else
-    report fail quad_missing_gives_no_figure "a figure was printed without a quad"
-fi
+expect_no_figure quad_missing quad_leak_dbc "a quad"
 
 # ------------------------------------------------------------------------------
 # Mixer op and LO drive benches
@@ -171,48 +179,34 @@ standin_case() {
         > "$scratch/$name.log" 2>&1
 }
 
-standin_figure() {
-    local name=$1 figure_name=$2 expect=$3 tolerance=$4 value
-    value=$(figure "$name" "$figure_name")
-    if within "$value" "$expect" "$tolerance"; then
-        report pass "${name}_$figure_name"
-    else
-        report fail "${name}_$figure_name" "got '$value', expected $expect within $tolerance"
-    fi
-}
-
 for order in a b; do
     standin_case op_order_$order
-    standin_figure op_order_$order idd_ma             10    1e-4
-    standin_figure op_order_$order npn_vce_min_quad_v 1.10  1e-4
-    standin_figure op_order_$order npn_vce_min_lo_v   1.05  1e-4
-    standin_figure op_order_$order npn_vce_max_v      1.25  1e-4
-    standin_figure op_order_$order npn_vbc_max_v      -0.20 1e-4
+    expect_figure op_order_$order idd_ma             10    1e-4
+    expect_figure op_order_$order npn_vce_min_quad_v 1.10  1e-4
+    expect_figure op_order_$order npn_vce_min_lo_v   1.05  1e-4
+    expect_figure op_order_$order npn_vce_max_v      1.25  1e-4
+    expect_figure op_order_$order npn_vbc_max_v      -0.20 1e-4
     largest=$(awk '$1 ~ /_ic_per_nx_ma$/ && $1 !~ /^npn_/ {if ($3 > m) m = $3} END {print m}' \
               "$scratch/op_order_$order.log")
-    standin_figure op_order_$order npn_ic_per_nx_max_ma "$largest" 1e-9
+    expect_figure op_order_$order npn_ic_per_nx_max_ma "$largest" 1e-9
 
     standin_case lo_drive_order_$order
-    standin_figure lo_drive_order_$order lo_drive_v         0.25  1e-4
-    standin_figure lo_drive_order_$order npn_vce_min_quad_v 1.10  1e-4
-    standin_figure lo_drive_order_$order npn_vce_max_quad_v 1.25  1e-4
-    standin_figure lo_drive_order_$order npn_vce_min_lo_v   0.80  1e-4
-    standin_figure lo_drive_order_$order npn_vce_max_lo_v   1.35  1e-4
-    standin_figure lo_drive_order_$order npn_vbc_max_v      0.05  1e-4
-    standin_figure lo_drive_order_$order idd_ma             10    1e-4
+    expect_figure lo_drive_order_$order lo_drive_v         0.25  1e-4
+    expect_figure lo_drive_order_$order npn_vce_min_quad_v 1.10  1e-4
+    expect_figure lo_drive_order_$order npn_vce_max_quad_v 1.25  1e-4
+    expect_figure lo_drive_order_$order npn_vce_min_lo_v   0.80  1e-4
+    expect_figure lo_drive_order_$order npn_vce_max_lo_v   1.35  1e-4
+    expect_figure lo_drive_order_$order npn_vbc_max_v      0.05  1e-4
+    expect_figure lo_drive_order_$order idd_ma             10    1e-4
 done
-standin_figure op_order_a v_e_below_vdd 1.70 1e-4
-standin_figure op_order_b v_e_below_vdd 1.60 1e-4
-standin_figure lo_drive_order_a v_lo_emitter_below_e 0.20 1e-4
-standin_figure lo_drive_order_b v_lo_emitter_below_e 0.30 1e-4
+expect_figure op_order_a v_e_below_vdd 1.70 1e-4
+expect_figure op_order_b v_e_below_vdd 1.60 1e-4
+expect_figure lo_drive_order_a v_lo_emitter_below_e 0.20 1e-4
+expect_figure lo_drive_order_b v_lo_emitter_below_e 0.30 1e-4
 
 for bench in op lo_drive; do
     standin_case ${bench}_no_buffer
-    if [ -z "$(figure ${bench}_no_buffer npn_vce_min_lo_v)" ]; then
-        report pass ${bench}_no_buffer_gives_no_figure
-    else
-        report fail ${bench}_no_buffer_gives_no_figure "a buffer figure was printed without a buffer"
-    fi
+    expect_no_figure ${bench}_no_buffer npn_vce_min_lo_v "a buffer"
 done
 
 # ------------------------------------------------------------------------------
