@@ -357,9 +357,9 @@ available and, in brackets, the least and greatest over -6, -3 and 0 dBm.
      - 0.270
      -
    * - supply current, mean (mA)
-     - 25.97
-     - 25.88
-     - 28.32
+     - 25.97 (25.93, 26.00)
+     - 25.88 (25.85, 25.92)
+     - 28.32 (28.29, 28.35)
      - at most 28.5 at fast_cold
 
 The buffer's on device has its least Vce at the top of the LO range, where
@@ -501,7 +501,8 @@ The open items of the block are listed below.
 - The twotone, swing and feedthrough benches do not exist yet, so the
   conversion gain, OIP3, supply current with signal, vce_max and LO
   feedthrough rows are open. The supply with the LO applied and no signal
-  is 28.32 mA at fast_cold, 0.18 mA under the plan's 28.5 mA.
+  is 28.32 mA at fast_cold at -3 dBm and 28.35 mA at 0 dBm, 0.15 mA under
+  the plan's 28.5 mA.
 - The reference rises 8.5 % at fast_cold. A deeper weak-inversion core (W
   / L of 100 at 2 um) rose 6 % in a run of the core alone, at ten times
   the gate area, and was not taken.
