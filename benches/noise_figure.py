@@ -2,10 +2,8 @@
 # noise_figure.py          noise figures from the .noise run log
 # ==============================================================================
 import math
-import os
-import re
 
-from post_common import Parser, fail, run_folder
+from post_common import Parser, fail, read_log, run_folder
 
 BOLTZMANN   = 1.380649e-23
 REFERENCE_K = 290.0
@@ -26,32 +24,7 @@ folder = run_folder(arguments.folder)
 # ------------------------------------------------------------------------------
 # Run log
 # ------------------------------------------------------------------------------
-log = os.path.join(folder, "run.log")
-assignment = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
-
-values = {}
-try:
-    with open(log, errors="replace") as stream:
-        for number, line in enumerate(stream, 1):
-            match = assignment.fullmatch(line.rstrip("\r\n"))
-            if match is None or match.group(1) not in NAMES:
-                continue
-            name, text = match.group(1), match.group(2).strip()
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                fail("run.log line %d, value '%s' of %s does not parse" % (number, text, name))
-            if name in values and values[name] != value:
-                fail("run.log gives %s twice, as %g and %g" % (name, values[name], value))
-            values[name] = value
-except OSError as error:
-    fail("cannot read %s: %s" % (log, error.strerror))
-
-missing = [name for name in NAMES if name not in values]
-if missing:
-    fail("run.log has no line for " + ", ".join(missing))
+values = read_log(folder, NAMES)
 
 # ------------------------------------------------------------------------------
 # Noise factors

@@ -2,7 +2,9 @@
 # post_common.py          shared parts of the bench post-scripts
 # ==============================================================================
 import argparse
+import math
 import os
+import re
 import sys
 
 import numpy
@@ -63,3 +65,34 @@ def read_record(folder, name, columns):
         fail("%s holds a value that is not finite" % name)
 
     return {column: values[:, header.index(column)] for column in columns}
+
+
+def read_log(folder, names):
+    # Lines "name = number" of the deck's run.log, each name once.
+    log = os.path.join(folder, "run.log")
+    assignment = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
+
+    values = {}
+    try:
+        with open(log, errors="replace") as stream:
+            for number, line in enumerate(stream, 1):
+                match = assignment.fullmatch(line.rstrip("\r\n"))
+                if match is None or match.group(1) not in names:
+                    continue
+                name, text = match.group(1), match.group(2).strip()
+                try:
+                    value = float(text)
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    fail("run.log line %d, value '%s' of %s does not parse" % (number, text, name))
+                if name in values and values[name] != value:
+                    fail("run.log gives %s twice, as %g and %g" % (name, values[name], value))
+                values[name] = value
+    except OSError as error:
+        fail("cannot read %s: %s" % (log, error.strerror))
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        fail("run.log has no line for " + ", ".join(missing))
+    return values
