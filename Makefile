@@ -16,7 +16,8 @@ DEVICES      := 2 4
 
 export KLAYOUT_PATH
 
-.PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer
+.PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer \
+        mixer-twotone
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -141,6 +142,38 @@ MIXER_CASES := op: startup: $(GM_RANGE:%=match:port_cm=%) $(LO_RANGE:%=lo_drive:
 
 mixer:
 	$(call run_cases,$(MIXER_CASES),[a-z][a-z0-9_]* += +[-0-9.],startup)
+
+# ------------------------------------------------------------------------------
+# Two-tone forms outside CI
+# ------------------------------------------------------------------------------
+# The long form runs at every corner, the short form at both ends of the LO
+# range at every corner, at both ends of the baseband common-mode range at
+# tt and slow_hot, and over a level sweep at slow_hot. Rows that miss away
+# from the bench's own conditions are part of what these runs show, so
+# signoff's status is not taken, and each run must print its figures
+# instead.
+TWOTONE       := signoff sim signoff/mixer.toml twotone --schematic
+TWOTONE_LONG  := --at f2=105meg --at window=200n
+TWOTONE_LO    := --at lo_dbm=-6,0
+TWOTONE_ENDS  := --corner tt,slow_hot --at port_cm=0.92,1.00
+TWOTONE_SWEEP := --corner slow_hot --at level=-40,-35,-30,-25,-20,-15,-10
+
+# twotone_study runs the options $(3) as the study named $(1), which must
+# give $(2) runs with figures.
+define twotone_study
+	-$(TWOTONE) $(3) --out $(STUDIES)/twotone_$(1) > $(STUDIES)/twotone_$(1).txt
+	cat $(STUDIES)/twotone_$(1).txt
+	test $$(grep -c '^twotone .*: idd_ma=.* im3_dbc=' $(STUDIES)/twotone_$(1).txt) -eq $(2)
+endef
+
+mixer-twotone: | $(STUDIES)
+	$(call twotone_study,long,3,$(TWOTONE_LONG))
+	$(call twotone_study,lo,6,$(TWOTONE_LO))
+	$(call twotone_study,ends,4,$(TWOTONE_ENDS))
+	$(call twotone_study,sweep,7,$(TWOTONE_SWEEP))
+
+$(STUDIES):
+	mkdir -p $@
 
 # ------------------------------------------------------------------------------
 # Tests

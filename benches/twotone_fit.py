@@ -112,15 +112,17 @@ def measure(name):
     if 1 / (highest * step) < SAMPLES_PER_TURN:
         fail("%s has %.2f samples per period of %g Hz, fewer than %d"
              % (name, 1 / (highest * step), highest, SAMPLES_PER_TURN))
-    if len(time) < count:
-        fail("%s holds %d samples, shorter than the window of %d"
+    # linearize extrapolates the first sample of a record that starts after
+    # time 0, so the window begins at the second sample.
+    if len(time) < 1 + count:
+        fail("%s holds %d samples, shorter than the window of %d and a leading step"
              % (name, len(time), count))
 
     # The window's cycle count only tests the options. Tones off f1 or f2 in
     # the record show as a vin that does not repeat one window later, so that
     # is checked wherever the record runs past the window.
-    vin = record["vin"]
-    overlap = min(len(time) - count, count)
+    vin = record["vin"][1:]
+    overlap = min(len(vin) - count, count)
     if overlap > 0:
         drift = numpy.max(numpy.abs(vin[count:count + overlap] - vin[:overlap]))
         if drift > 0.01 * numpy.max(numpy.abs(vin[:count])):
@@ -129,7 +131,7 @@ def measure(name):
 
     spectra = {}
     for column in ("iout", "vin"):
-        signal = record[column][:count]
+        signal = record[column][1:1 + count]
         amplitude = 2 * numpy.abs(numpy.fft.rfft(signal)) / count
 
         # wrdata prints nine significant figures, so an amplitude under 1e-8

@@ -51,8 +51,12 @@ finding are filled in as the issue that owns it lands.
      - in part. The P3 path of Q7 replaced N3. ``make gm-cell`` gives an
        IM3 slope of 3.06 and IIP3 of 9.35 dBm at slow_hot, and at least
        0.134 V of Vds - Vdsat on every device over the -20 dBm window.
-       The mixer OIP3 estimate is 10.40 dBm there, under the issue's +11
-       dBm target (gm_cell datasheet, section 9).
+       The mixer's twotone gives OIP3 of 9.00 dBm at slow_hot, the
+       lowest over both sidebands, and 14.78 dBm on the upper sideband
+       (signoff run). ``make mixer-twotone`` sweeps the tones at
+       slow_hot, and the worst IM3 product rises 2.90 dB for each dB from
+       -25 to -15 dBm (mixer datasheet, section 7.3). The swing at Y in
+       the mixer is open.
    * - R3
      - halved_degeneration can fail no row
      - Without degeneration the fault halved R_F, which lowers Gm by 0.4
@@ -91,11 +95,12 @@ finding are filled in as the issue that owns it lands.
        counted inside the quad current.
      - twotone idd_ma at fast_cold on the schematic, and an .op table of
        branch currents.
-     - in part. The bias cell's constant-gm core with rppd gives 25.20,
-       25.30 and 27.34 uA at tt, slow_hot and fast_cold, and the mixer
-       schematic draws 25.69, 25.64 and 28.00 mA at rest, and 28.32 mA
-       at fast_cold with -3 dBm of LO (mixer datasheet, sections 4 and
-       5, from ``make mixer``). The twotone idd_ma is open.
+     - met on the schematic. The bias cell's constant-gm core with rppd
+       gives 25.20, 25.30 and 27.34 uA at tt, slow_hot and fast_cold.
+       The twotone's idd_ma is 25.90, 25.83 and 28.25 mA with LO and
+       tones applied (signoff run), and at most 28.28 mA at fast_cold
+       over the long form and the LO range (mixer datasheet, section 7).
+       The extracted netlist is open.
    * - R7
      - LO buffer bias contradicts the quad
      - Emitters above 1.9 V put the on device at Vce -0.28 V with the
@@ -130,8 +135,10 @@ finding are filled in as the issue that owns it lands.
        run before the top layout, a compute table in doc/.
      - timed short twotone on the first extracted gm_cell and quad, and
        the CI wall time of each landing.
-     - open. The layout-only runs of section 5 are the first entries of
-       the wall-time record.
+     - in part. One short twotone run on the mixer schematic at tt takes
+       51 s of wall time (section 5). The layout-only runs of section 5
+       are the first entries of the wall-time record. The timed extracted
+       run is open.
    * - R10
      - The match bench cannot measure DC and loads the bias
      - ac dec from 0 Hz is refused, and a 50 ohm port to ground pulls
@@ -311,8 +318,8 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
        and 0.560 mA at tt, slow_hot and fast_cold, and 0.27 to 0.56 mA
        over the common-mode range.
      - met on the schematic. With the bias cell the op bench of the
-       mixer gives 0.457, 0.317 and 0.565 mA. idd_ma of the twotone at
-       fast_cold is open.
+       mixer gives 0.457, 0.317 and 0.565 mA. The twotone's idd_ma is
+       28.25 mA at fast_cold.
    * - C2
      - With V_E at VDD - 1.45 V and the buffer's emitters left at
        1.15 V, the buffer's off device saw about 1.6 V at tt and 1.7 V
@@ -362,6 +369,24 @@ mixer``, which took 131 s of the 209 s.
      - 20
      - 209
 
+The table below gives the wall time of single bench runs on the mixer
+schematic, each in one ngspice thread on the same machine, from the
+``signoff sim`` runs of issue 14. The extracted netlist has not been
+timed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and form
+     - Steps of 2 ps
+     - Wall time (s)
+   * - twotone short form, one corner, run alone
+     - 30,100
+     - 51
+   * - twotone long form, three corners at once
+     - 105,100
+     - 170 to 184
+
 The areas and wiring capacitances below are the ones that the run of
 issue 11 printed.
 
@@ -392,7 +417,8 @@ issue 11 printed.
 6 Findings of the mixer schematic
 =================================
 
-The start-up runs of the mixer schematic gave the finding below.
+The start-up and two-tone runs of the mixer schematic gave the findings
+below.
 
 .. list-table::
    :header-rows: 1
@@ -419,3 +445,22 @@ The start-up runs of the mixer schematic gave the finding below.
        not kept.
      - met on the schematic. The gm_cell figures come from ``make
        gm-cell`` after the change (gm_cell datasheet, section 6).
+   * - M2
+     - The IM3 of the two sidebands differs by about 10 dB. At tt with -3
+       dBm of LO the upper sideband's worst product lies at -64.7 dBc and
+       the lower's at -53.7 dBc. The quad's emitters ripple at twice the
+       LO, 16.3 mV in common mode, and the tail current carries 4.06 uA at
+       twice the LO plus and minus the IM3 frequencies, as much as its
+       baseband IM3. The quad moves these onto both sidebands, where they
+       add to the baseband IM3 on one and take from it on the other. The
+       ripple grows as the switching slows, so at -6 dBm of LO the oip3
+       row misses, at 7.82 dBm at tt and 7.98 dBm at slow_hot.
+     - None taken. Capacitors of 1 to 4 pF from each emitter to VSS
+       damped the ripple, but the LO leak follows the EP and EN balance
+       (Q2). Faster edges at the quad's bases, from a larger buffer tail
+       with a smaller R_B, are the next change to try.
+     - twotone_fft.py takes the lowest intercept over both sidebands, so
+       the oip3 row sees the worse one. ``make mixer-twotone`` runs the
+       LO range. The emitter currents were seen in an edited copy of the
+       twotone deck, which is not kept (mixer datasheet, section 7.4).
+     - open. The oip3 row holds at -3 and 0 dBm of LO at every corner.

@@ -405,7 +405,262 @@ reference gives the gm_cell 9 % more current there than the ideal 50 uA of
 its own benches, which raised gm1 and took R_in from 45.3 to 42.2 ohm. S11
 holds with 9.5 dB to spare.
 
-7 Start-up
+7 Two-tone
+==========
+
+The twotone bench drives two tones of -20 dBm available each, at 100 and
+120 MHz, from the 100 ohm baseband port, and -3 dBm of LO at 5 GHz from a
+100 ohm source through the buffer's coupling capacitors. The RF pins
+drive the 100 ohm differential load. The tones start at their peaks from
+an operating point at zero, and the record runs 50 ns after 10 ns of
+settling at a 2 ps step. twotone_fft.py takes each tone's gain as its
+upper sideband at the RF pins over its voltage at the baseband pins, and
+gives the smaller as gain_db. Each IM3 product gives an intercept from
+the two tones of its own sideband, and oip3_dbm is the lowest of the four,
+because both sidebands leave the mixer. The upper sideband's own
+intercept is printed beside it as oip3_usb_dbm.
+
+7.1 Short form
+--------------
+
+The table below gives the short form at the three corners, from signoff
+run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - gain_db (dB)
+     - 2.43
+     - 1.63
+     - 3.12
+     - at least 0
+   * - oip3_dbm, lowest of both sidebands (dBm)
+     - 9.18
+     - 9.00
+     - 9.75
+     - at least 8
+   * - oip3_usb_dbm, upper sideband (dBm)
+     - 14.67
+     - 14.78
+     - 14.79
+     -
+   * - im3_dbc, worst product (dBc)
+     - -53.7
+     - -53.8
+     - -54.7
+     -
+   * - rf_tone_dbm, output per tone (dBm)
+     - -17.69
+     - -17.93
+     - -17.58
+     -
+   * - idd_ma, mean supply current (mA)
+     - 25.90
+     - 25.83
+     - 28.25
+     - at most 30
+
+The tone level is -20 dBm available per tone at every corner, and the
+bench prints it as tone_level_dbm.
+
+7.2 Long form, LO range and common-mode range
+---------------------------------------------
+
+``make mixer-twotone`` runs the long form, 100 and 105 MHz with a 200 ns
+window, at the three corners, and the short form at both ends of the LO
+range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - long form
+     - gain_db, oip3_dbm, idd_ma
+     - 2.44, 9.79, 25.92
+     - 1.65, 9.61, 25.84
+     - 3.13, 10.47, 28.28
+   * - long form
+     - oip3_usb_dbm
+     - 15.62
+     - 15.98
+     - 16.10
+   * - LO -6 dBm
+     - gain_db, oip3_dbm, idd_ma
+     - 2.47, 7.82, 25.88
+     - 1.64, 7.98, 25.80
+     - 3.18, 8.18, 28.23
+   * - LO 0 dBm
+     - gain_db, oip3_dbm, idd_ma
+     - 2.36, 10.67, 25.91
+     - 1.59, 10.02, 25.85
+     - 3.05, 11.77, 28.27
+
+At tt the two forms give gains 0.01 dB apart and supply currents 0.02 mA
+apart, but OIP3 0.61 dB apart, over the 0.5 dB that plan section 3.1
+allows. The upper sideband's intercepts lie 0.96 dB apart. IM3 depends on
+the tone spacing, 20 MHz in the short form and 5 MHz in the long. Two runs
+of the gm_cell alone at tt, with its emitters held at VDD - 1.45 V and 200
+ns of settling, gave the worst IM3 at -58.9 dBc with the short form's
+tones and -58.3 dBc with the long form's. The spacing thus also acts
+through the rest of the mixer, and that part has not been traced.
+
+At -6 dBm of LO the oip3 row misses, at 7.82 dBm at tt and 7.98 dBm at
+slow_hot. The rows hold at -3 and 0 dBm of LO at every corner.
+
+With the port's centre tied at both ends of the baseband common-mode
+range, the rows hold at tt and slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Centre
+     - tt: gain_db, oip3_dbm, idd_ma
+     - slow_hot: gain_db, oip3_dbm, idd_ma
+   * - 0.92 V
+     - 2.49, 9.39, 26.07
+     - 1.66, 9.15, 25.91
+   * - 1.00 V
+     - 2.51, 9.45, 26.16
+     - 1.69, 9.23, 26.05
+
+7.3 Level sweep
+---------------
+
+``make mixer-twotone`` runs the short form at slow_hot with tones from
+-40 to -10 dBm available. The table gives the output per tone, the worst
+IM3 product against its tone and the figures at each level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone (dBm)
+     - rf_tone_dbm (dBm)
+     - im3_dbc (dBc)
+     - oip3_dbm (dBm)
+     - gain_db (dB)
+   * - -40
+     - -37.92
+     - -83.55
+     - 3.86
+     - 1.69
+   * - -35
+     - -32.92
+     - -80.99
+     - 7.58
+     - 1.69
+   * - -30
+     - -27.92
+     - -72.79
+     - 8.48
+     - 1.68
+   * - -25
+     - -22.92
+     - -63.71
+     - 8.94
+     - 1.67
+   * - -20
+     - -17.93
+     - -53.85
+     - 9.00
+     - 1.63
+   * - -15
+     - -12.92
+     - -44.68
+     - 9.42
+     - 1.51
+   * - -10
+     - -8.63
+     - -23.92
+     - 3.39
+     - 0.41
+
+Around the stated level, from -25 to -15 dBm, the worst IM3 product
+rises 2.90 dB for each dB of tone. Below -30 dBm the products fall under
+-100 dBm and the slope flattens, to 1.5 between -40 and -35 dBm. There
+ngspice's default tolerances may set them rather than the circuit, and no
+run with tighter tolerances was made. At -10 dBm the gain has fallen by
+1.2 dB and IM3 rises 5 dB for each dB.
+
+7.4 Sidebands
+-------------
+
+The IM3 products of the two sidebands differ by about 10 dB, while their
+tones agree within 0.05 dB. A copy of the short form at tt that also
+recorded the quad's emitter currents and voltages shows why. The tail
+current's difference carries IM3 at -55.8 dBc at baseband, 3 dB worse than
+the gm_cell alone with held emitters (-58.9 dBc). The quad's emitters also
+ripple at twice the LO, 16.3 mV in common mode, and the tail current
+carries components at twice the LO plus and minus the IM3 frequencies of
+4.06 uA, as large as the baseband IM3 of 3.83 and 4.44 uA. The quad
+shifts these onto the IM3 frequencies of both sidebands, where they add
+to the baseband IM3 on the lower sideband and take from it on the upper.
+With 0 dBm of LO the switching is faster, those components fall to 1.9
+uA, and the lower sideband's IM3 falls from -53.7 to -56.8 dBc.
+
+Capacitors from each emitter to VSS damp the ripple. In copies of the
+run with 1, 2 and 4 pF on each emitter the ripple fell to 8.8, 5.6 and
+3.1 mV, and the worse sideband's IM3 was -56.5, -56.9 and -54.0 dBc
+against -53.7 dBc without. They were not taken, because the LO leak
+follows the balance of the EP and EN capacitances (design review, Q2), and
+a fraction of a percent of mismatch between two such capacitors is more
+than the 2.4 fF that leaked at -39 dBc there.
+
+7.5 Start of the tones
+----------------------
+
+A copy of the short form at tt with the tones starting at zero gave an
+LO line of -51.4 dBc at the RF pins, 8.92 dBm of OIP3 and 12.96 dBm on the
+upper sideband, against 9.18 and 14.67 dBm with the tones starting at
+their peaks. A tone that starts at zero charges the level-shift
+capacitors with its first half cycle, and the differential offset that
+this leaves in the tails decays over tens of ns and leaks LO into the
+window. A copy with the peak start and 200 ns of settling gave 9.22 and
+14.70 dBm, within 0.04 dB of the short form, and an LO line of -100.9 dBc.
+The repeat check of twotone_fft.py, at 1 % of the peak, passed the record
+that starts at zero. It finds a tone off its bin or a record cut short,
+not an offset that leaks at -51 dBc.
+
+
+7.6 Measurement check
+---------------------
+
+tests/run.sh runs the twotone deck and twotone_fft.py on a behavioural
+multiplier that stands for the mixer (tests/cases/multiplier_mixer.inc),
+with a known gain and cubic term and sidebands weighted unequally, so
+that a swapped sideband shows as 6 dB. The table compares the figures
+with the hand calculation written in tests/run.sh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - By hand
+     - twotone_fft.py
+   * - gain_db (dB)
+     - 2.4727
+     - 2.4648
+   * - oip3_dbm (dBm)
+     - 5.5675
+     - 5.6058
+   * - oip3_usb_dbm (dBm)
+     - 12.4695
+     - 12.4615
+   * - im3_dbc (dBc)
+     - -59.1461
+     - -59.1553
+
+The test allows 0.1 dB.
+
+8 Start-up
 ==========
 
 The startup bench ramps VDD from 0 V to the corner's supply in 1 us and
@@ -441,7 +696,7 @@ leakage and ngspice's gmin lift the core out of its zero-current state.
 The start-up check thus shows that the reference settles after the ramp
 at each corner, not that the start-up path is needed in simulation.
 
-8 Levels by hand
+9 Levels by hand
 ================
 
 The levels of section 4 follow from the op bench's currents and the
@@ -457,8 +712,8 @@ both base currents below VDD, 3.3 - 4.797 kohm x (0.2067 + 2 x 1.694 /
 fully switched pair gives a drive of R_B times half the tail per side,
 0.233 V, against 0.239 V at -6 dBm.
 
-9 Benches
-=========
+10 Benches
+==========
 
 The benches below run on the mixer schematic. Each feeds the cell from
 {vdd}, rests the RF pins on 100 ohm differential and keeps the LO pins on
@@ -485,28 +740,40 @@ The benches below run on the mixer schematic. Each feeds the cell from
      - .op, then .tran of a 1 us supply ramp to 3 us with a 0.5 ns step
        limit
      - startup_check.py's deviation, ramp end and supply current peak
+   * - twotone
+     - .tran of two baseband tones and the LO, 2 ps step, 10 ns settling
+       and a 50 ns window
+     - twotone_fft.py's gain_db, oip3_dbm (the gain and OIP3 rows),
+       oip3_usb_dbm, im3_dbc, rf_tone_dbm, and the deck's idd_ma (the
+       supply row), tone and LO levels, frequencies and window
 
 ``make mixer`` runs op, startup, match at both ends of the common-mode
 range and lo_drive at -6, -3 and 0 dBm at the three corners, and fails if
 a corner's start-up deviation exceeds its limit. CI runs it after the
-sign-off. startup_check.py has its own tests in tests/measure_tests.py.
+sign-off. ``make mixer-twotone`` runs the twotone runs of section 7.2 and
+7.3 outside CI. startup_check.py and twotone_fft.py have their own tests
+in tests/measure_tests.py.
 
-10 Open items
+11 Open items
 =============
 
 The open items of the block are listed below.
 
 - No layout exists for the mixer, lo_buffer, load, bias or decap, so the
   s11 row holds on the schematic only.
-- The twotone, swing and feedthrough benches do not exist yet, so the
-  conversion gain, OIP3, supply current with signal, vce_max and LO
-  feedthrough rows are open. The supply with the LO applied and no signal
-  is 28.32 mA at fast_cold at -3 dBm and 28.35 mA at 0 dBm, 0.15 mA under
-  the plan's 28.5 mA.
+- The swing and feedthrough benches do not exist yet, so the vce_max and
+  LO feedthrough rows are open.
+- The oip3 row misses at -6 dBm of LO, at 7.82 dBm at tt and 7.98 dBm at
+  slow_hot, the low end of the stated -6 to 0 dBm. It holds at -3 and 0
+  dBm.
+- The short and long two-tone forms give OIP3 0.61 dB apart at tt, over
+  the plan's 0.5 dB (section 7.2).
+- The IM3 of the two sidebands differs by about 10 dB through the tail
+  components at twice the LO (section 7.4). No fix has been taken.
 - The reference rises 8.5 % at fast_cold. A deeper weak-inversion core (W
   / L of 100 at 2 um) rose 6 % in a run of the core alone, at ten times
   the gate area, and was not taken.
 - Mismatch in the bias mirrors, the buffer tail and the buffer pair has
   not been simulated.
-- The burst of section 7 during the supply ramp has not been traced to
+- The burst of section 8 during the supply ramp has not been traced to
   its source.

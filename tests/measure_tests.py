@@ -13,6 +13,7 @@ ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TWOTONE = os.path.join(ROOT, "benches", "twotone_fit.py")
 NOISE   = os.path.join(ROOT, "benches", "noise_figure.py")
 STARTUP = os.path.join(ROOT, "benches", "startup_check.py")
+MIXER   = os.path.join(ROOT, "benches", "twotone_fft.py")
 
 F1           = 100e6
 F2           = 120e6
@@ -123,8 +124,8 @@ def write_record(path, time, iout, vin, header="time iout vin"):
 
 def sweep(folder, g1=G1, g3=G3, extra=no_extra, levels=LEVELS,
           f2=F2, step=STEP, stop=WINDOW):
-    # The record runs to the end of the window inclusive, as tran writes it.
-    time = numpy.arange(int(round(stop / step)) + 1) * step
+    # The record runs 0.5 ns past the window, as the deck writes it.
+    time = numpy.arange(int(round((stop + 0.5e-9) / step)) + 1) * step
     for level in levels:
         vin = amplitude(level) * (tone(F1, time) + tone(f2, time))
         iout = g1 * vin + g3 * vin ** 3 + extra(level, time)
@@ -294,6 +295,11 @@ def edited_sweep(name, file_name, edit):
     return folder
 
 
+def wild_first_sample(lines):
+    fields = lines[1].split()
+    lines[1] = " ".join([fields[0], "1.0e+01", "-1.0e+01"]) + "\n"
+
+
 def garble(lines):
     lines[100] = lines[100].replace("e-", "x-", 1)
 
@@ -305,6 +311,9 @@ def shorten(lines):
 def skip_sample(lines):
     del lines[2000]
 
+
+folder = edited_sweep("wild_first", "tones_m20.dat", wild_first_sample)
+expect_figures("twotone_first_sample_unused", TWOTONE, folder, {"gm_iip3_dbm": (iip3, 0.1)})
 
 folder = edited_sweep("garbled", "tones_m30.dat", garble)
 expect_refusal("twotone_garbled_row", TWOTONE, folder, "line 101 is not numeric")
@@ -337,6 +346,277 @@ expect_refusal("twotone_zero_fundamental", TWOTONE, folder, "fundamental is zero
 folder = folder_for("two_slope_levels")
 sweep(folder, levels=[-40, -20, -10])
 expect_refusal("twotone_two_slope_levels", TWOTONE, folder, "fewer than 3")
+
+# ------------------------------------------------------------------------------
+# Mixer two-tone records
+# ------------------------------------------------------------------------------
+# The records hold vin and vout as sums of tones on the bench's grid, 100 and
+# 120 MHz at the pins and their products around a 5 GHz LO, with run.log
+# lines as the deck prints them. By hand, a sideband of gain G from a tone
+# of amplitude A carries 10 log((G A)^2 / (2 x 100 ohm) / 1 mW) dBm, and an
+# IM3 product c below its tone gives an intercept c / 2 above the tone.
+LO          = 5e9
+MIXER_STEP  = 10e-12
+MIXER_START = 10e-9
+TONE        = math.sqrt(8 * 100 * 1e-5) / 2
+WINDOW_STEPS = int(round(WINDOW / MIXER_STEP))
+LO_STEPS     = int(round(1 / (LO * MIXER_STEP)))
+
+
+def mixer_log(folder, f1=F1, f2=F2, lo=LO, window=WINDOW, skip=None):
+    lines = ["Circuit: twotone on a record",
+             "tone_level_dbm = -20",
+             "tone_f1_hz = %.10g" % f1,
+             "tone_f2_hz = %.10g" % f2,
+             "lo_hz = %.10g" % lo,
+             "window_s = %.10g" % window]
+    lines = [line for line in lines if skip is None or not line.startswith(skip + " ")]
+    with open(os.path.join(folder, "run.log"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def mixer_record(name, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
+                 f1=F1, f2=F2, lo=LO, step=MIXER_STEP, samples=None, log=None, edit=None):
+    # usb and lsb are the gains of the two tones' sidebands, im3 and lsb_im3
+    # the products at 2 f1 - f2 and 2 f2 - f1 over the tone beside each, all
+    # as ratios. The record starts a step before the window and runs one LO
+    # period past it.
+    folder = folder_for(name)
+    lsb = usb if lsb is None else lsb
+    lsb_im3 = im3 if lsb_im3 is None else lsb_im3
+    if samples is None:
+        samples = 1 + int(round(WINDOW / step)) + int(math.ceil(1 / (lo * step) - 1e-6))
+    time = MIXER_START + numpy.arange(samples) * step - step
+    vin = TONE * (tone(f1, time) + tone(f2, time))
+    vout = 1e-3 * TONE * tone(lo, time) + usb[0] * TONE / 3 * tone(3 * lo + f1, time)
+    for gains, products, sign in ((usb, im3, 1), (lsb, lsb_im3, -1)):
+        vout = vout + TONE * (gains[0] * tone(lo + sign * f1, time)
+                              + gains[1] * tone(lo + sign * f2, time)
+                              + products[0] * gains[0] * tone(lo + sign * (2 * f1 - f2), time)
+                              + products[1] * gains[1] * tone(lo + sign * (2 * f2 - f1), time))
+    lines = ["time vout vin"] + ["%.10e %.10e %.10e" % row for row in zip(time, vout, vin)]
+    if edit is not None:
+        lines = edit(lines)
+    with open(os.path.join(folder, "twotone.dat"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    (log or mixer_log)(folder)
+    return folder
+
+
+def tone_dbm(gain):
+    return 10 * math.log10((gain * TONE) ** 2 / 200 / 1e-3)
+
+
+def intercept(gains, products):
+    one, two = tone_dbm(gains[0]), tone_dbm(gains[1])
+    low, high = tone_dbm(gains[0] * products[0]), tone_dbm(gains[1] * products[1])
+    return min((2 * one + two - low) / 2, (one + 2 * two - high) / 2)
+
+
+def expect_mixer(name, folder, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
+                 tolerance=0.01):
+    lsb = usb if lsb is None else lsb
+    lsb_im3 = im3 if lsb_im3 is None else lsb_im3
+    expected = {
+        "gain_db":      min(20 * math.log10(gain) for gain in usb),
+        "oip3_dbm":     min(intercept(usb, im3), intercept(lsb, lsb_im3)),
+        "oip3_usb_dbm": intercept(usb, im3),
+        "im3_dbc":      max(20 * math.log10(ratio) for ratio in im3 + lsb_im3),
+        "rf_tone_dbm":  min(tone_dbm(gain) for gain in usb),
+    }
+    expect_figures(name, MIXER, folder,
+                   {figure: (value, tolerance) for figure, value in expected.items()})
+
+
+# By hand for the first case: G = 1.3 gives 2.2789 dB and, with A =
+# 44.721 mV, 10 log((0.058138)^2 / 0.2) = -17.7211 dBm per tone. IM3 at
+# -60 dBc puts the intercept 30 dB above, at 12.2789 dBm.
+folder = mixer_record("mixer_hand")
+expect_figures("mixer_hand_case", MIXER, folder, {
+    "gain_db":      (2.2789, 1e-3),
+    "oip3_dbm":     (12.2789, 1e-3),
+    "oip3_usb_dbm": (12.2789, 1e-3),
+    "im3_dbc":      (-60.0, 1e-3),
+    "rf_tone_dbm":  (-17.7211, 1e-3),
+})
+expect_mixer("mixer_formula_case", folder)
+expect_figures("mixer_environment_folder", MIXER, None,
+               {"gain_db": (2.2789, 1e-3)}, environment_folder=folder)
+
+# Just past and just inside the gain row's 0 dB and the intercept row's
+# +8 dBm, which the printed figures must land on the right side of.
+for name, gain in (("mixer_gain_just_below_limit", 10 ** (-0.02 / 20)),
+                   ("mixer_gain_just_above_limit", 10 ** (0.02 / 20))):
+    expect_mixer(name, mixer_record(name, usb=(gain, gain)), usb=(gain, gain), tolerance=0.005)
+
+for name, target in (("mixer_oip3_just_below_limit", 7.98),
+                     ("mixer_oip3_just_above_limit", 8.02)):
+    ratio = 10 ** ((2 * (tone_dbm(1.3) - target)) / 20)
+    expect_mixer(name, mixer_record(name, im3=(ratio, ratio)), im3=(ratio, ratio), tolerance=0.005)
+
+# The gain is the upper sideband's whichever sideband is larger
+for name, usb, lsb in (("mixer_lower_sideband_larger", (1.1, 1.1), (1.6, 1.6)),
+                       ("mixer_upper_sideband_larger", (1.6, 1.6), (1.1, 1.1))):
+    expect_mixer(name, mixer_record(name, usb=usb, lsb=lsb), usb=usb, lsb=lsb)
+
+# The smaller tone gain and the worse IM3 product are taken, on either side
+for name, usb in (("mixer_first_tone_weaker", (1.1, 1.5)),
+                  ("mixer_second_tone_weaker", (1.5, 1.1))):
+    expect_mixer(name, mixer_record(name, usb=usb), usb=usb)
+
+for name, im3 in (("mixer_lower_product_worse", (3e-3, 1e-3)),
+                  ("mixer_upper_product_worse", (1e-3, 3e-3))):
+    expect_mixer(name, mixer_record(name, im3=im3), im3=im3)
+
+for name, im3, lsb_im3 in (("mixer_lower_sideband_im3_worse", (1e-3, 1e-3), (1e-3, 3e-3)),
+                           ("mixer_upper_sideband_im3_worse", (1e-3, 3e-3), (1e-3, 1e-3))):
+    expect_mixer(name, mixer_record(name, im3=im3, lsb_im3=lsb_im3), im3=im3, lsb_im3=lsb_im3)
+
+# ------------------------------------------------------------------------------
+# Mixer two-tone refusals
+# ------------------------------------------------------------------------------
+# The window must hold whole cycles of every bin within 1e-6 of a cycle.
+# 5.14 GHz holds 257 cycles in 50 ns, so a window longer by 6e-9 of itself
+# is off by 1.5e-6 cycles and one longer by 2e-9 by 0.5e-6.
+def window_log(stretch):
+    return lambda folder: mixer_log(folder, window=WINDOW * (1 + stretch))
+
+
+expect_refusal("mixer_window_just_incoherent", MIXER,
+               mixer_record("mixer_window_off", log=window_log(6e-9)), "not coherent")
+expect_figures("mixer_window_just_coherent", MIXER,
+               mixer_record("mixer_window_near", log=window_log(2e-9)),
+               {"gain_db": (2.2789, 1e-3)})
+
+folder = mixer_record("mixer_tone_off_bin", f2=121e6, log=mixer_log)
+expect_refusal("mixer_tone_off_bin", MIXER, folder, "vin that does not repeat")
+
+folder = mixer_record("mixer_lo_off_bin", lo=5.001e9, log=mixer_log)
+expect_refusal("mixer_lo_off_bin", MIXER, folder, "vout that does not repeat")
+
+
+# The record past the window must repeat the window's start within 0.01 of
+# the window's peak. The edits move only the samples past the window, so
+# the spectra stay as they were.
+def offset_tail(column, fraction):
+    index = {"vout": 1, "vin": 2}[column]
+
+    def edit(lines):
+        rows = [line.split() for line in lines[1:]]
+        peak = max(abs(float(row[index])) for row in rows[1:1 + WINDOW_STEPS])
+        for row in rows[1 + WINDOW_STEPS:]:
+            row[index] = "%.10e" % (float(row[index]) + fraction * peak)
+        return [lines[0]] + [" ".join(row) for row in rows]
+    return edit
+
+
+for column in ("vin", "vout"):
+    expect_refusal("mixer_%s_repeat_just_past" % column, MIXER,
+                   mixer_record("mixer_%s_drift_high" % column, edit=offset_tail(column, 0.0101)),
+                   "%s that does not repeat" % column)
+    expect_figures("mixer_%s_repeat_just_within" % column, MIXER,
+                   mixer_record("mixer_%s_drift_low" % column, edit=offset_tail(column, 0.0099)),
+                   {"gain_db": (2.2789, 1e-3)})
+
+# The record must hold a leading step, the window's 5000 steps and one LO
+# period of 20. The leading sample is never used, so a wild one changes
+# nothing.
+expect_refusal("mixer_record_one_short", MIXER,
+               mixer_record("mixer_short", samples=WINDOW_STEPS + LO_STEPS),
+               "fewer than one step, the window and one LO period")
+
+
+def wild_first(lines):
+    fields = lines[1].split()
+    return [lines[0], " ".join([fields[0], "1.0e+01", "-1.0e+01"])] + lines[2:]
+
+
+expect_mixer("mixer_first_sample_unused", mixer_record("mixer_wild_first", edit=wild_first))
+
+# At least 8 samples per period of 5.14 GHz: 50 ns in 2056 steps gives 8.0002
+# and in 2055 steps 7.9963.
+expect_figures("mixer_samples_just_enough", MIXER,
+               mixer_record("mixer_steps_2056", step=WINDOW / 2056),
+               {"gain_db": (2.2789, 1e-3)})
+expect_refusal("mixer_samples_just_too_few", MIXER,
+               mixer_record("mixer_steps_2055", step=WINDOW / 2055), "samples per period")
+
+expect_refusal("mixer_shared_bin", MIXER,
+               mixer_record("mixer_shared_bin", log=lambda folder: mixer_log(folder, f2=300e6)),
+               "fall in the same bin")
+expect_refusal("mixer_negative_sideband", MIXER,
+               mixer_record("mixer_low_lo", log=lambda folder: mixer_log(folder, lo=100e6)),
+               "not above 0")
+expect_refusal("mixer_equal_tones", MIXER,
+               mixer_record("mixer_equal_tones", log=lambda folder: mixer_log(folder, f2=F1)),
+               "both")
+expect_refusal("mixer_zero_window", MIXER,
+               mixer_record("mixer_zero_window", log=lambda folder: mixer_log(folder, window=0)),
+               "not positive")
+
+expect_refusal("mixer_zero_sidebands", MIXER,
+               mixer_record("mixer_zero_sidebands", usb=(0, 0)), "output is zero")
+expect_refusal("mixer_zero_im3", MIXER,
+               mixer_record("mixer_zero_im3", im3=(0, 0)), "IM3 is zero")
+
+
+def flat(column):
+    index = {"vout": 1, "vin": 2}[column]
+
+    def edit(lines):
+        rows = [line.split() for line in lines[1:]]
+        for row in rows:
+            row[index] = "1.0"
+        return [lines[0]] + [" ".join(row) for row in rows]
+    return edit
+
+
+for column in ("vin", "vout"):
+    expect_refusal("mixer_constant_" + column, MIXER,
+                   mixer_record("mixer_constant_" + column, edit=flat(column)),
+                   "constant " + column)
+
+for setting in ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s"):
+    folder = mixer_record("mixer_no_" + setting,
+                          log=lambda folder, setting=setting: mixer_log(folder, skip=setting))
+    expect_refusal("mixer_no_" + setting, MIXER, folder, "no line for " + setting)
+
+
+def garbled_log(folder):
+    mixer_log(folder)
+    with open(os.path.join(folder, "run.log"), "a") as stream:
+        stream.write("window_s = 5O-9\n")
+
+
+expect_refusal("mixer_garbled_log", MIXER,
+               mixer_record("mixer_garbled_log", log=garbled_log), "does not parse")
+
+expect_refusal("mixer_garbled_row", MIXER,
+               mixer_record("mixer_garbled_row",
+                            edit=lambda lines: lines[:90] + [lines[90].replace("e", "x", 1)] + lines[91:]),
+               "line 91 is not numeric")
+expect_refusal("mixer_short_row", MIXER,
+               mixer_record("mixer_short_row",
+                            edit=lambda lines: lines[:90] + [" ".join(lines[90].split()[:2])] + lines[91:]),
+               "has 2 fields for 3 columns")
+expect_refusal("mixer_missing_column", MIXER,
+               mixer_record("mixer_missing_column",
+                            edit=lambda lines: [lines[0].replace("vout", "vrf")] + lines[1:]),
+               "has no column vout")
+expect_refusal("mixer_uneven_step", MIXER,
+               mixer_record("mixer_uneven_step", edit=lambda lines: lines[:2000] + lines[2001:]),
+               "no uniform time step")
+expect_refusal("mixer_empty_record", MIXER,
+               mixer_record("mixer_empty_record", edit=lambda lines: []), "is empty")
+
+folder = folder_for("mixer_no_record")
+mixer_log(folder)
+expect_refusal("mixer_no_record", MIXER, folder, "cannot read")
+expect_refusal("mixer_no_log", MIXER, mixer_record("mixer_no_log", log=lambda folder: None),
+               "cannot read")
+expect_refusal("mixer_zero_load", MIXER, mixer_record("mixer_zero_load"), "--load",
+               options=["--load", "0"])
+expect_refusal("mixer_no_folder", MIXER, None, "no run folder")
 
 # ------------------------------------------------------------------------------
 # Noise figures

@@ -210,6 +210,37 @@ for bench in op lo_drive; do
 done
 
 # ------------------------------------------------------------------------------
+# Two-tone bench on a behavioural mixer
+# ------------------------------------------------------------------------------
+# The bench and its post-script run on the multiplier of the case file, at
+# -20 dBm per tone and -3 dBm of LO. By hand, the pins see A = 44.721 mV per
+# tone, and y = a1 v + a3 v^3 carries (a1 + 9/4 a3 A^2) A = 1.33762 mA per
+# tone and 3/4 |a3| A^3 = 1.34164 uA per IM3 product. Into 100 ohm on each
+# side in parallel with the 100 ohm port, 66.667 ohm, a component at f is
+# weighted (1 + f / 300 MHz) / 2 in the upper sideband and (1 - f / 300 MHz)
+# / 2 in the lower:
+#   f (MHz)   upper (dBm)   lower (dBm)
+#   100       -17.5273      -23.5479
+#   120       -17.1035      -24.4631
+#    80       -77.9468      -82.6940
+#   140       -76.6734      -85.4600
+# The gain is the smaller upper one, -17.5273 dBm over A, 2.4727 dB. The
+# upper intercepts are (2 x -17.5273 - 17.1035 + 77.9468) / 2 = 12.8943 and
+# (-17.5273 - 2 x 17.1035 + 76.6734) / 2 = 12.4695 dBm, the lower 5.5675
+# and 6.4930 dBm, so OIP3 is 5.5675 dBm and 12.4695 dBm on the upper
+# sideband. The worse IM3 product is -82.6940 + 23.5479 = -59.1461 dBc. The
+# lower sideband in place of the upper gives a gain 6.0 dB lower.
+standin_case multiplier_twotone
+cp "$scratch/multiplier_twotone.log" "$scratch/multiplier_twotone/run.log"
+python3 benches/twotone_fft.py "$scratch/multiplier_twotone" >> "$scratch/multiplier_twotone.log" 2>&1
+expect_figure multiplier_twotone tone_level_dbm -20      1e-6
+expect_figure multiplier_twotone gain_db        2.4727   0.1
+expect_figure multiplier_twotone oip3_dbm       5.5675   0.1
+expect_figure multiplier_twotone oip3_usb_dbm   12.4695  0.1
+expect_figure multiplier_twotone im3_dbc        -59.1461 0.1
+expect_figure multiplier_twotone rf_tone_dbm    -17.5273 0.1
+
+# ------------------------------------------------------------------------------
 # Measurement scripts
 # ------------------------------------------------------------------------------
 python3 tests/measure_tests.py > "$scratch/measure.log" 2>&1

@@ -1,0 +1,179 @@
+# ==============================================================================
+# twotone_fft.py          mixer gain and OIP3 from a two-tone record
+# ==============================================================================
+import math
+
+import numpy
+
+from post_common import Parser, fail, read_log, read_record, run_folder
+
+COLUMNS          = ("time", "vout", "vin")
+SETTINGS         = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
+SAMPLES_PER_TURN = 8
+CYCLE_TOLERANCE  = 1e-6
+REPEAT_TOLERANCE = 0.01
+
+
+# ------------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------------
+parser = Parser(prog="twotone_fft.py")
+parser.add_argument("folder", nargs="?")
+parser.add_argument("--load", type=float, default=100)
+arguments = parser.parse_args()
+
+if not (math.isfinite(arguments.load) and arguments.load > 0):
+    fail("--load must be a positive number")
+
+folder = run_folder(arguments.folder)
+
+# ------------------------------------------------------------------------------
+# Tones and window
+# ------------------------------------------------------------------------------
+settings = read_log(folder, SETTINGS)
+f1 = settings["tone_f1_hz"]
+f2 = settings["tone_f2_hz"]
+lo = settings["lo_hz"]
+window = settings["window_s"]
+
+if window <= 0:
+    fail("window_s of %g is not positive" % window)
+if f1 == f2:
+    fail("tone_f1_hz and tone_f2_hz are both %g Hz" % f1)
+
+# Each sideband carries the two tones and the IM3 products at 2 f1 - f2 and
+# 2 f2 - f1, named by the baseband frequency that they stand for.
+frequencies = {"f1": f1, "f2": f2, "lo": lo}
+for side, sign in (("usb", 1), ("lsb", -1)):
+    frequencies[side + "_f1"] = lo + sign * f1
+    frequencies[side + "_f2"] = lo + sign * f2
+    frequencies[side + "_2f1f2"] = lo + sign * (2 * f1 - f2)
+    frequencies[side + "_2f2f1"] = lo + sign * (2 * f2 - f1)
+
+bins = {}
+for name, frequency in frequencies.items():
+    if frequency <= 0:
+        fail("%s lies at %g Hz, not above 0" % (name, frequency))
+    cycles = window * frequency
+    if abs(cycles - round(cycles)) > CYCLE_TOLERANCE:
+        fail("window of %g s is not coherent, it holds %.6f cycles of %s at %g Hz"
+             % (window, cycles, name, frequency))
+    bins[name] = int(round(cycles))
+
+taken = {}
+for name, index in bins.items():
+    if index in taken:
+        fail("%s and %s fall in the same bin, %g Hz" % (taken[index], name, index / window))
+    taken[index] = name
+
+highest = max(frequencies.values())
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+record = read_record(folder, "twotone.dat", COLUMNS)
+time = record["time"]
+
+# wrdata prints about ten significant figures, so the steps are held to 1 %
+# of their mean rather than compared exactly.
+step = (time[-1] - time[0]) / (len(time) - 1)
+if step <= 0 or numpy.max(numpy.abs(numpy.diff(time) - step)) > 0.01 * step:
+    fail("twotone.dat has no uniform time step")
+
+samples = window / step
+count = int(round(samples))
+if abs(samples - count) > 1e-3:
+    fail("twotone.dat steps by %g s, and the window of %g s is not a whole number of steps"
+         % (step, window))
+if 1 / (highest * step) < SAMPLES_PER_TURN:
+    fail("twotone.dat has %.2f samples per period of %g Hz, fewer than %d"
+         % (1 / (highest * step), highest, SAMPLES_PER_TURN))
+
+# ngspice saves its first point after the start time, so linearize
+# extrapolates the record's first sample. The deck starts the record one step
+# early, and the window is taken from the record's end: the window's samples,
+# then one LO period that must repeat the window's start. A tone off its bin
+# or a circuit still settling gives a record that does not.
+period = int(math.ceil(1 / (lo * step) - 1e-6))
+if len(time) < 1 + count + period:
+    fail("twotone.dat holds %d samples, fewer than one step, the window and one LO period, %d"
+         % (len(time), 1 + count + period))
+start = len(time) - count - period
+
+signals = {}
+for column in ("vin", "vout"):
+    signal = record[column][start:]
+    window_part = signal[:count]
+    scale = numpy.max(numpy.abs(window_part))
+    if numpy.max(window_part) == numpy.min(window_part):
+        fail("twotone.dat has a constant %s" % column)
+    drift = numpy.max(numpy.abs(signal[count:] - signal[:period]))
+    if drift > REPEAT_TOLERANCE * scale:
+        fail("twotone.dat has a %s that does not repeat after the window, by %.3g of "
+             "its peak, the record is not coherent or not settled" % (column, drift / scale))
+    signals[column] = window_part
+
+# ------------------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------------------
+vout = 2 * numpy.abs(numpy.fft.rfft(signals["vout"])) / count
+vin = 2 * numpy.abs(numpy.fft.rfft(signals["vin"])) / count
+
+# wrdata prints about ten significant figures, so an amplitude under 1e-8 of
+# the peak lies below what the record resolves and counts as zero.
+for name in ("f1", "f2"):
+    if vin[bins[name]] <= 1e-8 * numpy.max(numpy.abs(signals["vin"])):
+        fail("twotone.dat has no input at %g Hz" % frequencies[name])
+
+floor = 1e-8 * numpy.max(numpy.abs(signals["vout"]))
+for name in ("usb_f1", "usb_f2", "lsb_f1", "lsb_f2"):
+    if vout[bins[name]] <= floor:
+        fail("twotone.dat has no sideband at %g Hz, the output is zero" % frequencies[name])
+for name in ("usb_2f1f2", "usb_2f2f1", "lsb_2f1f2", "lsb_2f2f1"):
+    if vout[bins[name]] <= floor:
+        fail("twotone.dat has no IM3 at %g Hz above the record's resolution, the IM3 is zero"
+             % frequencies[name])
+
+# ------------------------------------------------------------------------------
+# Gain and intercept
+# ------------------------------------------------------------------------------
+# Each tone's gain is its upper sideband over its own input amplitude, and
+# the smaller one is the figure. Each IM3 product at 2 fa - fb rises with
+# 2 Pa + Pb of its own sideband, so its intercept is (2 Pa + Pb - P_IM3) / 2.
+# Both sidebands leave the mixer, so the lowest of the four intercepts is
+# the figure, and the upper sideband's own is printed beside it.
+def decibels(ratio):
+    return 20 * math.log10(ratio)
+
+
+def power_dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * arguments.load) / 1e-3)
+
+
+gains = [decibels(vout[bins["usb_f1"]] / vin[bins["f1"]]),
+         decibels(vout[bins["usb_f2"]] / vin[bins["f2"]])]
+
+intercepts = {}
+im3 = {}
+for side in ("usb", "lsb"):
+    one = power_dbm(vout[bins[side + "_f1"]])
+    two = power_dbm(vout[bins[side + "_f2"]])
+    low = power_dbm(vout[bins[side + "_2f1f2"]])
+    high = power_dbm(vout[bins[side + "_2f2f1"]])
+    intercepts[side] = min((2 * one + two - low) / 2, (one + 2 * two - high) / 2)
+    im3[side] = max(low - one, high - two)
+
+tones = [power_dbm(vout[bins["usb_f1"]]), power_dbm(vout[bins["usb_f2"]])]
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+figures = [
+    ("gain_db",      "%.4f" % min(gains)),
+    ("oip3_dbm",     "%.4f" % min(intercepts.values())),
+    ("oip3_usb_dbm", "%.4f" % intercepts["usb"]),
+    ("im3_dbc",      "%.4f" % max(im3.values())),
+    ("rf_tone_dbm",  "%.4f" % min(tones)),
+]
+for name, value in figures:
+    print("%s = %s" % (name, value))

@@ -1,0 +1,27 @@
+* ==============================================================================
+* multiplier_mixer.inc          behavioural mixer for the two-tone bench test
+* ==============================================================================
+
+* The baseband current y = a1 vin + a3 vin^3 is multiplied by the LO, and its
+* derivative over 2 pi f0 by the LO's quadrature, so that a component at f
+* comes out at LO + f with weight (1 + f / f0) / 2 and at LO - f with
+* (1 - f / f0) / 2. The two sidebands differ, so a swapped one shows. The LO
+* is read from the pins and scaled by the bench's drive to unit amplitude.
+.param multiplier_a1 = 30m
+.param multiplier_a3 = -20m
+.param multiplier_f0 = 300meg
+
+.subckt mixer bbp bbn lop lon rfp rfn vdd vss
+rip  bbp  vss  50
+rin  bbn  vss  50
+rlp  lop  vss  50
+rln  lon  vss  50
+rlo  vdd  rfp  100
+rlq  vdd  rfn  100
+
+by   y    vss  v = multiplier_a1 * v(bbp, bbn) + multiplier_a3 * v(bbp, bbn) * v(bbp, bbn) * v(bbp, bbn)
+bq   q    vss  v = ddt(v(y)) / (2 * pi * multiplier_f0)
+bc   c    vss  v = v(lop, lon) / lo_side
+bs   s    vss  v = ddt(v(c)) / (2 * pi * lo)
+bo   rfp  rfn  i = v(y) * v(c) - v(q) * v(s)
+.ends

@@ -24,9 +24,12 @@ make test
 CI runs both through `bash .ci/run` on a clean clone, and between them
 `make mixer`, which runs the mixer schematic's operating-point, start-up,
 match and LO drive benches at the three corners and fails if the
-reference does not return after the supply ramp. The transconductor's
-benches run outside CI on its schematic at the three corners with `make
-gm-cell`, which prints the figures of its datasheet.
+reference does not return after the supply ramp. The sign-off itself runs
+the mixer's twotone bench at the three corners. Outside CI, `make
+gm-cell` runs the transconductor's benches on its schematic, and `make
+mixer-twotone` runs the twotone bench's long form, its LO and
+common-mode ranges and a level sweep, each printing the figures of its
+datasheet.
 
 ## 2 Tools
 
@@ -40,6 +43,7 @@ kit is found under `$PDK_ROOT` (default `/opt/pdk`).
 | Magic | layouts from the Tcl primitives, with the kit's magicrc |
 | Netgen, ngspice | used by signoff for LVS and simulation |
 | IHP SG13G2 kit | models, decks, PCells and Magic technology |
+| Python 3 with NumPy | bench post-scripts and their tests |
 
 ## 3 Sign-off verdict
 
@@ -62,4 +66,4 @@ while any row of signoff/pending stands.
 | benches/ | ngspice benches that signoff runs, with their post-scripts |
 | studies/ | decks run outside CI by `make studies` |
 | doc/ | primitives, transconductor and mixer datasheets, design review |
-| tests/ | tests of the primitives, the PCell script, the benches and their post-scripts |
+| tests/ | tests of the primitives, the PCell script, the benches and their post-scripts, with a behavioural mixer for the twotone bench |
