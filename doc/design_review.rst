@@ -348,7 +348,9 @@ signoff/mixer.toml`` on a clean clone with an empty HOME, which ended in
 SIGNOFF OPEN with drc, lvs and pex passing on every drawn cell. The table
 below gives the wall time of ``.ci/run`` at each landing, on the 8-core
 development machine. From issue 13 the whole run also holds ``make
-mixer``, which took 131 s of the 209 s.
+mixer``, which took 131 s of the 209 s at issue 13 and 114 s of the 228 s
+at issue 14, and from issue 14 the sign-off runs the twotone bench at the
+three corners.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +370,9 @@ mixer``, which took 131 s of the 209 s.
    * - mixer schematic and its benches (issue 13)
      - 20
      - 209
+   * - two-tone bench in the sign-off (issue 14)
+     - 57
+     - 228
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
