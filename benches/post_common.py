@@ -96,3 +96,77 @@ def read_log(folder, names):
     if missing:
         fail("run.log has no line for " + ", ".join(missing))
     return values
+
+
+def window_steps(name, time, window, highest, samples_per_turn=8):
+    # The record's step and the number of steps in the window. wrdata prints
+    # about ten significant figures, so the steps are held to 1 % of their
+    # mean rather than compared exactly.
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0 or numpy.max(numpy.abs(numpy.diff(time) - step)) > 0.01 * step:
+        fail("%s has no uniform time step" % name)
+
+    samples = window / step
+    count = int(round(samples))
+    if abs(samples - count) > 1e-3:
+        fail("%s steps by %g s, and the window of %g s is not a whole number of steps"
+             % (name, step, window))
+    if 1 / (highest * step) < samples_per_turn:
+        fail("%s has %.2f samples per period of %g Hz, fewer than %d"
+             % (name, 1 / (highest * step), highest, samples_per_turn))
+    return step, count
+
+
+def window_record(folder, name, columns, window, lo, highest, repeated,
+                  samples_per_turn=8, repeat_tolerance=0.01):
+    # A linearized record of a window after settling. ngspice saves its first
+    # point after the start time, so linearize extrapolates the record's
+    # first sample. The decks start the record one step early, and the window
+    # is taken from the record's end: the window's samples, then one LO period
+    # that must repeat the window's start in each column of repeated. A tone
+    # off its bin or a circuit still settling gives a record that does not.
+    record = read_record(folder, name, ("time",) + tuple(columns))
+    time = record["time"]
+    step, count = window_steps(name, time, window, highest, samples_per_turn)
+
+    period = int(math.ceil(1 / (lo * step) - 1e-6))
+    if len(time) < 1 + count + period:
+        fail("%s holds %d samples, fewer than one step, the window and one LO period, %d"
+             % (name, len(time), 1 + count + period))
+    start = len(time) - count - period
+
+    windowed = {}
+    for column in columns:
+        signal = record[column][start:]
+        part = signal[:count]
+        if column in repeated:
+            if numpy.max(part) == numpy.min(part):
+                fail("%s has a constant %s" % (name, column))
+            scale = numpy.max(numpy.abs(part))
+            drift = numpy.max(numpy.abs(signal[count:] - signal[:period]))
+            if drift > repeat_tolerance * scale:
+                fail("%s has a %s that does not repeat after the window, by %.3g of its "
+                     "peak, the record is not coherent or not settled" % (name, column, drift / scale))
+        windowed[column] = part
+    return windowed
+
+
+def coherent_bins(frequencies, window):
+    # Each frequency must hold a whole number of cycles in the window, within
+    # 1e-6 of a cycle, and fall in a bin of its own.
+    bins = {}
+    for name, frequency in frequencies.items():
+        if frequency <= 0:
+            fail("%s lies at %g Hz, not above 0" % (name, frequency))
+        cycles = window * frequency
+        if abs(cycles - round(cycles)) > 1e-6:
+            fail("window of %g s is not coherent, it holds %.6f cycles of %s at %g Hz"
+                 % (window, cycles, name, frequency))
+        bins[name] = int(round(cycles))
+
+    taken = {}
+    for name, index in bins.items():
+        if index in taken:
+            fail("%s and %s fall in the same bin, %g Hz" % (taken[index], name, index / window))
+        taken[index] = name
+    return bins

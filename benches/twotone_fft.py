@@ -5,13 +5,9 @@ import math
 
 import numpy
 
-from post_common import Parser, fail, read_log, read_record, run_folder
+from post_common import Parser, coherent_bins, fail, read_log, run_folder, window_record
 
-COLUMNS          = ("time", "vout", "vin")
-SETTINGS         = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
-SAMPLES_PER_TURN = 8
-CYCLE_TOLERANCE  = 1e-6
-REPEAT_TOLERANCE = 0.01
+SETTINGS = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
 
 
 # ------------------------------------------------------------------------------
@@ -50,68 +46,14 @@ for side, sign in (("usb", 1), ("lsb", -1)):
     frequencies[side + "_2f1f2"] = lo + sign * (2 * f1 - f2)
     frequencies[side + "_2f2f1"] = lo + sign * (2 * f2 - f1)
 
-bins = {}
-for name, frequency in frequencies.items():
-    if frequency <= 0:
-        fail("%s lies at %g Hz, not above 0" % (name, frequency))
-    cycles = window * frequency
-    if abs(cycles - round(cycles)) > CYCLE_TOLERANCE:
-        fail("window of %g s is not coherent, it holds %.6f cycles of %s at %g Hz"
-             % (window, cycles, name, frequency))
-    bins[name] = int(round(cycles))
-
-taken = {}
-for name, index in bins.items():
-    if index in taken:
-        fail("%s and %s fall in the same bin, %g Hz" % (taken[index], name, index / window))
-    taken[index] = name
-
-highest = max(frequencies.values())
+bins = coherent_bins(frequencies, window)
 
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
-record = read_record(folder, "twotone.dat", COLUMNS)
-time = record["time"]
-
-# wrdata prints about ten significant figures, so the steps are held to 1 %
-# of their mean rather than compared exactly.
-step = (time[-1] - time[0]) / (len(time) - 1)
-if step <= 0 or numpy.max(numpy.abs(numpy.diff(time) - step)) > 0.01 * step:
-    fail("twotone.dat has no uniform time step")
-
-samples = window / step
-count = int(round(samples))
-if abs(samples - count) > 1e-3:
-    fail("twotone.dat steps by %g s, and the window of %g s is not a whole number of steps"
-         % (step, window))
-if 1 / (highest * step) < SAMPLES_PER_TURN:
-    fail("twotone.dat has %.2f samples per period of %g Hz, fewer than %d"
-         % (1 / (highest * step), highest, SAMPLES_PER_TURN))
-
-# ngspice saves its first point after the start time, so linearize
-# extrapolates the record's first sample. The deck starts the record one step
-# early, and the window is taken from the record's end: the window's samples,
-# then one LO period that must repeat the window's start. A tone off its bin
-# or a circuit still settling gives a record that does not.
-period = int(math.ceil(1 / (lo * step) - 1e-6))
-if len(time) < 1 + count + period:
-    fail("twotone.dat holds %d samples, fewer than one step, the window and one LO period, %d"
-         % (len(time), 1 + count + period))
-start = len(time) - count - period
-
-signals = {}
-for column in ("vin", "vout"):
-    signal = record[column][start:]
-    window_part = signal[:count]
-    scale = numpy.max(numpy.abs(window_part))
-    if numpy.max(window_part) == numpy.min(window_part):
-        fail("twotone.dat has a constant %s" % column)
-    drift = numpy.max(numpy.abs(signal[count:] - signal[:period]))
-    if drift > REPEAT_TOLERANCE * scale:
-        fail("twotone.dat has a %s that does not repeat after the window, by %.3g of "
-             "its peak, the record is not coherent or not settled" % (column, drift / scale))
-    signals[column] = window_part
+signals = window_record(folder, "twotone.dat", ("vin", "vout"), window, lo,
+                        max(frequencies.values()), ("vin", "vout"))
+count = len(signals["vin"])
 
 # ------------------------------------------------------------------------------
 # Spectra

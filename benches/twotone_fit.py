@@ -7,7 +7,7 @@ import re
 
 import numpy
 
-from post_common import Parser, fail, read_record, run_folder
+from post_common import Parser, fail, read_record, run_folder, window_steps
 
 COLUMNS          = ("time", "iout", "vin")
 PORT_OHM         = 50.0
@@ -97,21 +97,7 @@ if arguments.design not in files:
 def measure(name):
     record = read_record(folder, name, COLUMNS)
     time = record["time"]
-
-    # wrdata prints nine significant figures, so the steps are held to 1 % of
-    # their mean rather than compared exactly.
-    step = (time[-1] - time[0]) / (len(time) - 1)
-    if step <= 0 or numpy.max(numpy.abs(numpy.diff(time) - step)) > 0.01 * step:
-        fail("%s has no uniform time step" % name)
-
-    samples = window / step
-    count = int(round(samples))
-    if abs(samples - count) > 1e-3:
-        fail("%s steps by %g s, and the window of %g s is not a whole number of steps"
-             % (name, step, window))
-    if 1 / (highest * step) < SAMPLES_PER_TURN:
-        fail("%s has %.2f samples per period of %g Hz, fewer than %d"
-             % (name, 1 / (highest * step), highest, SAMPLES_PER_TURN))
+    count = window_steps(name, time, window, highest, SAMPLES_PER_TURN)[1]
     # linearize extrapolates the first sample of a record that starts after
     # time 0, so the window begins at the second sample.
     if len(time) < 1 + count:
