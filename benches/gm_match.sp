@@ -36,16 +36,21 @@ cwn  xn   0    0.25p
 * ------------------------------------------------------------------------------
 .control
 op
+* N2 is 16 equal units and P3 ten, each on the same nets, so a unit's
+* values times its count are the device's.
+let n2_units = 16
+let p3_units = 10
+
 * N2's gate to source capacitance is bootstrapped by its degeneration
-let rs      = v(xdut.xhp.n2s) / @n.xdut.xhp.xn2.nsg13_hv_nmos[ids]
-let loop    = 1 + @n.xdut.xhp.xn2.nsg13_hv_nmos[gm] * rs
-let cgd2    = @n.xdut.xhp.xn2.nsg13_hv_nmos[cgdol]
-let cgg2    = @n.xdut.xhp.xn2.nsg13_hv_nmos[cgg]
+let rs      = v(xdut.xhp.n2s) / (@n.xdut.xhp.xn2a.nsg13_hv_nmos[ids] * n2_units)
+let loop    = 1 + @n.xdut.xhp.xn2a.nsg13_hv_nmos[gm] * n2_units * rs
+let cgd2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[cgdol] * n2_units
+let cgg2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[cgg] * n2_units
 let gate_pf = (@n.xdut.xhp.xn1.nsg13_hv_nmos[cgg] + (cgg2 - cgd2) / loop + cgd2) * 1e12
 let n1      = @n.xdut.xhp.xn1.nsg13_hv_nmos[ids]
 let p1      = abs(@n.xdut.xhp.xp1.nsg13_hv_pmos[ids])
 let shift   = abs(@n.xdut.xhp.xish.nsg13_hv_pmos[ids])
-let p3      = abs(@n.xdut.xhp.xp3.nsg13_hv_pmos[ids])
+let p3      = abs(@n.xdut.xhp.xp3a.nsg13_hv_pmos[ids]) * p3_units
 let rf      = (v(xdut.yp) - v(xp)) / (p1 + shift - n1)
 let rs3     = (v(vdd) - v(xdut.xhp.p3s)) / p3
 echo "gm_vx_v = $&v(xp)"

@@ -38,12 +38,17 @@ vcm  cmr  0    {port_cm}
 * N1 drains.
 .control
 op
+* N2 is 16 equal units and P3 ten, each on the same nets, so a unit's
+* values times its count are the device's.
+let n2_units = 16
+let p3_units = 10
+
 let n1     = abs(@n.xdut.xhp.xn1.nsg13_hv_nmos[ids]) * 1e3
 let aux    = abs(@n.xdut.xhp.xaux.nsg13_hv_nmos[ids]) * 1e3
 let p1     = abs(@n.xdut.xhp.xp1.nsg13_hv_pmos[ids]) * 1e3
-let p3     = abs(@n.xdut.xhp.xp3.nsg13_hv_pmos[ids]) * 1e3
+let p3     = abs(@n.xdut.xhp.xp3a.nsg13_hv_pmos[ids]) * p3_units * 1e3
 let shift  = abs(@n.xdut.xhp.xish.nsg13_hv_pmos[ids]) * 1e3
-let n2     = abs(@n.xdut.xhp.xn2.nsg13_hv_nmos[ids]) * 1e3
+let n2     = abs(@n.xdut.xhp.xn2a.nsg13_hv_nmos[ids]) * n2_units * 1e3
 let loop   = abs(@n.xdut.xeat.nsg13_hv_nmos[ids]) * 1e3
 let replica= abs(@n.xdut.xnrp.nsg13_hv_nmos[ids]) * 1e3
 let rf      = p1 + shift - n1
@@ -74,9 +79,9 @@ echo "gm_v_shift = $&v(xdut.shift)"
 * Small-signal values for the hand check of Gm, with node Y's resistance
 * from P1 and the cascoded N1
 let gm1     = @n.xdut.xhp.xn1.nsg13_hv_nmos[gm] * 1e3
-let gm2     = @n.xdut.xhp.xn2.nsg13_hv_nmos[gm] * 1e3
-let gmb2    = @n.xdut.xhp.xn2.nsg13_hv_nmos[gmb] * 1e3
-let gm3     = @n.xdut.xhp.xp3.nsg13_hv_pmos[gm] * 1e3
+let gm2     = @n.xdut.xhp.xn2a.nsg13_hv_nmos[gm] * n2_units * 1e3
+let gmb2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[gmb] * n2_units * 1e3
+let gm3     = @n.xdut.xhp.xp3a.nsg13_hv_pmos[gm] * p3_units * 1e3
 let rs      = v(xdut.xhp.n2s) / (n2 / 1e3)
 let rs3     = (v(vdd) - v(xdut.xhp.p3s)) / (p3 / 1e3)
 let rfohm   = (v(xdut.yp) - v(xp)) / (rf / 1e3)
@@ -109,8 +114,8 @@ echo "gm_gm_hand_ms = $&gmhand"
 
 set shared_nmos = ( xnr xnc xnrp xea1 xea2 xea3 xeat xn1r xeb4 xeb5 )
 set shared_pmos = ( xpr xpc xp3r xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
-set half_nmos   = ( xn1 xn1c xaux xn2 )
-set half_pmos   = ( xp1 xish xp3 )
+set half_nmos   = ( xn1 xn1c xaux xn2a )
+set half_pmos   = ( xp1 xish xp3a )
 let smallest = 10
 foreach device $shared_nmos
     let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]

@@ -63,8 +63,8 @@ end
 * underscore so that each name prints as one figure.
 set shared_nmos = ( xnr xnc xnrp xea1 xea2 xea3 xeat xn1r xeb4 xeb5 )
 set shared_pmos = ( xpr xpc xp3r xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
-set half_nmos   = ( xn1 xn1c xaux xn2 )
-set half_pmos   = ( xp1 xish xp3 )
+set half_nmos   = ( xn1 xn1c xaux xn2a )
+set half_pmos   = ( xp1 xish xp3a )
 save i(vep) i(ven)
 foreach device $shared_nmos
     save @n.xdut.{$device}.nsg13_hv_nmos[vds] @n.xdut.{$device}.nsg13_hv_nmos[vdss]

@@ -26,16 +26,16 @@ xhn   XN YN LSN LSP EN IBP CAS SHIFT SINK VDD VSS gm_half
 * A tenth of P3 over ten units of R_S3 in series carries a tenth of P3's
 * design current, so its gate is the level that both P3 gates must sit at.
 xp3r  GREF  GREF  P3R   P3R   sg13_hv_pmos w=30u l=0.45u ng=3
-xrr1  VDD   R1    VSS   rppd w=4u l=1.29u b=0
-xrr2  R1    R2    VSS   rppd w=4u l=1.29u b=0
-xrr3  R2    R3    VSS   rppd w=4u l=1.29u b=0
-xrr4  R3    R4    VSS   rppd w=4u l=1.29u b=0
-xrr5  R4    R5    VSS   rppd w=4u l=1.29u b=0
-xrr6  R5    R6    VSS   rppd w=4u l=1.29u b=0
-xrr7  R6    R7    VSS   rppd w=4u l=1.29u b=0
-xrr8  R7    R8    VSS   rppd w=4u l=1.29u b=0
-xrr9  R8    R9    VSS   rppd w=4u l=1.29u b=0
-xrr10 R9    P3R   VSS   rppd w=4u l=1.29u b=0
+xrr1  VDD   R1    VSS   rppd w=16u l=5.96u b=0
+xrr2  R1    R2    VSS   rppd w=16u l=5.96u b=0
+xrr3  R2    R3    VSS   rppd w=16u l=5.96u b=0
+xrr4  R3    R4    VSS   rppd w=16u l=5.96u b=0
+xrr5  R4    R5    VSS   rppd w=16u l=5.96u b=0
+xrr6  R5    R6    VSS   rppd w=16u l=5.96u b=0
+xrr7  R6    R7    VSS   rppd w=16u l=5.96u b=0
+xrr8  R7    R8    VSS   rppd w=16u l=5.96u b=0
+xrr9  R8    R9    VSS   rppd w=16u l=5.96u b=0
+xrr10 R9    P3R   VSS   rppd w=16u l=5.96u b=0
 xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=26.6u l=2u ng=5
 
 * ------------------------------------------------------------------------------
@@ -101,23 +101,51 @@ xcxn  XNF   VSS   cap_cmim w=26u l=26u
 xn1   N1D   X     VSS   VSS   sg13_hv_nmos w=390u  l=0.45u ng=39
 xn1c  Y     CAS   N1D   VSS   sg13_hv_nmos w=150u  l=0.45u ng=15
 xp1   Y     IBP   VDD   VDD   sg13_hv_pmos w=560u  l=2u    ng=56
-xrf   Y     X     VSS   rppd w=2u l=2.38u b=0
+xrf   Y     X     VSS   rppd w=8u l=10.29u b=0
 xaux  X     SINK  VSS   VSS   sg13_hv_nmos w=160u l=1u    ng=16
 
 * ------------------------------------------------------------------------------
 * Common-source path
 * ------------------------------------------------------------------------------
-xn2   E     X     N2S   VSS   sg13_hv_nmos w=3830u l=0.45u ng=383
-xrs   N2S   VSS   VSS   rppd w=20u l=0.86u b=0
+* N2 is drawn as 16 units of 24 fingers, as its layout will place them. The
+* kit draws the length deviation of each instance on its own, and one
+* instance of all 384 fingers gave the tails 94 uA of sigma from N2 alone.
+xn2a  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2b  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2c  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2d  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2e  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2f  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2g  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2h  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2i  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2j  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2k  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2l  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2m  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2n  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2o  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xn2p  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
+xrs   N2S   VSS   VSS   rppd w=80u l=4.25u b=0
 
 * ------------------------------------------------------------------------------
 * Level shift and cancelling path
 * ------------------------------------------------------------------------------
 * The shift current drops across R_ls from the P3 gate down to Y, and the MIM
 * capacitor across R_ls carries the signal past the P3 gate's own load.
-xish  LS    SHIFT VDD   VDD   sg13_hv_pmos w=40u   l=2u    ng=2
-xrls  LS    Y     VSS   rppd w=1u l=22.2u b=0
+xish  LS    SHIFT VDD   VDD   sg13_hv_pmos w=80u   l=4u    ng=4
+xrls  LS    Y     VSS   rppd w=4u l=88.82u b=0
 xcls  LS    Y     cap_cmim w=37u l=37u
-xp3   E     LSO   P3S   P3S   sg13_hv_pmos w=300u l=0.45u ng=30
-xrs3  VDD   P3S   VSS   rppd w=4u l=1.29u b=0
+* P3 is ten units of the replica's size.
+xp3a  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3b  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3c  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3d  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3e  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3f  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3g  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3h  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3i  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xp3j  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
+xrs3  VDD   P3S   VSS   rppd w=16u l=5.96u b=0
 .ends gm_half

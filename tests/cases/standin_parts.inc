@@ -28,10 +28,10 @@ xnrp  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 .subckt standin_half VDD VSS
 xn1   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 xaux  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
-xn2   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+xn2a  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 xp1   VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
 xish  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
-xp3   VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+xp3a  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
 .ends standin_half
 
 .subckt standin_bias VDD VSS
