@@ -17,7 +17,7 @@ DEVICES      := 2 4
 export KLAYOUT_PATH
 
 .PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer \
-        mixer-twotone
+        mixer-twotone study-feedthrough study-quad-mismatch
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -63,7 +63,7 @@ corner_slow_hot  := hbt_wcs 85 3.135
 corner_fast_cold := hbt_bcs 0  3.465
 STUDIES          := $(BUILD)/studies
 
-studies: study-quad-leak study-quad-routes
+studies: study-quad-leak study-quad-routes study-quad-mismatch study-feedthrough
 
 study-quad-leak: layout
 	signoff run signoff/mixer.toml --only pex
@@ -96,6 +96,34 @@ study-quad-routes:
 	    echo "quad_routes $$corner $$values ($$route_ep, $$route_en ohm): $$(grep '^quad_' $$run/run.log | tr '\n' ' ')"; \
 	done
 
+# The landed quad alone, on ideal and equal 5 mA tails with the 2.7 mA peak
+# signal of the -14 dBm tone, over the seeds of the feedthrough row. The
+# seeds draw the quad's own devices here, not the samples of the mixer.
+QUAD_SEEDS := $(shell seq 1 30)
+
+study-quad-mismatch:
+	@for seed in $(QUAD_SEEDS); do \
+	    run=$(STUDIES)/quad_mismatch/seed_$$seed; mkdir -p $$run; \
+	    cp $(KIT)/libs.tech/ngspice/.spiceinit $$run/; \
+	    printf '* quad_mismatch seed %s\n.lib cornerHBT.lib hbt_typ_mismatch\n.option seed=%s\n.temp 27\n.param vdd = 3.3\n.include %s\n.include %s\n.end\n' \
+	        $$seed $$seed $(CURDIR)/cells/quad.spice $(CURDIR)/benches/quad_leak.sp > $$run/run.sp; \
+	    (cd $$run && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || exit 1; \
+	    line=$$(grep "^quad_leak_dbc = -*[0-9]" $$run/run.log) || { tail -5 $$run/run.log; exit 1; }; \
+	    echo "quad_mismatch seed $$seed: $$line"; \
+	done | tee $(STUDIES)/quad_mismatch.txt
+	@test $$(grep -c '^quad_mismatch seed' $(STUDIES)/quad_mismatch.txt) -eq 30
+	@sort -t= -k2 -g $(STUDIES)/quad_mismatch.txt | tail -n 1 | sed 's/^/worst: /'
+
+# The feedthrough row over 300 seeds. Samples past the row's limit are what
+# the study counts, so signoff's status is not taken, and every sample must
+# give its figures to the spread script instead. Its table of samples is a
+# committed report.
+study-feedthrough: | $(STUDIES)
+	-signoff sim signoff/mixer.toml feedthrough --schematic --samples 300 \
+	    --out $(STUDIES)/feedthrough_300 > $(STUDIES)/feedthrough_300.txt
+	python3 studies/feedthrough_spread.py $(STUDIES)/feedthrough_300/spec/feedthrough \
+	    --table doc/feedthrough_samples.txt
+
 # ------------------------------------------------------------------------------
 # Benches on the schematic
 # ------------------------------------------------------------------------------
@@ -106,7 +134,7 @@ define run_cases
 	@set -e; for corner in $(CORNERS); do \
 	    for case in $(1); do \
 	        bench=$${case%%:*}; setting=$${case#*:}; \
-	        signoff sim signoff/mixer.toml $$bench --corner $$corner --schematic \
+	        signoff sim signoff/mixer.toml $$bench --corner $$corner --schematic --samples 0 \
 	            $${setting:+--at $$setting} > /dev/null; \
 	        run=$$(ls -td build/signoff/mixer.sim.$$bench/spec/$$bench/$$corner* | head -n 1); \
 	        figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null \
@@ -135,10 +163,12 @@ gm-cell:
 # The mixer's match bench runs in signoff with the port floating, and here
 # also with its centre tied at both ends of the baseband common-mode range.
 # The LO drive bench runs at both ends of the stated LO range and at its
-# middle. Each corner's start-up run must leave the reference within its
-# limit.
+# middle. signoff runs the feedthrough row's mismatch samples at tt, and
+# here the bench runs without mismatch at every corner. Each corner's
+# start-up run must leave the reference within its limit.
 LO_RANGE    := -6 -3 0
-MIXER_CASES := op: startup: $(GM_RANGE:%=match:port_cm=%) $(LO_RANGE:%=lo_drive:lo_dbm=%)
+MIXER_CASES := op: startup: $(GM_RANGE:%=match:port_cm=%) $(LO_RANGE:%=lo_drive:lo_dbm=%) \
+               feedthrough:
 
 mixer:
 	$(call run_cases,$(MIXER_CASES),[a-z][a-z0-9_]* += +[-0-9.],startup)
@@ -148,29 +178,29 @@ mixer:
 # ------------------------------------------------------------------------------
 # The long form runs at every corner, the short form at both ends of the LO
 # range at every corner, at both ends of the baseband common-mode range at
-# tt and slow_hot, and over a level sweep at slow_hot. Rows that miss away
-# from the bench's own conditions are part of what these runs show, so
-# signoff's status is not taken, and each run must print its figures
-# instead.
-TWOTONE       := signoff sim signoff/mixer.toml twotone --schematic
-TWOTONE_LONG  := --at f2=105meg --at window=200n
-TWOTONE_LO    := --at lo_dbm=-6,0
-TWOTONE_ENDS  := --corner tt,slow_hot --at port_cm=0.92,1.00
-TWOTONE_SWEEP := --corner slow_hot --at level=-40,-35,-30,-25,-20,-15,-10
+# tt and slow_hot, and over a level sweep at slow_hot, where the swing bench
+# runs beside it for node Y and the tails. Rows that miss away from the
+# benches' own conditions are part of what these runs show, so signoff's
+# status is not taken, and each run must print its figures instead.
+TWOTONE       := signoff sim signoff/mixer.toml --schematic
+TWOTONE_LONG  := twotone --at f2=105meg --at window=200n
+TWOTONE_LO    := twotone --at lo_dbm=-6,0
+TWOTONE_ENDS  := twotone --corner tt,slow_hot --at port_cm=0.92,1.00
+TWOTONE_SWEEP := twotone swing --corner slow_hot --at level=-40,-35,-30,-25,-20,-15,-10
 
-# twotone_study runs the options $(3) as the study named $(1), which must
-# give $(2) runs with figures.
+# twotone_study runs the benches and options $(3) as the study named $(1),
+# which must give $(2) runs with figures.
 define twotone_study
 	-$(TWOTONE) $(3) --out $(STUDIES)/twotone_$(1) > $(STUDIES)/twotone_$(1).txt
 	cat $(STUDIES)/twotone_$(1).txt
-	test $$(grep -c '^twotone .*: idd_ma=.* im3_dbc=' $(STUDIES)/twotone_$(1).txt) -eq $(2)
+	test $$(grep -cE '^(twotone|swing) .*: [a-z_]+=' $(STUDIES)/twotone_$(1).txt) -eq $(2)
 endef
 
 mixer-twotone: | $(STUDIES)
 	$(call twotone_study,long,3,$(TWOTONE_LONG))
 	$(call twotone_study,lo,6,$(TWOTONE_LO))
 	$(call twotone_study,ends,4,$(TWOTONE_ENDS))
-	$(call twotone_study,sweep,7,$(TWOTONE_SWEEP))
+	$(call twotone_study,sweep,14,$(TWOTONE_SWEEP))
 
 $(STUDIES):
 	mkdir -p $@

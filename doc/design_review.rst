@@ -34,9 +34,10 @@ finding are filled in as the issue that owns it lands.
        full R_in expression at slow_hot, 3 pF input budget.
      - match bench on the gm_cell schematic at all corners, then on the
        extracted netlist.
-     - met on the schematic. ``make gm-cell`` gives S11 of -17.1 dB
+     - met on the schematic. ``make gm-cell`` gives S11 of -10.9 dB
        worst to 500 MHz at slow_hot with 0.25 pF per pin, R_in 55.4 ohm
-       and 2.31 pF per side (gm_cell datasheet, section 6). The extracted
+       and 2.31 pF per side since the change of M3, and the mixer -11.1
+       dB (gm_cell datasheet, section 6, and finding M4). The extracted
        netlist is open.
    * - R2
      - OIP3 budget does not close
@@ -48,15 +49,17 @@ finding are filled in as the issue that owns it lands.
        an OIP3 sweep at slow_hot.
      - twotone at slow_hot with tones from -40 to -20 dBm, 3:1 slope and
        the swing at Y.
-     - in part. The P3 path of Q7 replaced N3. ``make gm-cell`` gives an
-       IM3 slope of 3.06 and IIP3 of 9.35 dBm at slow_hot, and at least
-       0.134 V of Vds - Vdsat on every device over the -20 dBm window.
-       The mixer's twotone gives OIP3 of 9.00 dBm at slow_hot, the
-       lowest over both sidebands, and 14.78 dBm on the upper sideband
-       (signoff run). ``make mixer-twotone`` sweeps the tones at
-       slow_hot, and the worst IM3 product rises 2.90 dB for each dB from
-       -25 to -15 dBm (mixer datasheet, section 7.3). The swing at Y in
-       the mixer is open.
+     - met on the schematic. The P3 path of Q7 replaced N3. ``make
+       gm-cell`` gives an IM3 slope of 3.05 and IIP3 of 9.18 dBm at
+       slow_hot, and at least 0.130 V of Vds - Vdsat on every device over
+       the -20 dBm window. The mixer's twotone gives OIP3 of 9.89 dBm at
+       slow_hot, the lowest over both sidebands, and 14.31 dBm on the
+       upper sideband (signoff run). ``make mixer-twotone`` sweeps the tones at
+       slow_hot with the twotone and swing benches side by side, for the
+       slope of IM3, the swing at Y and the least tail at each level
+       (mixer datasheet, section 7.3). The worst IM3 product rises 2.80
+       dB for each dB from -25 to -15 dBm, and Y swings by 0.270 V at -20
+       dBm, against 0.274 V by hand from gm_op's gain to Y.
    * - R3
      - halved_degeneration can fail no row
      - Without degeneration the fault halved R_F, which lowers Gm by 0.4
@@ -65,7 +68,11 @@ finding are filled in as the issue that owns it lands.
      - N2 gets its own R_S, halved in schematic and layout by the fault.
        A fault that fails no row stays a listed miss.
      - signoff faults at schematic level, then on the extracted netlist.
-     - open, gm_cell not built
+     - in part. A run of the patched schematic failed supply_current at
+       every corner (33.3 to 37.5 mA) and held oip3 (10.66 dBm worst at
+       slow_hot), so the fault is a [[fault]] on supply_current, which
+       signoff run catches (mixer datasheet, section 10). The layout part
+       waits for the gm_cell layout.
    * - R4
      - doubled_load cannot fail vce_max
      - With 2 R_L the collectors sit near 1.35 V, below V_E, so every
@@ -74,7 +81,11 @@ finding are filled in as the issue that owns it lands.
      - doubled_load names spec:oip3 and spec:conversion_gain as two
        entries.
      - signoff faults at schematic level.
-     - open, load not built
+     - listed miss. A run of the patched schematic failed no row: the
+       gain rose to 2.72 dB at slow_hot and OIP3 stayed at 10.11 dBm or
+       more, as the quad keeps out of saturation at -20 dBm with 5 mA
+       tails. The two entries stand in signoff/pending (mixer datasheet,
+       section 10).
    * - R5
      - Deleting the top guard ring fails neither DRC nor LVS
      - LU.b forces ties near every NMOS, so with inner taps the outer
@@ -124,8 +135,12 @@ finding are filled in as the issue that owns it lands.
        swing, R_L near 100 ohm, 0.25 V LO drive.
      - swing bench at slow_hot printing the smallest quad Vce.
      - in part. With the LO alone the least quad Vce is 0.859 V at
-       slow_hot (lo_drive, mixer datasheet, section 5). The swing bench
-       is open.
+       slow_hot (lo_drive, mixer datasheet, section 5). At -20 dBm per
+       tone the swing bench gives 0.762 V at slow_hot (``make
+       mixer-twotone``, mixer datasheet, section 7.3). At full
+       swing, -3 dBm per tone, the tails empty and the quad runs in
+       reverse, with Vce down to -1.50 V at slow_hot (swing bench in
+       signoff run, mixer datasheet, section 8, finding M5).
    * - R9
      - CI cannot end within 60 minutes
      - At 2 ps and 220 ns an extracted twotone run takes about 12
@@ -198,7 +213,9 @@ buffer bases from a divider on VDD (plan section 1.1).
        corner and sample, and the datasheet prints that level beside
        lo_ft_dbc. The plan now sets -14 dBm, the peak envelope of the
        two -20 dBm tones of the twotone bench (finding C4).
-     - not built, on the pending row of spec lo_feedthrough
+     - met on the schematic. The feedthrough bench drives -14 dBm at every
+       sample and prints it as tone_level_dbm beside lo_ft_dbc (mixer
+       datasheet, section 9).
    * - S3
      - The DC-coupled baseband port has no common-mode range
      - The input biases itself at X, which moves with corner. A floating
@@ -221,8 +238,8 @@ buffer bases from a divider on VDD (plan section 1.1).
 ========================================
 
 The runs on the landed quad (plan review, section 5) gave the findings
-below. They keep the review's numbers. Q4 held and needs no fix here, and
-Q6 and Q7 belong to the transconductor (section 4).
+below. They keep the review's numbers. Q6 and Q7 belong to the
+transconductor (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -240,10 +257,11 @@ Q6 and Q7 belong to the transconductor (section 4).
        of plan section 1.3.
      - op bench at the three corners and the swing bench, with the LO
        buffer and the mixer.
-     - in part. V_E follows VDD through R_CM. With -6 to 0 dBm of LO,
-       VDD - V_E is 1.506 to 1.567 V at the three corners, and the
-       largest quad Vce with the LO alone is 1.326 V at fast_cold
-       (lo_drive, mixer datasheet, section 5). The swing bench is open.
+     - met on the schematic. V_E follows VDD through R_CM. With -6 to 0
+       dBm of LO, VDD - V_E is 1.506 to 1.567 V at the three corners. At
+       full swing the swing bench gives vce_max_v of 1.466, 1.477 and
+       1.474 V at tt, slow_hot and fast_cold (signoff run, mixer
+       datasheet, section 8).
    * - Q2
      - The quad's EP and EN wiring differed by 1.7 fF to VSS, and the
        extracted quad leaked LO with no device mismatch.
@@ -271,8 +289,19 @@ Q6 and Q7 belong to the transconductor (section 4).
      - The floor is Gm (R_L parallel 50 ohm) of at least 1.85 at
        slow_hot (plan section 1.2).
      - gm_cell benches at slow_hot and the twotone bench.
-     - met on the gm_cell schematic, 1.877 at slow_hot from Gm of 56.3 mS
-       at 100 MHz. The mixer's twotone bench is open.
+     - the floor is missed since the change of finding M3: the gm_cell
+       gives 1.826 at slow_hot from Gm of 54.8 mS at 100 MHz. The
+       mixer's twotone gives 1.48 dB at slow_hot, above the 0 dB row and
+       the budget's +1 dB (signoff run).
+   * - Q4
+     - The quad's own mismatch leaks LO as its DC current sets it, so
+       the feedthrough row rests on the tails' DC difference.
+     - The row is split: tails at most 0.09 mA apart and the quad at most
+       -36 dBc, both worst of 30 at -14 dBm.
+     - ``make study-quad-mismatch``: the landed quad on ideal and equal
+       5 mA tails with a 2.7 mA peak signal, over seeds 1 to 30.
+     - met. The worst seed leaks at -43.14 dBc (mixer datasheet, section
+       9.1).
 
 4 Findings on the transconductor
 ================================
@@ -305,10 +334,11 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
        and a fixed I_aux let P3 run from 3.45 to 7.5 mA.
      - A level-shift loop referred to a P3 and R_S3 replica, an input
        common-mode loop on the I_aux sinks, and 5 mA tails.
-     - gm_op, gm_noise and gm_twotone at three corners. P3 carries 2.691
-       to 2.750 mA, the cell and tails draw 21.96, 22.02 and 22.62 mA,
-       the least tail at -20 dBm is 2.11 mA, and the noise figure is
-       6.35 dB with P3 and 9.78 dB with its gates held at slow_hot.
+     - gm_op, gm_noise and gm_twotone at three corners. Since the change
+       of M3, P3 carries 2.691 to 2.752 mA, the cell and tails draw 21.96,
+       21.75 and 22.90 mA, the least tail at -20 dBm is 2.13 mA, and the
+       noise figure is 4.34 dB with P3 and 7.70 dB with its gates held at
+       slow_hot.
      - met on the schematic but for the OIP3 estimate at slow_hot (R2)
    * - C1
      - The current through R_F reached 3.5 mA per side at fast_cold.
@@ -337,8 +367,24 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
      - Z_in to 500 MHz from the full Z_Y, with 0.25 pF per pin in the
        match bench.
      - gm_match at slow_hot with the wiring allowance gives -17.1 dB
-       worst to 500 MHz.
-     - met on the schematic
+       worst to 500 MHz before the change of finding M3, and -10.9 dB
+       after it.
+     - met on the mixer schematic, -11.1 dB at slow_hot against the
+       row's -10 dB. The gm_cell's own -11 dB budget is missed by 0.1 dB
+       since M3 (finding M4).
+   * - C4
+     - At -20 dBm the quad's own leak grows against the smaller sideband,
+       and the tails had been given the whole -25 dBc.
+     - The feedthrough tone is -14 dBm, and the row is split: tails at
+       most 0.09 mA apart and the quad at most -36 dBc, both worst of 30.
+     - feedthrough in signoff run over 30 seeds at tt, with the tails'
+       difference printed for each sample, and ``make
+       study-quad-mismatch`` for the quad alone.
+     - met on the schematic since finding M3. The worst sample gives
+       -31.26 dBc with the tails 0.061 mA apart, the largest difference is
+       0.062 mA, and the quad alone leaks at -43.14 dBc worst. Over 300
+       seeds (``make study-feedthrough``) the worst is -26.76 dBc and
+       three samples exceed 0.09 mA (mixer datasheet, section 9.1).
 
 5 Runs
 ======
@@ -392,6 +438,28 @@ timed.
      - 105,100
      - 170 to 184
 
+From issue 15 the sign-off also runs the swing bench at three corners,
+the feedthrough bench over 30 mismatch samples and the three planted
+faults. In a whole ``signoff run`` on the same machine, with up to eight
+runs at once, each run took the wall time below, and the run took 7 min
+of wall time and 36 min of processor time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and form
+     - Steps
+     - Wall time in the full run (s)
+   * - twotone short form, one corner
+     - 30,100 of 2 ps
+     - 92 to 96
+   * - swing, one corner
+     - 30,100 of 2 ps
+     - 77 to 79
+   * - feedthrough, one mismatch sample
+     - 10,050 of 4 ps
+     - 34 to 35
+
 The areas and wiring capacitances below are the ones that the run of
 issue 11 printed.
 
@@ -422,8 +490,8 @@ issue 11 printed.
 6 Findings of the mixer schematic
 =================================
 
-The start-up and two-tone runs of the mixer schematic gave the findings
-below.
+The start-up, two-tone, swing and feedthrough runs of the mixer schematic
+gave the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -468,4 +536,44 @@ below.
        the oip3 row sees the worse one. ``make mixer-twotone`` runs the
        LO range. The emitter currents were seen in an edited copy of the
        twotone deck, which is not kept (mixer datasheet, section 7.4).
-     - open. The oip3 row holds at -3 and 0 dBm of LO at every corner.
+     - open. Since the change of M3 the oip3 row holds at -6, -3 and 0
+       dBm of LO at every corner, with 0.45 dB to spare at -6 dBm and
+       slow_hot, and the sidebands' intercepts lie 3.8 dB apart at tt.
+   * - M3
+     - The quad's tails were up to 0.23 mA apart over the first 30
+       mismatch samples, against the 0.09 mA of C4, and the worst sample
+       leaked near -25 dBc. The kit draws each instance's length with 3 nm
+       of sigma whatever its size, so N2 as one instance of 384 fingers
+       gave 94 uA of sigma alone. The small R_S, R_S3 and R_ls and the
+       shift source gave most of the rest.
+     - N2 as 16 units and P3 as ten on each side, the small resistors four
+       to sixteen times larger at the same value, and xish at 80 by 4 um.
+     - An operating-point study over seeds 1 to 30 with one group's
+       mismatch at a time (mixer datasheet, section 9.2), then the
+       feedthrough row in signoff run. The study's decks are copies in a
+       scratch folder and are not kept.
+     - met on the schematic. The tails' sigma fell from 123 to 27.5 uA.
+   * - M4
+     - The change of M3 lowered S11 at slow_hot from -19.2 to -11.1 dB in
+       the mixer and to -10.9 dB in the gm_cell. In a one-device run
+       the kit model gives one instance of 384 fingers twice the input
+       conductance at 500 MHz of two instances of 192, and that
+       conductance had damped the input.
+     - None taken. Sixteen units keep the mixer's row with 1.1 dB to
+       spare, and the layout will split N2 into strips in any case (C5).
+     - mixer match at slow_hot with 1 to 32 units of N2 (mixer datasheet,
+       section 9.2).
+     - open. The gm_cell's own -11 dB budget of plan section 1.2 is
+       missed by 0.1 dB, and its noise figure fell by about 2 dB with
+       the same change (gm_cell datasheet, section 6).
+   * - M5
+     - At full swing, -3 dBm per tone, each N2 turns off over part of the
+       cycle while P3 still feeds its emitter node, which rises above the
+       quad's bases and collectors. The quad runs in reverse, with Vce
+       down to -1.50 V and tails of down to -0.64 mA.
+     - None taken. No row limits the state, but the reverse bias on the
+       quad's base-emitter junctions is a reliability question for the
+       plan.
+     - swing bench in signoff run at three corners (mixer datasheet,
+       section 8).
+     - open

@@ -216,7 +216,7 @@ part of ``make mixer``.
 =================
 
 The figures below come from the op bench of ``make mixer`` on the
-schematic, with the baseband port floating, the LO pins resting on their
+schematic after the change of section 9.2, with the baseband port floating, the LO pins resting on their
 50 ohm source resistors and no LO applied. Currents are those of the BBP
 half unless a row says otherwise.
 
@@ -229,9 +229,9 @@ half unless a row says otherwise.
      - fast_cold
      - Target
    * - supply current (mA)
-     - 25.69
-     - 25.64
-     - 28.00
+     - 25.70
+     - 25.37
+     - 28.29
      - near 25 at tt, at most 28.5 at fast_cold
    * - reference (uA)
      - 25.20
@@ -240,18 +240,18 @@ half unless a row says otherwise.
      -
    * - N1, R_F, P1 (mA)
      - 2.58, 0.457, 2.88
-     - 2.65, 0.317, 2.86
-     - 2.80, 0.565, 3.14
+     - 2.65, 0.316, 2.86
+     - 2.80, 0.567, 3.14
      - R_F at most 1 at fast_cold
    * - N2, P3 (mA)
-     - 7.66, 2.745
-     - 7.73, 2.730
-     - 8.28, 3.002
+     - 7.67, 2.746
+     - 7.60, 2.730
+     - 8.42, 3.005
      -
    * - quad tail, each side (mA)
      - 4.92
-     - 5.00
-     - 5.28
+     - 4.87
+     - 5.42
      -
    * - LO buffer tail (mA)
      - 3.39
@@ -265,12 +265,12 @@ half unless a row says otherwise.
      - at most 0.7
    * - V_E, VDD - V_E (V)
      - 1.643, 1.657
-     - 1.438, 1.697
-     - 1.800, 1.665
+     - 1.440, 1.695
+     - 1.799, 1.666
      -
    * - CM, VDD - CM (V)
      - 2.727, 0.573
-     - 2.507, 0.628
+     - 2.508, 0.627
      - 2.898, 0.567
      -
    * - buffer emitter, VDD - level (V)
@@ -280,18 +280,18 @@ half unless a row says otherwise.
      -
    * - quad Vce, Vbc (V)
      - 1.167, -0.316
-     - 1.147, -0.279
-     - 1.190, -0.182
+     - 1.160, -0.344
+     - 1.179, -0.313
      - Vbc at most 0
    * - buffer Vce, Vbc (V)
      - 1.057, -0.209
-     - 1.091, -0.279
+     - 1.091, -0.280
      - 1.045, -0.182
      - Vbc at most 0
    * - Ic / Nx, largest (mA)
      - 0.614
-     - 0.622
-     - 0.659
+     - 0.606
+     - 0.677
      - at most 3
 
 The bias overhead counts the core, the start-up, every output of the bias
@@ -304,7 +304,8 @@ lower at rest than with the LO applied (section 5).
 ==========
 
 The lo_drive bench applies the LO at 5 GHz and reads ten cycles after 4 ns
-of settling, with no baseband signal. The drive is the peak per side of
+of settling, with no baseband signal. The figures come from ``make mixer``
+after the change of section 9.2. The drive is the peak per side of
 the difference of the quad's bases. The table gives the figures at -3 dBm
 available and, in brackets, the least and greatest over -6, -3 and 0 dBm.
 
@@ -318,49 +319,53 @@ available and, in brackets, the least and greatest over -6, -3 and 0 dBm.
      - Target
    * - drive per side (V)
      - 0.249 (0.239, 0.260)
-     - 0.263 (0.250, 0.275)
-     - 0.250 (0.241, 0.259)
+     - 0.263 (0.250, 0.276)
+     - 0.249 (0.241, 0.259)
      - about 0.25
    * - VDD - V_E, mean (V)
      - 1.512 (1.509, 1.520)
-     - 1.556 (1.552, 1.567)
-     - 1.508 (1.506, 1.516)
+     - 1.554 (1.549, 1.564)
+     - 1.510 (1.507, 1.518)
      - 1.25 to 1.6
    * - V_E less buffer emitter, mean (V)
      - 0.289 (0.253, 0.308)
-     - 0.356 (0.320, 0.372)
-     - 0.276 (0.241, 0.294)
+     - 0.359 (0.323, 0.374)
+     - 0.275 (0.240, 0.292)
      - about 0.3
    * - quad Vce, least and greatest (V)
-     - 0.893, 1.250
-     - 0.880, 1.232
-     - 0.897, 1.284
+     - 0.886, 1.247
+     - 0.888, 1.241
+     - 0.875, 1.270
      - greatest at most 1.4 at fast_cold
    * - quad Vce over the range (V)
-     - 0.864 to 1.285
-     - 0.859 to 1.260
-     - 0.862 to 1.326
+     - 0.858 to 1.284
+     - 0.867 to 1.271
+     - 0.842 to 1.316
      -
    * - buffer Vce, least and greatest (V)
-     - 0.636, 1.269
-     - 0.650, 1.307
-     - 0.632, 1.266
+     - 0.635, 1.266
+     - 0.649, 1.304
+     - 0.631, 1.264
      - least at least 0.5 at slow_hot, greatest at most 1.4 at fast_cold
    * - buffer Vce over the range (V)
-     - 0.549 to 1.279
-     - 0.559 to 1.317
-     - 0.549 to 1.277
+     - 0.550 to 1.275
+     - 0.559 to 1.313
+     - 0.551 to 1.272
      -
    * - Vbc, greatest (V)
-     - 0.256
-     - 0.214
-     - 0.270
+     - 0.258
+     - 0.215
+     - 0.272
      -
    * - supply current, mean (mA)
      - 25.97 (25.93, 26.00)
-     - 25.88 (25.85, 25.92)
-     - 28.32 (28.29, 28.35)
+     - 25.61 (25.57, 25.64)
+     - 28.60 (28.57, 28.64)
      - at most 28.5 at fast_cold
+
+The supply with the LO applied is 0.07 to 0.14 mA over the plan's 28.5
+mA at fast_cold since the change of section 9.2, which moved N2 by 1.7 %
+at the extreme corners. The specification's row allows 30 mA.
 
 The buffer's on device has its least Vce at the top of the LO range, where
 its emitter follows the larger base swing up. The Vbc of up to 0.35 V at 0
@@ -385,14 +390,14 @@ mixer`` also with its centre tied at both ends of the common-mode range.
      - fast_cold
      - Target
    * - S11 worst to 500 MHz, floating (dB)
-     - -25.5
-     - -19.2
-     - -21.5
+     - -14.0
+     - -11.1
+     - -17.4
      - at most -10
    * - S11 worst at 0.92 V and 1.00 V (dB)
-     - -25.8, -25.9
-     - -19.3, -19.6
-     - -20.6, -20.0
+     - -14.2, -14.4
+     - -11.1, -11.3
+     - -17.7, -17.9
      - at most -10
    * - R_in at 0 Hz, floating (ohm)
      - 48.1
@@ -400,10 +405,13 @@ mixer`` also with its centre tied at both ends of the common-mode range.
      - 42.2
      - 42.5 to 57.5
 
-R_in at fast_cold lies 0.3 ohm under the 15 % band of plan section 1.2. The
-reference gives the gm_cell 9 % more current there than the ideal 50 uA of
-its own benches, which raised gm1 and took R_in from 45.3 to 42.2 ohm. S11
-holds with 9.5 dB to spare.
+The S11 figures are those after the change of section 9.2, which lowered
+them from -25.5, -19.2 and -21.5 dB with the port floating (section 9.2
+gives why). R_in at fast_cold lies 0.3 ohm under the 15 % band of plan
+section 1.2. The reference gives the gm_cell 9 % more current there than
+the ideal 50 uA of its own benches, which raised gm1 and took R_in from
+45.3 to 42.2 ohm. The worst S11 at 500 MHz holds the row with 1.1 dB to
+spare at slow_hot.
 
 7 Two-tone
 ==========
@@ -424,7 +432,9 @@ intercept is printed beside it as oip3_usb_dbm.
 --------------
 
 The table below gives the short form at the three corners, from signoff
-run on the schematic.
+run on the schematic after the change of section 9.2. Before it, the
+same run gave gains of 2.43, 1.63 and 3.12 dB and OIP3 of 9.18, 9.00 and
+9.75 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -435,34 +445,34 @@ run on the schematic.
      - fast_cold
      - Limit
    * - gain_db (dB)
-     - 2.43
-     - 1.63
-     - 3.12
+     - 2.36
+     - 1.48
+     - 3.14
      - at least 0
    * - oip3_dbm, lowest of both sidebands (dBm)
-     - 9.18
-     - 9.00
-     - 9.75
+     - 10.43
+     - 9.89
+     - 11.05
      - at least 8
    * - oip3_usb_dbm, upper sideband (dBm)
-     - 14.67
-     - 14.78
-     - 14.79
+     - 14.20
+     - 14.31
+     - 14.33
      -
    * - im3_dbc, worst product (dBc)
-     - -53.7
-     - -53.8
-     - -54.7
+     - -56.2
+     - -55.7
+     - -57.0
      -
    * - rf_tone_dbm, output per tone (dBm)
-     - -17.69
-     - -17.93
-     - -17.58
+     - -17.64
+     - -17.96
+     - -17.46
      -
    * - idd_ma, mean supply current (mA)
      - 25.90
-     - 25.83
-     - 28.25
+     - 25.56
+     - 28.54
      - at most 30
 
 The tone level is -20 dBm available per tone at every corner, and the
@@ -485,36 +495,38 @@ range.
      - fast_cold
    * - long form
      - gain_db, oip3_dbm, idd_ma
-     - 2.44, 9.79, 25.92
-     - 1.65, 9.61, 25.84
-     - 3.13, 10.47, 28.28
+     - 2.39, 10.92, 25.92
+     - 1.51, 10.43, 25.57
+     - 3.16, 11.73, 28.57
    * - long form
      - oip3_usb_dbm
-     - 15.62
-     - 15.98
-     - 16.10
+     - 14.50
+     - 14.87
+     - 14.93
    * - LO -6 dBm
      - gain_db, oip3_dbm, idd_ma
-     - 2.47, 7.82, 25.88
-     - 1.64, 7.98, 25.80
-     - 3.18, 8.18, 28.23
+     - 2.44, 8.52, 25.88
+     - 1.51, 8.45, 25.53
+     - 3.23, 8.97, 28.52
    * - LO 0 dBm
      - gain_db, oip3_dbm, idd_ma
-     - 2.36, 10.67, 25.91
-     - 1.59, 10.02, 25.85
-     - 3.05, 11.77, 28.27
+     - 2.26, 12.71, 25.92
+     - 1.40, 11.31, 25.57
+     - 3.03, 14.35, 28.56
 
-At tt the two forms give gains 0.01 dB apart and supply currents 0.02 mA
-apart, but OIP3 0.61 dB apart, over the 0.5 dB that plan section 3.1
-allows. The upper sideband's intercepts lie 0.96 dB apart. IM3 depends on
-the tone spacing, 20 MHz in the short form and 5 MHz in the long. Two runs
-of the gm_cell alone at tt, with its emitters held at VDD - 1.45 V and 200
-ns of settling, gave the worst IM3 at -58.9 dBc with the short form's
-tones and -58.3 dBc with the long form's. The spacing thus also acts
-through the rest of the mixer, and that part has not been traced.
+At tt the two forms give gains 0.03 dB apart, supply currents 0.02 mA
+apart and OIP3 0.49 dB apart, inside the 0.5 dB of plan section 3.1, and
+the upper sideband's intercepts lie 0.30 dB apart. Before the change of
+section 9.2 the OIP3 lay 0.61 dB apart. IM3 depends on the tone spacing,
+20 MHz in the short form and 5 MHz in the long. Two runs of the gm_cell
+alone at tt, before that change, with its emitters held at VDD - 1.45 V
+and 200 ns of settling, gave the worst IM3 at -58.9 dBc with the short
+form's tones and -58.3 dBc with the long form's. The spacing thus also
+acts through the rest of the mixer, and that part has not been traced.
 
-At -6 dBm of LO the oip3 row misses, at 7.82 dBm at tt and 7.98 dBm at
-slow_hot. The rows hold at -3 and 0 dBm of LO at every corner.
+The rows hold at both ends of the LO range at every corner. At -6 dBm of
+LO the oip3 row keeps 0.45 dB at slow_hot. Before the change of section
+9.2 it missed there, at 7.82 dBm at tt and 7.98 dBm at slow_hot.
 
 With the port's centre tied at both ends of the baseband common-mode
 range, the rows hold at tt and slow_hot.
@@ -526,18 +538,21 @@ range, the rows hold at tt and slow_hot.
      - tt: gain_db, oip3_dbm, idd_ma
      - slow_hot: gain_db, oip3_dbm, idd_ma
    * - 0.92 V
-     - 2.49, 9.39, 26.07
-     - 1.66, 9.15, 25.91
+     - 2.42, 10.28, 26.07
+     - 1.51, 9.79, 25.64
    * - 1.00 V
-     - 2.51, 9.45, 26.16
-     - 1.69, 9.23, 26.05
+     - 2.44, 10.31, 26.16
+     - 1.54, 9.84, 25.77
 
 7.3 Level sweep
 ---------------
 
 ``make mixer-twotone`` runs the short form at slow_hot with tones from
--40 to -10 dBm available. The table gives the output per tone, the worst
-IM3 product against its tone and the figures at each level.
+-40 to -10 dBm available, with the swing bench beside it at each level.
+The table gives the output per tone, the worst IM3 product against its
+tone, the intercept and gain, and from the swing bench the half
+peak-to-peak swing at Y, the least instantaneous tail and the least quad
+Vce.
 
 .. list-table::
    :header-rows: 1
@@ -547,54 +562,90 @@ IM3 product against its tone and the figures at each level.
      - im3_dbc (dBc)
      - oip3_dbm (dBm)
      - gain_db (dB)
+     - y_swing_v (V)
+     - tail_min_ma (mA)
+     - vce_min_quad_v (V)
    * - -40
-     - -37.92
-     - -83.55
-     - 3.86
-     - 1.69
+     - -37.96
+     - -85.48
+     - 4.77
+     - 1.53
+     - 0.033
+     - 2.36
+     - 0.872
    * - -35
-     - -32.92
-     - -80.99
-     - 7.58
-     - 1.69
+     - -32.96
+     - -81.87
+     - 7.97
+     - 1.53
+     - 0.054
+     - 2.17
+     - 0.862
    * - -30
-     - -27.92
-     - -72.79
-     - 8.48
-     - 1.68
+     - -27.96
+     - -74.09
+     - 9.08
+     - 1.53
+     - 0.091
+     - 1.83
+     - 0.844
    * - -25
-     - -22.92
-     - -63.71
-     - 8.94
-     - 1.67
-   * - -20
-     - -17.93
-     - -53.85
-     - 9.00
-     - 1.63
-   * - -15
-     - -12.92
-     - -44.68
-     - 9.42
+     - -22.96
+     - -65.06
+     - 9.57
      - 1.51
+     - 0.156
+     - 1.27
+     - 0.814
+   * - -20
+     - -17.96
+     - -55.70
+     - 9.89
+     - 1.48
+     - 0.270
+     - 0.47
+     - 0.762
+   * - -15
+     - -12.94
+     - -47.10
+     - 10.61
+     - 1.36
+     - 0.451
+     - -0.10
+     - 0.642
    * - -10
-     - -8.63
-     - -23.92
-     - 3.39
-     - 0.41
+     - -8.67
+     - -24.85
+     - 3.79
+     - 0.23
+     - 0.630
+     - -0.17
+     - -0.311
 
 Around the stated level, from -25 to -15 dBm, the worst IM3 product
-rises 2.90 dB for each dB of tone. Below -30 dBm the products fall under
--100 dBm and the slope flattens, to 1.5 between -40 and -35 dBm. There
+rises 2.80 dB for each dB of tone. Below -30 dBm the products fall under
+-100 dBm and the slope flattens, to 1.7 between -40 and -35 dBm. There
 ngspice's default tolerances may set them rather than the circuit, and no
 run with tighter tolerances was made. At -10 dBm the gain has fallen by
-1.2 dB and IM3 rises 5 dB for each dB.
+1.3 dB and IM3 rises 5.3 dB for each dB.
+
+At -20 dBm Y swings by 0.270 V, against 6.13 x 44.7 mV = 0.274 V from the
+gain to Y that gm_op gives at slow_hot and the two tones' peak of 44.7 mV
+per pin. The least quad Vce there is 0.762 V, above the plan's 0.45 V.
+The tail is the quad's emitter current of one side, which carries the
+emitter node's charging current at twice the LO. Its least value falls
+from 4.87 mA at rest to 2.36 mA at -40 dBm for that reason, and to 0.47
+mA at -20 dBm, so the tails do not empty at the stated level. They do
+from -15 dBm on.
 
 7.4 Sidebands
 -------------
 
-The IM3 products of the two sidebands differ by about 10 dB, while their
-tones agree within 0.05 dB. A copy of the short form at tt that also
+The runs of this section and the next were made before the change of
+section 9.2 and were not repeated after it. The IM3 products of the two
+sidebands differed by about 10 dB, while their tones agreed within 0.05
+dB. After the change the two sidebands' intercepts lie 3.8 dB apart at tt
+(section 7.1). A copy of the short form at tt that also
 recorded the quad's emitter currents and voltages shows why. The tail
 current's difference carries IM3 at -55.8 dBc at baseband, 3 dB worse than
 the gm_cell alone with held emitters (-58.9 dBc). The quad's emitters also
@@ -660,8 +711,268 @@ with the hand calculation written in tests/run.sh.
 
 The test allows 0.1 dB.
 
-8 Start-up
-==========
+8 Full swing
+============
+
+The swing bench is the twotone's short form at -3 dBm available per tone,
+a peak envelope of +3 dBm. swing_check.py takes every quad and LO buffer
+device's collector and emitter nets from the record and prints the largest
+instantaneous Vce of any npn13G2 over the window, the smallest of the quad
+and of the buffer, the larger half peak-to-peak swing of the two Y nodes,
+and the smallest instantaneous tail current, the emitter current of a
+quad side. The table gives the three corners, from signoff run on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - vce_max_v (V)
+     - 1.466
+     - 1.477
+     - 1.474
+     - at most 1.5
+   * - vce_min_quad_v (V)
+     - -1.430
+     - -1.497
+     - -1.433
+     -
+   * - vce_min_lo_v (V)
+     - 0.622
+     - 0.630
+     - 0.612
+     -
+   * - y_swing_v (V)
+     - 0.698
+     - 0.743
+     - 0.683
+     -
+   * - tail_min_ma (mA)
+     - -0.508
+     - -0.431
+     - -0.640
+     -
+
+The row holds with 23 mV to spare at slow_hot. At this level each N2
+turns off over part of the cycle, while P3 still drives its current into
+the emitter node of its side. That node then rises above the quad's
+bases and its collectors, so the quad's devices on that side run in
+reverse, with Vce down to -1.50 V and a tail current of up to -0.64 mA.
+No row limits that state, but the reverse base-emitter bias that it puts
+on the quad is a reliability question that the design review carries as
+finding M5.
+
+The window starts 10 ns after the tones, and the emitter nodes still
+rise through it, so swing_check.py does not ask the record to repeat. The
+long form, 100 and 105 MHz over 200 ns, gave vce_max_v within 6 mV of the
+short form at each corner on the transconductor of issue 14 (1.472,
+1.483 and 1.482 V against 1.473, 1.489 and 1.486 V).
+
+9 LO feedthrough
+================
+
+The feedthrough bench drives one tone of -14 dBm available at 100 MHz, the
+peak envelope of the twotone's two tones, with -3 dBm of LO, and records
+10 ns at a 4 ps step after 30 ns of settling (section 9.3). feedthrough_fft.py gives lo_ft_dbc, the LO line at
+the RF pins over the upper sideband, and tail_diff_ma, the mean
+difference of the two quad tails over the window. The row takes 30 fixed
+seeds of the kit's mismatch models at tt.
+
+9.1 Thirty samples
+------------------
+
+signoff run gives the figures below over the 30 seeds, at -14 dBm per
+tone. The tail budget of plan section 1.2 is 0.09 mA and the quad's own
+share -36 dBc, both as the worst of 30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit or budget
+   * - worst lo_ft_dbc (dBc)
+     - -31.26, sample 27, tails -0.061 mA apart
+     - at most -25
+   * - median lo_ft_dbc (dBc)
+     - -44.6
+     -
+   * - largest tail difference (mA)
+     - 0.062, sample 23, at -33.14 dBc
+     - at most 0.09
+   * - sigma of the tail difference (mA)
+     - 0.027
+     -
+   * - quad alone, worst of 30 (dBc)
+     - -43.14, seed 19
+     - at most -36
+
+Without mismatch the figure is -81.0, -81.7 and -81.3 dBc at tt, slow_hot
+and fast_cold, with the tails 0.21 to 0.25 uA apart (``make mixer``). The
+quad alone is ``make study-quad-mismatch``: the landed quad on ideal and
+equal 5 mA tails with a 2.7 mA peak signal, over seeds 1 to 30. Those
+seeds draw only the quad's own devices, not the samples of the mixer.
+
+``make study-feedthrough`` runs the bench over seeds 1 to 300, whose first
+30 give the row's figures again. doc/feedthrough_samples.txt, which
+studies/feedthrough_spread.py writes from that run, lists each seed's
+figure and tail difference. The table gives the distribution of
+lo_ft_dbc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lo_ft_dbc (dBc)
+     - Samples
+   * - -80 to -60
+     - 5
+   * - -60 to -50
+     - 37
+   * - -50 to -45
+     - 48
+   * - -45 to -40
+     - 80
+   * - -40 to -35
+     - 72
+   * - -35 to -30
+     - 51
+   * - -30 to -25
+     - 7
+   * - above -25
+     - 0
+
+The worst of the 300 lies at -26.76 dBc (seed 96, tails 0.104 mA apart),
+the median at -41.3 dBc and the 99th percentile at -28.9 dBc. The tail
+difference has a sigma of 0.032 mA, and three of the 300 exceed the 0.09
+mA budget, the largest by 0.111 mA (seed 52). Across the samples the
+magnitude of the tail difference and lo_ft_dbc correlate with a
+coefficient of 0.71.
+
+9.2 Tail mismatch and the change to the transconductor
+------------------------------------------------------
+
+The first 30 samples of the mixer put the tails up to 0.23 mA apart and
+the worst sample near -25 dBc. An operating-point study over the same 30
+seeds, with the kit's mismatch switched off on every device but one group
+at a time, gave the sigma of the tail difference from each group, before
+and after the change below. Each sigma comes from 30 seeds and is good to
+about 13 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before (uA)
+     - After (uA)
+   * - N2
+     - 94.1
+     - 26.6
+   * - R_S
+     - 26.9
+     - 6.3
+   * - level shift, xish and R_ls
+     - 25.3
+     - 6.7
+   * - P3
+     - 14.6
+     - 6.9
+   * - R_S3
+     - 14.6
+     - 3.4
+   * - R_F
+     - 8.8
+     - 2.1
+   * - N1 and N1C
+     - 7.0
+     - 6.9
+   * - I_aux sink
+     - 3.9
+     - 3.9
+   * - quad, LO buffer, bias, load and decap
+     - 3.9
+     - 3.9
+   * - all groups
+     - 122.9
+     - 27.5
+
+N2 set most of it. The kit draws the length of each instance with a
+sigma of 3 nm whatever its size, so all 384 fingers of one instance at
+0.45 um moved together by 0.7 % of their length. N2 is now 16 units of 24
+fingers on each side, the way its layout will place them, and P3 ten
+units of the replica's size. R_S, R_S3 and the replica's units, R_F and
+R_ls are four to sixteen times larger in area at the same resistance, and
+xish is 80 um by 4 um. N1's mismatch moves Y by 13.3 mV of sigma but the
+tails by only 6.9 uA, because N2 and P3 see the offset in opposite sense,
+as they see N1's noise.
+
+The change lowered S11. A test of one device at tt gave an input
+conductance at 500 MHz of 0.576 mS for one instance of 384 fingers and
+0.298 mS for two of 192, with the capacitance 2.1 % apart, and that
+conductance had damped the input. With 1, 2, 4, 8, 16 and 32 units the
+mixer's S11 at slow_hot was -18.4, -15.3, -13.0, -11.7, -11.1 and -10.8
+dB. Sixteen units keep the row with 1.1 dB to spare. The layout will
+split N2 into strips in any case (design review, C5).
+
+9.3 Settling
+------------
+
+The plan's 5 ns of settling left a third of the first 30 samples still
+moving, and 10 ns left one sample of the changed design refused by
+feedthrough_fft.py's repeat check (1.07 % of the peak against 1 %). A
+mismatched transconductor shifts the mean of Y differentially when the
+tone starts, and the level shift carries the last part of that shift to
+P3 with a time constant near 15 ns. That sample gave -50.17 dBc after 30
+ns and -49.96 dBc after 100 ns, so the bench settles for 30 ns.
+
+9.4 Measurement check
+---------------------
+
+tests/run.sh runs the feedthrough deck and feedthrough_fft.py on the
+landed quad with behavioural tails 90 uA apart, which carry 60 mS times
+the pin voltage. By hand, LO over sideband is 2 dI / (Gm v_in) = 2 x 90 uA
+/ (60 mS x 89.214 mV) = -29.466 dBc. The bench gives -29.473 and -29.475
+dBc with either tail the larger, and tail differences of 0.0900 and
+-0.0900 mA.
+
+10 Planted faults
+=================
+
+The two faults of the specification are patches in tests/faults/ that
+signoff applies to a copy of the project. A run of each patched copy with
+``signoff sim`` of the twotone, match and swing benches at the three
+corners gave the rows below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Rows failed
+     - Figures of that run
+   * - halved_degeneration
+     - R_S of N2 halved in both halves
+     - supply_current at every corner
+     - supply 33.93, 33.32 and 37.52 mA; oip3 13.77, 10.66 and 15.26 dBm;
+       S11 -10.12 dB at slow_hot
+   * - doubled_load
+     - R_L doubled on both sides
+     - none
+     - gain 3.81, 2.72 and 4.72 dB; oip3 10.11, 10.47 and 11.23 dBm;
+       vce_max 1.416 V at fast_cold
+
+halved_degeneration is a [[fault]] on supply_current, which signoff run
+catches. The plan expected oip3, which held: the larger N2 current raises
+Gm and IIP3 together. doubled_load stands as two [[fault]] entries on oip3
+and conversion_gain, as the plan names them, and both are listed misses.
+With 5 mA tails the collectors fall by a further 0.5 V, but at -20 dBm
+per tone the quad stays out of saturation and the gain rises by 1.2 dB.
+
+11 Start-up
+===========
 
 The startup bench ramps VDD from 0 V to the corner's supply in 1 us and
 runs to 3 us. startup_check.py compares the reference current with its
@@ -696,8 +1007,8 @@ leakage and ngspice's gmin lift the core out of its zero-current state.
 The start-up check thus shows that the reference settles after the ramp
 at each corner, not that the start-up path is needed in simulation.
 
-9 Levels by hand
-================
+12 Levels by hand
+=================
 
 The levels of section 4 follow from the op bench's currents and the
 resistances of section 3.1 at tt. CM lies R_CM times the buffer tail below
@@ -712,7 +1023,7 @@ both base currents below VDD, 3.3 - 4.797 kohm x (0.2067 + 2 x 1.694 /
 fully switched pair gives a drive of R_B times half the tail per side,
 0.233 V, against 0.239 V at -6 dBm.
 
-10 Benches
+13 Benches
 ==========
 
 The benches below run on the mixer schematic. Each feeds the cell from
@@ -746,34 +1057,49 @@ The benches below run on the mixer schematic. Each feeds the cell from
      - twotone_fft.py's gain_db, oip3_dbm (the gain and OIP3 rows),
        oip3_usb_dbm, im3_dbc, rf_tone_dbm, and the deck's idd_ma (the
        supply row), tone and LO levels, frequencies and window
+   * - swing
+     - the twotone's short form at -3 dBm per tone
+     - swing_check.py's vce_max_v (the vce_max row), least quad and
+       buffer Vce, Y swing and least tail
+   * - feedthrough
+     - .tran of one -14 dBm tone and the LO, 4 ps step, 30 ns settling
+       and a 10 ns window, over 30 mismatch seeds at tt
+     - feedthrough_fft.py's lo_ft_dbc (the feedthrough row) and
+       tail_diff_ma, and the deck's tone level
 
 ``make mixer`` runs op, startup, match at both ends of the common-mode
 range and lo_drive at -6, -3 and 0 dBm at the three corners, and fails if
 a corner's start-up deviation exceeds its limit. CI runs it after the
-sign-off. ``make mixer-twotone`` runs the twotone runs of section 7.2 and
-7.3 outside CI. startup_check.py and twotone_fft.py have their own tests
-in tests/measure_tests.py.
+sign-off. It also runs the feedthrough bench without mismatch at the three
+corners. ``make mixer-twotone`` runs the twotone runs of section 7.2 and
+7.3 outside CI, ``make study-feedthrough`` the feedthrough over 300 seeds
+and ``make study-quad-mismatch`` the quad alone over 30. The post-scripts
+and feedthrough_spread.py have their own tests in tests/measure_tests.py.
+The twotone, swing and feedthrough decks share their ports, sources and
+analysis through benches/mixer_ports.inc.
 
-11 Open items
+14 Open items
 =============
 
 The open items of the block are listed below.
 
-- No layout exists for the mixer, lo_buffer, load, bias or decap, so the
-  s11 row holds on the schematic only.
-- The swing and feedthrough benches do not exist yet, so the vce_max and
-  LO feedthrough rows are open.
-- The oip3 row misses at -6 dBm of LO, at 7.82 dBm at tt and 7.98 dBm at
-  slow_hot, the low end of the stated -6 to 0 dBm. It holds at -3 and 0
-  dBm.
-- The short and long two-tone forms give OIP3 0.61 dB apart at tt, over
+- No layout exists for the mixer, lo_buffer, load, bias or decap, so
+  every row holds on the schematic only.
+- The quad runs in reverse at full swing (section 8).
+- doubled_load fails no row, and halved_degeneration fails supply_current
+  but not the oip3 row that the plan expects (section 10).
+- The oip3 row keeps only 0.45 dB at -6 dBm of LO and slow_hot, and the
+  short and long two-tone forms give OIP3 0.49 dB apart at tt, against
   the plan's 0.5 dB (section 7.2).
-- The IM3 of the two sidebands differs by about 10 dB through the tail
-  components at twice the LO (section 7.4). No fix has been taken.
+- The IM3 of the two sidebands differs through the tail components at
+  twice the LO (section 7.4). No fix has been taken.
+- The supply with 0 dBm of LO is 28.64 mA at fast_cold, over the plan's
+  28.5 mA, within the row's 30 mA (section 5).
 - The reference rises 8.5 % at fast_cold. A deeper weak-inversion core (W
   / L of 100 at 2 um) rose 6 % in a run of the core alone, at ten times
   the gate area, and was not taken.
-- Mismatch in the bias mirrors, the buffer tail and the buffer pair has
-  not been simulated.
-- The burst of section 8 during the supply ramp has not been traced to
+- Mismatch is simulated at tt only. The bias mirrors, the buffer tail
+  and the buffer pair move the tails by 3.9 uA of sigma together with
+  the quad, load and decap (section 9.2).
+- The burst of section 11 during the supply ramp has not been traced to
   its source.

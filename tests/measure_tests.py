@@ -14,6 +14,9 @@ TWOTONE = os.path.join(ROOT, "benches", "twotone_fit.py")
 NOISE   = os.path.join(ROOT, "benches", "noise_figure.py")
 STARTUP = os.path.join(ROOT, "benches", "startup_check.py")
 MIXER   = os.path.join(ROOT, "benches", "twotone_fft.py")
+SWING   = os.path.join(ROOT, "benches", "swing_check.py")
+FEED    = os.path.join(ROOT, "benches", "feedthrough_fft.py")
+SPREAD  = os.path.join(ROOT, "studies", "feedthrough_spread.py")
 
 F1           = 100e6
 F2           = 120e6
@@ -617,6 +620,250 @@ expect_refusal("mixer_no_log", MIXER, mixer_record("mixer_no_log", log=lambda fo
 expect_refusal("mixer_zero_load", MIXER, mixer_record("mixer_zero_load"), "--load",
                options=["--load", "0"])
 expect_refusal("mixer_no_folder", MIXER, None, "no run folder")
+
+# ------------------------------------------------------------------------------
+# Swing records
+# ------------------------------------------------------------------------------
+# The nodes rest at levels that give every quad device a Vce of 1.1 V and
+# every buffer device 1.0 V, and one sample of the window moves a node to
+# set an extreme. The record starts a step before the window and runs one
+# LO period past it, and samples there must not count.
+SWING_NODES  = ("rfp", "rfn", "ep", "en", "qp", "qn", "eb", "yp", "yn", "tail_p", "tail_n")
+SWING_LEVELS = {"rfp": 2.8, "rfn": 2.8, "ep": 1.7, "en": 1.7, "qp": 2.5, "qn": 2.5,
+                "eb": 1.5, "yp": 1.0, "yn": 1.0, "tail_p": 5e-3, "tail_n": 5e-3}
+
+
+def swing_record(name, moves=(), edit=None, log=None):
+    # moves holds (node, sample, level), sample counted from the window's start
+    folder = folder_for(name)
+    samples = 1 + WINDOW_STEPS + LO_STEPS
+    time = MIXER_START - MIXER_STEP + numpy.arange(samples) * MIXER_STEP
+    nodes = {node: numpy.full(samples, level) for node, level in SWING_LEVELS.items()}
+    for node, sample, level in moves:
+        nodes[node][1 + sample] = level
+    lines = ["time " + " ".join(SWING_NODES)]
+    for row in range(samples):
+        lines.append(" ".join("%.10e" % value for value in
+                              [time[row]] + [nodes[node][row] for node in SWING_NODES]))
+    if edit is not None:
+        lines = edit(lines)
+    with open(os.path.join(folder, "swing.dat"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    (log or mixer_log)(folder)
+    return folder
+
+
+def expect_swing(name, moves, expected):
+    expect_figures(name, SWING, swing_record(name, moves),
+                   {figure: (value, 1e-6) for figure, value in expected.items()})
+
+
+REST = {"vce_max_v": 1.1, "vce_min_quad_v": 1.1, "vce_min_lo_v": 1.0,
+        "y_swing_v": 0.0, "tail_min_ma": 5.0}
+expect_swing("swing_at_rest", (), REST)
+expect_figures("swing_environment_folder", SWING, None, {"vce_max_v": (1.1, 1e-6)},
+               environment_folder=swing_record("swing_environment"))
+
+# The largest Vce on a quad device, then on a buffer device, and just past
+# and just within the vce_max row's 1.5 V
+expect_swing("swing_largest_on_quad", [("rfp", 100, 3.3), ("qn", 200, 2.8)],
+             dict(REST, vce_max_v=1.6))
+expect_swing("swing_largest_on_buffer", [("rfp", 100, 3.2), ("qn", 200, 3.15)],
+             dict(REST, vce_max_v=1.65))
+expect_swing("swing_vce_just_past_limit", [("rfn", 300, 3.2001)], dict(REST, vce_max_v=1.5001))
+expect_swing("swing_vce_just_within_limit", [("rfn", 300, 3.1999)], dict(REST, vce_max_v=1.4999))
+
+# The smallest quad Vce on q1, then on q4, and the smallest buffer Vce on
+# each of its two devices
+expect_swing("swing_least_quad_q1", [("ep", 10, 2.4), ("rfn", 20, 2.2)],
+             dict(REST, vce_min_quad_v=0.4))
+expect_swing("swing_least_quad_q4", [("ep", 10, 2.2), ("rfn", 20, 2.05)],
+             dict(REST, vce_min_quad_v=0.35))
+expect_swing("swing_least_buffer_q1", [("qn", 40, 2.0), ("qp", 50, 2.2)],
+             dict(REST, vce_min_lo_v=0.5))
+expect_swing("swing_least_buffer_q2", [("qn", 40, 2.2), ("qp", 50, 2.0)],
+             dict(REST, vce_min_lo_v=0.5))
+
+# The larger swing of Y and the smaller tail, on either side
+expect_swing("swing_y_larger_on_p", [("yp", 5, 1.6), ("yn", 6, 1.3)], dict(REST, y_swing_v=0.3))
+expect_swing("swing_y_larger_on_n", [("yp", 5, 1.3), ("yn", 6, 1.6)], dict(REST, y_swing_v=0.3))
+expect_swing("swing_tail_least_on_p", [("tail_p", 7, 1e-3), ("tail_n", 8, 2e-3)],
+             dict(REST, tail_min_ma=1.0))
+expect_swing("swing_tail_least_on_n", [("tail_p", 7, 2e-3), ("tail_n", 8, -1e-3)],
+             dict(REST, tail_min_ma=-1.0))
+
+# Samples before and after the window do not count
+expect_swing("swing_leading_sample_unused", [("rfp", -1, 9.0)], REST)
+expect_swing("swing_trailing_period_unused", [("rfp", WINDOW_STEPS + 3, 9.0)], REST)
+
+expect_refusal("swing_missing_column", SWING,
+               swing_record("swing_missing_column",
+                            edit=lambda lines: [lines[0].replace("tail_n", "tail_m")] + lines[1:]),
+               "has no column tail_n")
+expect_refusal("swing_garbled_row", SWING,
+               swing_record("swing_garbled_row",
+                            edit=lambda lines: lines[:60] + [lines[60].replace("e", "x", 1)] + lines[61:]),
+               "line 61 is not numeric")
+expect_refusal("swing_one_short", SWING,
+               swing_record("swing_one_short", edit=lambda lines: lines[:-1]),
+               "fewer than one step, the window and one LO period")
+expect_refusal("swing_empty", SWING, swing_record("swing_empty", edit=lambda lines: []), "is empty")
+expect_refusal("swing_no_window", SWING,
+               swing_record("swing_no_window", log=lambda folder: mixer_log(folder, skip="window_s")),
+               "no line for window_s")
+expect_refusal("swing_zero_window", SWING,
+               swing_record("swing_zero_window", log=lambda folder: mixer_log(folder, window=0)),
+               "not positive")
+expect_refusal("swing_no_folder", SWING, None, "no run folder")
+
+# ------------------------------------------------------------------------------
+# Feedthrough records
+# ------------------------------------------------------------------------------
+# One 100 MHz tone over a 10 ns window. By hand, an LO line of 0.05 of the
+# upper sideband lies at 20 log 0.05 = -26.0206 dBc, and tails that carry
+# 5 mA plus and minus half of 0.09 mA differ by 0.09 mA on average, as the
+# window holds one whole cycle of the tone on them.
+FEED_WINDOW = 10e-9
+FEED_STEPS  = int(round(FEED_WINDOW / MIXER_STEP))
+
+
+def feed_log(folder, window=FEED_WINDOW, skip=None):
+    mixer_log(folder, window=window, skip=skip)
+
+
+def feed_record(name, lo_ratio=0.05, lsb=0.8, offset=0.09e-3, samples=None, edit=None,
+                log=None, lo=LO):
+    folder = folder_for(name)
+    if samples is None:
+        samples = 1 + FEED_STEPS + LO_STEPS
+    time = MIXER_START - MIXER_STEP + numpy.arange(samples) * MIXER_STEP
+    sideband = 0.1
+    vout = (sideband * tone(lo + F1, time) + lsb * sideband * tone(lo - F1, time)
+            + lo_ratio * sideband * tone(lo, time))
+    vin = 0.089 * tone(F1, time)
+    tail_p = 5e-3 + offset / 2 + 2.7e-3 * tone(F1, time)
+    tail_n = 5e-3 - offset / 2 - 2.7e-3 * tone(F1, time)
+    lines = ["time vout vin tail_p tail_n"] + [
+        "%.10e %.10e %.10e %.10e %.10e" % row for row in zip(time, vout, vin, tail_p, tail_n)]
+    if edit is not None:
+        lines = edit(lines)
+    with open(os.path.join(folder, "feedthrough.dat"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    (log or feed_log)(folder)
+    return folder
+
+
+folder = feed_record("feed_hand")
+expect_figures("feed_hand_case", FEED, folder, {
+    "lo_ft_dbc":    (-26.0206, 1e-3),
+    "tail_diff_ma": (0.09, 1e-6),
+    "sideband_v":   (0.1, 1e-6),
+    "tone_in_v":    (0.089, 1e-6),
+})
+expect_figures("feed_environment_folder", FEED, None, {"lo_ft_dbc": (-26.0206, 1e-3)},
+               environment_folder=folder)
+
+# Just past and just within the row's -25 dBc, and the tail difference
+# with either tail the larger
+for name, level in (("feed_just_past_limit", -24.99), ("feed_just_within_limit", -25.01)):
+    expect_figures(name, FEED, feed_record(name, lo_ratio=10 ** (level / 20)),
+                   {"lo_ft_dbc": (level, 1e-3)})
+expect_figures("feed_tail_n_larger", FEED, feed_record("feed_tail_n_larger", offset=-0.05e-3),
+               {"tail_diff_ma": (-0.05, 1e-6)})
+
+# The upper sideband is the wanted one, whichever is larger
+expect_figures("feed_lower_sideband_larger", FEED,
+               feed_record("feed_lower_sideband_larger", lsb=2.0), {"lo_ft_dbc": (-26.0206, 1e-3)})
+
+expect_refusal("feed_no_lo_line", FEED, feed_record("feed_no_lo_line", lo_ratio=0),
+               "no LO line")
+expect_refusal("feed_lo_off_bin", FEED, feed_record("feed_lo_off_bin", lo=5.02e9),
+               "vout that does not repeat")
+expect_refusal("feed_one_short", FEED, feed_record("feed_one_short", samples=FEED_STEPS + LO_STEPS),
+               "fewer than one step, the window and one LO period")
+expect_refusal("feed_window_incoherent", FEED,
+               feed_record("feed_window_incoherent",
+                           log=lambda folder: feed_log(folder, window=10.5e-9)),
+               "not coherent")
+expect_refusal("feed_missing_column", FEED,
+               feed_record("feed_missing_column",
+                           edit=lambda lines: [lines[0].replace("tail_n", "tail_m")] + lines[1:]),
+               "has no column tail_n")
+expect_refusal("feed_garbled_row", FEED,
+               feed_record("feed_garbled_row",
+                           edit=lambda lines: lines[:30] + [lines[30].replace("e", "x", 1)] + lines[31:]),
+               "line 31 is not numeric")
+expect_refusal("feed_empty", FEED, feed_record("feed_empty", edit=lambda lines: []), "is empty")
+expect_refusal("feed_no_log", FEED, feed_record("feed_no_log", log=lambda folder: None),
+               "cannot read")
+expect_refusal("feed_no_folder", FEED, None, "no run folder")
+
+# ------------------------------------------------------------------------------
+# Feedthrough spread
+# ------------------------------------------------------------------------------
+# Sample folders as signoff sim leaves them, each with the post-script's log
+def spread_folder(name, samples, edit=None):
+    folder = folder_for(name)
+    for seed, (feedthrough, tail) in samples.items():
+        sample = os.path.join(folder, "tt_sample_%d" % seed)
+        os.mkdir(sample)
+        lines = ["lo_ft_dbc = %.4f" % feedthrough, "tail_diff_ma = %.6f" % tail,
+                 "sideband_v = 0.117"]
+        if edit is not None:
+            lines = edit(seed, lines)
+        with open(os.path.join(sample, "post.log"), "w") as stream:
+            stream.write("\n".join(lines) + "\n")
+    return folder
+
+
+SPREAD_SAMPLES = {1: (-40.0, 0.01), 2: (-31.0, -0.06), 3: (-55.0, 0.002), 4: (-24.99, 0.08),
+                  5: (-25.01, -0.09)}
+folder = spread_folder("spread_five", SPREAD_SAMPLES)
+expect_figures("spread_five_samples", SPREAD, folder, {
+    "spread_samples":           (5, 0),
+    "spread_worst_dbc":         (-24.99, 1e-6),
+    "spread_worst_seed":        (4, 0),
+    "spread_worst_tail_ma":     (0.08, 1e-9),
+    "spread_median_dbc":        (-31.0, 1e-6),
+    "spread_over_limit":        (1, 0),
+    "spread_tail_largest_ma":   (-0.09, 1e-9),
+    "spread_tail_largest_seed": (5, 0),
+    "spread_bin_35_30":         (1, 0),
+    "spread_bin_30_25":         (1, 0),
+    "spread_bin_25_20":         (1, 0),
+})
+
+# The worst sample and the largest tail difference first, then last
+expect_figures("spread_worst_first", SPREAD,
+               spread_folder("spread_worst_first", {1: (-20.0, 0.2), 2: (-30.0, 0.1)}),
+               {"spread_worst_seed": (1, 0), "spread_tail_largest_seed": (1, 0)})
+expect_figures("spread_worst_last", SPREAD,
+               spread_folder("spread_worst_last", {1: (-30.0, 0.1), 2: (-20.0, -0.2)}),
+               {"spread_worst_seed": (2, 0), "spread_tail_largest_seed": (2, 0)})
+
+table = os.path.join(scratch, "spread_table.txt")
+status, stdout, stderr = run(SPREAD, spread_folder("spread_table", {2: (-31.0, -0.06), 10: (-40.0, 0.01)}),
+                             ["--table", table])
+rows = [line.split() for line in open(table) if not line.startswith("#")] if status == 0 else []
+if rows == [["2", "-31.000", "-0.06000"], ["10", "-40.000", "0.01000"]]:
+    report("spread_table_by_seed")
+else:
+    report("spread_table_by_seed", "status %d, rows %s" % (status, rows))
+
+expect_refusal("spread_no_samples", SPREAD, folder_for("spread_none"), "no sample folders")
+expect_refusal("spread_no_folder", SPREAD, os.path.join(scratch, "spread_absent"), "does not exist")
+expect_refusal("spread_no_argument", SPREAD, None, "folder")
+expect_refusal("spread_missing_line", SPREAD,
+               spread_folder("spread_missing_line", {1: (-30.0, 0.01)},
+                             edit=lambda seed, lines: lines[:1] + lines[2:]),
+               "no line for tail_diff_ma")
+expect_refusal("spread_garbled", SPREAD,
+               spread_folder("spread_garbled", {1: (-30.0, 0.01)},
+                             edit=lambda seed, lines: [lines[0].replace("-30", "-3O")] + lines[1:]),
+               "does not parse")
+folder = spread_folder("spread_no_log", {1: (-30.0, 0.01), 2: (-31.0, 0.02)})
+os.remove(os.path.join(folder, "tt_sample_2", "post.log"))
+expect_refusal("spread_no_log", SPREAD, folder, "cannot read")
 
 # ------------------------------------------------------------------------------
 # Noise figures

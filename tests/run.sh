@@ -241,6 +241,24 @@ expect_figure multiplier_twotone im3_dbc        -59.1461 0.1
 expect_figure multiplier_twotone rf_tone_dbm    -17.5273 0.1
 
 # ------------------------------------------------------------------------------
+# Feedthrough bench on the quad with behavioural tails
+# ------------------------------------------------------------------------------
+# The landed quad switches tails that differ by 90 uA and carry 60 mS times
+# the pin voltage. By hand the pins see 89.214 mV of the -14 dBm tone, and
+# LO over sideband = 2 dI / (Gm v_in) = 2 x 90 uA / (60 mS x 89.214 mV) =
+# 0.033627, -29.466 dBc, whichever tail is the larger.
+for sign in plus minus; do
+    standin_case feedthrough_tail_$sign
+    cp "$scratch/feedthrough_tail_$sign.log" "$scratch/feedthrough_tail_$sign/run.log"
+    python3 benches/feedthrough_fft.py "$scratch/feedthrough_tail_$sign" \
+        >> "$scratch/feedthrough_tail_$sign.log" 2>&1
+    expect_figure feedthrough_tail_$sign lo_ft_dbc      -29.466 0.2
+    expect_figure feedthrough_tail_$sign tone_level_dbm -14     1e-6
+done
+expect_figure feedthrough_tail_plus  tail_diff_ma  0.09 1e-4
+expect_figure feedthrough_tail_minus tail_diff_ma -0.09 1e-4
+
+# ------------------------------------------------------------------------------
 # Measurement scripts
 # ------------------------------------------------------------------------------
 python3 tests/measure_tests.py > "$scratch/measure.log" 2>&1

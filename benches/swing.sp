@@ -1,0 +1,46 @@
+* ==============================================================================
+* swing.sp          npn13G2 collector-emitter extremes at full swing
+* ==============================================================================
+
+.param level      = -3
+.param second     = 1
+.param f1         = 100meg
+.param f2         = 120meg
+.param settle     = 10n
+.param window     = 50n
+.param step       = 2p
+
+.include mixer_ports.inc
+
+* ------------------------------------------------------------------------------
+* Record
+* ------------------------------------------------------------------------------
+* The quad's tails are the emitter currents of its two devices on each side,
+* from the collector and base currents of their model instances.
+.control
+set wr_singlescale
+set wr_vecnames
+save all
++ @q.xdut.xqd.xq1.qnpn13g2[ic] @q.xdut.xqd.xq1.qnpn13g2[ib]
++ @q.xdut.xqd.xq2.qnpn13g2[ic] @q.xdut.xqd.xq2.qnpn13g2[ib]
++ @q.xdut.xqd.xq3.qnpn13g2[ic] @q.xdut.xqd.xq3.qnpn13g2[ib]
++ @q.xdut.xqd.xq4.qnpn13g2[ic] @q.xdut.xqd.xq4.qnpn13g2[ib]
+run
+
+let rfp    = v(rfp)
+let rfn    = v(rfn)
+let ep     = v(xdut.ep)
+let en     = v(xdut.en)
+let qp     = v(xdut.qp)
+let qn     = v(xdut.qn)
+let eb     = v(xdut.xlo.eb)
+let yp     = v(xdut.xgm.yp)
+let yn     = v(xdut.xgm.yn)
+let tail_p = @q.xdut.xqd.xq1.qnpn13g2[ic] + @q.xdut.xqd.xq1.qnpn13g2[ib]
++          + @q.xdut.xqd.xq2.qnpn13g2[ic] + @q.xdut.xqd.xq2.qnpn13g2[ib]
+let tail_n = @q.xdut.xqd.xq3.qnpn13g2[ic] + @q.xdut.xqd.xq3.qnpn13g2[ib]
++          + @q.xdut.xqd.xq4.qnpn13g2[ic] + @q.xdut.xqd.xq4.qnpn13g2[ib]
+linearize rfp rfn ep en qp qn eb yp yn tail_p tail_n
+wrdata swing.dat rfp rfn ep en qp qn eb yp yn tail_p tail_n
+.endc
+.end

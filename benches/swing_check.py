@@ -1,0 +1,60 @@
+# ==============================================================================
+# swing_check.py          npn13G2 Vce extremes, Y swing and tails
+# ==============================================================================
+import numpy
+
+from post_common import Parser, fail, read_log, run_folder, window_record
+
+SETTINGS = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
+NODES    = ("rfp", "rfn", "ep", "en", "qp", "qn", "eb", "yp", "yn", "tail_p", "tail_n")
+
+# Collector and emitter of each active npn13G2, by the mixer's nets
+QUAD   = {"q1": ("rfp", "ep"), "q2": ("rfn", "ep"), "q3": ("rfp", "en"), "q4": ("rfn", "en")}
+BUFFER = {"q1": ("qn", "eb"), "q2": ("qp", "eb")}
+
+
+# ------------------------------------------------------------------------------
+# Arguments and record
+# ------------------------------------------------------------------------------
+parser = Parser(prog="swing_check.py")
+parser.add_argument("folder", nargs="?")
+arguments = parser.parse_args()
+
+folder = run_folder(arguments.folder)
+settings = read_log(folder, SETTINGS)
+window = settings["window_s"]
+lo = settings["lo_hz"]
+if window <= 0:
+    fail("window_s of %g is not positive" % window)
+if lo <= 0:
+    fail("lo_hz of %g is not positive" % lo)
+
+highest = lo + max(settings["tone_f1_hz"], settings["tone_f2_hz"])
+nodes = window_record(folder, "swing.dat", NODES, window, lo, highest, ())
+
+# ------------------------------------------------------------------------------
+# Extremes over the window
+# ------------------------------------------------------------------------------
+quad = {name: nodes[c] - nodes[e] for name, (c, e) in QUAD.items()}
+buffer = {name: nodes[c] - nodes[e] for name, (c, e) in BUFFER.items()}
+
+largest = max(numpy.max(vce) for vce in list(quad.values()) + list(buffer.values()))
+quad_least = min(numpy.min(vce) for vce in quad.values())
+buffer_least = min(numpy.min(vce) for vce in buffer.values())
+
+# Each side of node Y swings by half its peak-to-peak excursion
+y_swing = max((numpy.max(nodes[side]) - numpy.min(nodes[side])) / 2 for side in ("yp", "yn"))
+tail_least = min(numpy.min(nodes[side]) for side in ("tail_p", "tail_n"))
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+figures = [
+    ("vce_max_v",      "%.5f" % largest),
+    ("vce_min_quad_v", "%.5f" % quad_least),
+    ("vce_min_lo_v",   "%.5f" % buffer_least),
+    ("y_swing_v",      "%.5f" % y_swing),
+    ("tail_min_ma",    "%.5f" % (tail_least * 1e3)),
+]
+for name, value in figures:
+    print("%s = %s" % (name, value))

@@ -24,12 +24,15 @@ make test
 CI runs both through `bash .ci/run` on a clean clone, and between them
 `make mixer`, which runs the mixer schematic's operating-point, start-up,
 match and LO drive benches at the three corners and fails if the
-reference does not return after the supply ramp. The sign-off itself runs
-the mixer's twotone bench at the three corners. Outside CI, `make
-gm-cell` runs the transconductor's benches on its schematic, and `make
-mixer-twotone` runs the twotone bench's long form, its LO and
-common-mode ranges and a level sweep, each printing the figures of its
-datasheet.
+reference does not return after the supply ramp, and the feedthrough
+bench without mismatch. The sign-off itself runs the mixer's twotone and
+swing benches at the three corners, the feedthrough bench over 30
+mismatch seeds, and the planted faults. Outside CI, `make gm-cell` runs
+the transconductor's benches on its schematic, `make mixer-twotone` the
+twotone bench's long form, its LO and common-mode ranges and a level
+sweep, `make study-feedthrough` the feedthrough over 300 seeds and `make
+study-quad-mismatch` the quad alone over 30, each printing the figures of
+its datasheet.
 
 ## 2 Tools
 
@@ -64,6 +67,6 @@ while any row of signoff/pending stands.
 | layout/ | one Magic script for each cell |
 | cells/ | hand-written SPICE schematics |
 | benches/ | ngspice benches that signoff runs, with their post-scripts |
-| studies/ | decks run outside CI by `make studies` |
+| studies/ | decks and scripts run outside CI by `make studies` |
 | doc/ | primitives, transconductor and mixer datasheets, design review |
-| tests/ | tests of the primitives, the PCell script, the benches and their post-scripts, with a behavioural mixer for the twotone bench |
+| tests/ | tests of the primitives, the PCell script, the benches and their post-scripts, with a behavioural mixer for the twotone bench, the quad on behavioural tails for the feedthrough bench, and the planted faults in tests/faults |
