@@ -7,7 +7,7 @@ import re
 
 import numpy
 
-from post_common import Parser, fail, read_record, run_folder, window_steps
+from post_common import Parser, coherent_bins, fail, read_record, run_folder, window_steps
 
 COLUMNS          = ("time", "iout", "vin")
 PORT_OHM         = 50.0
@@ -56,15 +56,7 @@ frequencies = {
     "2f2-f1": 2 * f2 - f1,
 }
 
-bins = {}
-for name, frequency in frequencies.items():
-    if frequency <= 0:
-        fail("%s lies at %g Hz, not above 0" % (name, frequency))
-    cycles = window * frequency
-    if abs(cycles - round(cycles)) > 1e-6:
-        fail("window of %g s is not coherent, it holds %.6f cycles of %s at %g Hz"
-             % (window, cycles, name, frequency))
-    bins[name] = int(round(cycles))
+bins = coherent_bins(frequencies, window)
 
 highest = max(frequencies.values())
 

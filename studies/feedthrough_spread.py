@@ -1,7 +1,6 @@
 # ==============================================================================
 # feedthrough_spread.py          spread of the feedthrough over samples
 # ==============================================================================
-import argparse
 import math
 import os
 import re
@@ -9,22 +8,13 @@ import sys
 
 import numpy
 
-PROGRAM = "feedthrough_spread"
-NAMES   = ("lo_ft_dbc", "tail_diff_ma")
-LIMIT   = -25.0
-EDGES   = (-80, -60, -50, -45, -40, -35, -30, -25, -20, 0)
+NAMES = ("lo_ft_dbc", "tail_diff_ma")
+LIMIT = -25.0
+EDGES = (-80, -60, -50, -45, -40, -35, -30, -25, -20, 0)
 
-
-def fail(message):
-    sys.stderr.write(PROGRAM + ": " + message + "\n")
-    sys.exit(1)
-
-
-class Parser(argparse.ArgumentParser):
-    # argparse prints its usage over several lines, so its errors go through
-    # fail to keep to one line.
-    def error(self, message):
-        fail(message)
+# The argument parser and the one-line failure are the bench post-scripts'
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from post_common import Parser, fail
 
 
 # ------------------------------------------------------------------------------

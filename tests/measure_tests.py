@@ -351,6 +351,26 @@ sweep(folder, levels=[-40, -20, -10])
 expect_refusal("twotone_two_slope_levels", TWOTONE, folder, "fewer than 3")
 
 # ------------------------------------------------------------------------------
+# Record edits
+# ------------------------------------------------------------------------------
+# Edits of a record's lines, the header first, for the refusal cases
+def renamed_column(old, new):
+    return lambda lines: [lines[0].replace(old, new)] + lines[1:]
+
+
+def garbled_line(index):
+    return lambda lines: lines[:index] + [lines[index].replace("e", "x", 1)] + lines[index + 1:]
+
+
+def shortened_line(index, fields):
+    return lambda lines: lines[:index] + [" ".join(lines[index].split()[:fields])] + lines[index + 1:]
+
+
+def emptied(lines):
+    return []
+
+
+# ------------------------------------------------------------------------------
 # Mixer two-tone records
 # ------------------------------------------------------------------------------
 # The records hold vin and vout as sums of tones on the bench's grid, 100 and
@@ -595,22 +615,18 @@ expect_refusal("mixer_garbled_log", MIXER,
                mixer_record("mixer_garbled_log", log=garbled_log), "does not parse")
 
 expect_refusal("mixer_garbled_row", MIXER,
-               mixer_record("mixer_garbled_row",
-                            edit=lambda lines: lines[:90] + [lines[90].replace("e", "x", 1)] + lines[91:]),
-               "line 91 is not numeric")
+               mixer_record("mixer_garbled_row", edit=garbled_line(90)), "line 91 is not numeric")
 expect_refusal("mixer_short_row", MIXER,
-               mixer_record("mixer_short_row",
-                            edit=lambda lines: lines[:90] + [" ".join(lines[90].split()[:2])] + lines[91:]),
+               mixer_record("mixer_short_row", edit=shortened_line(90, 2)),
                "has 2 fields for 3 columns")
 expect_refusal("mixer_missing_column", MIXER,
-               mixer_record("mixer_missing_column",
-                            edit=lambda lines: [lines[0].replace("vout", "vrf")] + lines[1:]),
+               mixer_record("mixer_missing_column", edit=renamed_column("vout", "vrf")),
                "has no column vout")
 expect_refusal("mixer_uneven_step", MIXER,
                mixer_record("mixer_uneven_step", edit=lambda lines: lines[:2000] + lines[2001:]),
                "no uniform time step")
 expect_refusal("mixer_empty_record", MIXER,
-               mixer_record("mixer_empty_record", edit=lambda lines: []), "is empty")
+               mixer_record("mixer_empty_record", edit=emptied), "is empty")
 
 folder = folder_for("mixer_no_record")
 mixer_log(folder)
@@ -697,17 +713,14 @@ expect_swing("swing_leading_sample_unused", [("rfp", -1, 9.0)], REST)
 expect_swing("swing_trailing_period_unused", [("rfp", WINDOW_STEPS + 3, 9.0)], REST)
 
 expect_refusal("swing_missing_column", SWING,
-               swing_record("swing_missing_column",
-                            edit=lambda lines: [lines[0].replace("tail_n", "tail_m")] + lines[1:]),
+               swing_record("swing_missing_column", edit=renamed_column("tail_n", "tail_m")),
                "has no column tail_n")
 expect_refusal("swing_garbled_row", SWING,
-               swing_record("swing_garbled_row",
-                            edit=lambda lines: lines[:60] + [lines[60].replace("e", "x", 1)] + lines[61:]),
-               "line 61 is not numeric")
+               swing_record("swing_garbled_row", edit=garbled_line(60)), "line 61 is not numeric")
 expect_refusal("swing_one_short", SWING,
                swing_record("swing_one_short", edit=lambda lines: lines[:-1]),
                "fewer than one step, the window and one LO period")
-expect_refusal("swing_empty", SWING, swing_record("swing_empty", edit=lambda lines: []), "is empty")
+expect_refusal("swing_empty", SWING, swing_record("swing_empty", edit=emptied), "is empty")
 expect_refusal("swing_no_window", SWING,
                swing_record("swing_no_window", log=lambda folder: mixer_log(folder, skip="window_s")),
                "no line for window_s")
@@ -786,14 +799,11 @@ expect_refusal("feed_window_incoherent", FEED,
                            log=lambda folder: feed_log(folder, window=10.5e-9)),
                "not coherent")
 expect_refusal("feed_missing_column", FEED,
-               feed_record("feed_missing_column",
-                           edit=lambda lines: [lines[0].replace("tail_n", "tail_m")] + lines[1:]),
+               feed_record("feed_missing_column", edit=renamed_column("tail_n", "tail_m")),
                "has no column tail_n")
 expect_refusal("feed_garbled_row", FEED,
-               feed_record("feed_garbled_row",
-                           edit=lambda lines: lines[:30] + [lines[30].replace("e", "x", 1)] + lines[31:]),
-               "line 31 is not numeric")
-expect_refusal("feed_empty", FEED, feed_record("feed_empty", edit=lambda lines: []), "is empty")
+               feed_record("feed_garbled_row", edit=garbled_line(30)), "line 31 is not numeric")
+expect_refusal("feed_empty", FEED, feed_record("feed_empty", edit=emptied), "is empty")
 expect_refusal("feed_no_log", FEED, feed_record("feed_no_log", log=lambda folder: None),
                "cannot read")
 expect_refusal("feed_no_folder", FEED, None, "no run folder")
