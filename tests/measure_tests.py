@@ -398,6 +398,16 @@ def mixer_log(folder, f1=F1, f2=F2, lo=LO, window=WINDOW, skip=None):
         stream.write("\n".join(lines) + "\n")
 
 
+def finished_record(folder, file_name, lines, edit, log):
+    # Applies the case's edit, writes the record and the case's run.log
+    if edit is not None:
+        lines = edit(lines)
+    with open(os.path.join(folder, file_name), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    log(folder)
+    return folder
+
+
 def mixer_record(name, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
                  f1=F1, f2=F2, lo=LO, step=MIXER_STEP, samples=None, log=None, edit=None):
     # usb and lsb are the gains of the two tones' sidebands, im3 and lsb_im3
@@ -418,12 +428,7 @@ def mixer_record(name, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
                               + products[0] * gains[0] * tone(lo + sign * (2 * f1 - f2), time)
                               + products[1] * gains[1] * tone(lo + sign * (2 * f2 - f1), time))
     lines = ["time vout vin"] + ["%.10e %.10e %.10e" % row for row in zip(time, vout, vin)]
-    if edit is not None:
-        lines = edit(lines)
-    with open(os.path.join(folder, "twotone.dat"), "w") as stream:
-        stream.write("\n".join(lines) + "\n")
-    (log or mixer_log)(folder)
-    return folder
+    return finished_record(folder, "twotone.dat", lines, edit, log or mixer_log)
 
 
 def tone_dbm(gain):
@@ -661,12 +666,7 @@ def swing_record(name, moves=(), edit=None, log=None):
     for row in range(samples):
         lines.append(" ".join("%.10e" % value for value in
                               [time[row]] + [nodes[node][row] for node in SWING_NODES]))
-    if edit is not None:
-        lines = edit(lines)
-    with open(os.path.join(folder, "swing.dat"), "w") as stream:
-        stream.write("\n".join(lines) + "\n")
-    (log or mixer_log)(folder)
-    return folder
+    return finished_record(folder, "swing.dat", lines, edit, log or mixer_log)
 
 
 def expect_swing(name, moves, expected):
@@ -758,12 +758,7 @@ def feed_record(name, lo_ratio=0.05, lsb=0.8, offset=0.09e-3, samples=None, edit
     tail_n = 5e-3 - offset / 2 - 2.7e-3 * tone(F1, time)
     lines = ["time vout vin tail_p tail_n"] + [
         "%.10e %.10e %.10e %.10e %.10e" % row for row in zip(time, vout, vin, tail_p, tail_n)]
-    if edit is not None:
-        lines = edit(lines)
-    with open(os.path.join(folder, "feedthrough.dat"), "w") as stream:
-        stream.write("\n".join(lines) + "\n")
-    (log or feed_log)(folder)
-    return folder
+    return finished_record(folder, "feedthrough.dat", lines, edit, log or feed_log)
 
 
 folder = feed_record("feed_hand")
