@@ -108,10 +108,11 @@ finding are filled in as the issue that owns it lands.
        branch currents.
      - met on the schematic. The bias cell's constant-gm core with rppd
        gives 25.20, 25.30 and 27.34 uA at tt, slow_hot and fast_cold.
-       The twotone's idd_ma is 25.90, 25.83 and 28.25 mA with LO and
-       tones applied (signoff run), and at most 28.28 mA at fast_cold
+       The twotone's idd_ma is 25.90, 25.56 and 28.54 mA with LO and
+       tones applied (signoff run), and at most 28.57 mA at fast_cold
        over the long form and the LO range (mixer datasheet, section 7).
-       The extracted netlist is open.
+       With 0 dBm of LO and no tones the supply is 28.64 mA at fast_cold,
+       over the plan's 28.5 mA. The extracted netlist is open.
    * - R7
      - LO buffer bias contradicts the quad
      - Emitters above 1.9 V put the on device at Vce -0.28 V with the
@@ -121,11 +122,12 @@ finding are filled in as the issue that owns it lands.
        emitters near 1.15 V, base bias tracking VDD.
      - .op of Vce and Vbc of every npn13G2 at tt and fast_cold, and the
        swing bench.
-     - met on the schematic but for the swing bench. R_CM sets the high
-       collector at VDD - 0.57 V, and the op bench gives a buffer Vce of
-       1.045 to 1.091 V and Vbc of -0.18 V or less at rest. With -6 to 0
-       dBm of LO the buffer's Vce stays within 0.549 and 1.317 V at the
-       three corners (mixer datasheet, section 5).
+     - met on the schematic. R_CM sets the high collector at VDD - 0.57
+       V, and the op bench gives a buffer Vce of 1.045 to 1.091 V and Vbc
+       of -0.18 V or less at rest. With -6 to 0 dBm of LO the buffer's Vce
+       stays within 0.550 and 1.313 V at the three corners (mixer
+       datasheet, section 5), and at full swing its least Vce is 0.612 V
+       (swing bench, section 8).
    * - R8
      - Quad on devices saturate
      - The budget left out the LO peak. On devices sit at Vce 0.43 V at
@@ -134,7 +136,7 @@ finding are filled in as the issue that owns it lands.
      - V_C - V_E - V_LO - v_out at least 0.45 V at slow_hot and full
        swing, R_L near 100 ohm, 0.25 V LO drive.
      - swing bench at slow_hot printing the smallest quad Vce.
-     - in part. With the LO alone the least quad Vce is 0.859 V at
+     - in part. With the LO alone the least quad Vce is 0.867 V at
        slow_hot (lo_drive, mixer datasheet, section 5). At -20 dBm per
        tone the swing bench gives 0.762 V at slow_hot (``make
        mixer-twotone``, mixer datasheet, section 7.3). At full
@@ -228,11 +230,11 @@ buffer bases from a divider on VDD (plan section 1.1).
        both ends of it.
      - met on the gm_cell schematic. The stated range is 0.92 to 1.00 V,
        and an input common-mode loop on the I_aux sinks holds X, so the
-       current through R_F stays within 0.27 to 0.56 mA over it. The
+       current through R_F stays within 0.27 to 0.51 mA over it. The
        match, twotone and op benches run at both ends at three corners
        (gm_cell datasheet, section 5). The mixer's match bench gives
-       -19.3 dB worst at both ends (mixer datasheet, section 6). The
-       mixer's twotone bench is open.
+       -11.1 dB worst at both ends, and its twotone holds every row there
+       at tt and slow_hot (mixer datasheet, sections 6 and 7.2).
 
 3 Findings of the runs on the landed quad
 ========================================
@@ -258,7 +260,7 @@ transconductor (section 4).
      - op bench at the three corners and the swing bench, with the LO
        buffer and the mixer.
      - met on the schematic. V_E follows VDD through R_CM. With -6 to 0
-       dBm of LO, VDD - V_E is 1.506 to 1.567 V at the three corners. At
+       dBm of LO, VDD - V_E is 1.507 to 1.564 V at the three corners. At
        full swing the swing bench gives vce_max_v of 1.466, 1.477 and
        1.474 V at tt, slow_hot and fast_cold (signoff run, mixer
        datasheet, section 8).
@@ -348,8 +350,8 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
        and 0.560 mA at tt, slow_hot and fast_cold, and 0.27 to 0.56 mA
        over the common-mode range.
      - met on the schematic. With the bias cell the op bench of the
-       mixer gives 0.457, 0.317 and 0.565 mA. The twotone's idd_ma is
-       28.25 mA at fast_cold.
+       mixer gives 0.457, 0.316 and 0.567 mA. The twotone's idd_ma is
+       28.54 mA at fast_cold.
    * - C2
      - With V_E at VDD - 1.45 V and the buffer's emitters left at
        1.15 V, the buffer's off device saw about 1.6 V at tt and 1.7 V
@@ -357,10 +359,12 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
      - The buffer's bases sit a constant drop below VDD, set by R_bias
        and a reference-derived current, so its emitters follow VDD about
        0.3 V under V_E.
-     - op and lo_drive at three corners. V_E lies 0.241 to 0.372 V over
-       the buffer's mean emitter, and the buffer's Vce stays within 0.549
-       and 1.317 V over -6 to 0 dBm of LO (mixer datasheet, section 5).
-     - met on the schematic. The swing bench is open.
+     - op and lo_drive at three corners. V_E lies 0.240 to 0.374 V over
+       the buffer's mean emitter, and the buffer's Vce stays within 0.550
+       and 1.313 V over -6 to 0 dBm of LO (mixer datasheet, section 5).
+     - met on the schematic. At full swing the buffer's least Vce is 0.612
+       V and the largest Vce of any npn13G2 1.477 V (swing bench in
+       signoff run, mixer datasheet, section 8).
    * - C3
      - S11 at slow_hot missed with wiring because R_in rises as Z_Y
        falls.
