@@ -128,8 +128,8 @@ study-feedthrough: | $(STUDIES)
 # Benches on the schematic
 # ------------------------------------------------------------------------------
 # run_cases runs each case of $(1), a bench and an optional --at setting
-# written as bench:setting, at every corner, and prints the figures whose
-# lines match $(2). The bench named in $(3) must also print $(3)_ok = 1.
+# written as bench:setting, at every corner without mismatch samples, and
+# prints the figures whose lines match $(2). The bench named in $(3) must also print $(3)_ok = 1.
 define run_cases
 	@set -e; for corner in $(CORNERS); do \
 	    for case in $(1); do \
