@@ -423,6 +423,14 @@ three corners.
    * - two-tone bench in the sign-off (issue 14)
      - 57
      - 228
+   * - swing, feedthrough and faults in the sign-off (issue 15)
+     - 591
+     - 1005
+
+The run of issue 15 was also made with the job held to two of the eight
+cores by taskset, as on the CI machine. It took 1355 s to the end of the
+sign-off, 296 s for ``make mixer`` and 1719 s in all, against the 60
+minutes that CI allows.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
