@@ -5,7 +5,7 @@ import math
 
 import numpy
 
-from post_common import Parser, coherent_bins, fail, read_log, run_folder, window_record
+from post_common import Parser, coherent_bins, fail, read_log, run_folder, spectrum, window_record
 
 SETTINGS = ("tone_f1_hz", "lo_hz", "window_s")
 COLUMNS  = ("vout", "vin", "tail_p", "tail_n")
@@ -38,17 +38,14 @@ bins = coherent_bins(frequencies, window)
 # ------------------------------------------------------------------------------
 signals = window_record(folder, "feedthrough.dat", COLUMNS, window, lo,
                         max(frequencies.values()), ("vin", "vout"))
-count = len(signals["vout"])
 
-vout = 2 * numpy.abs(numpy.fft.rfft(signals["vout"])) / count
-vin = 2 * numpy.abs(numpy.fft.rfft(signals["vin"])) / count
+vout, floor = spectrum(signals["vout"])
+vin, vin_floor = spectrum(signals["vin"])
 
-# wrdata prints about ten significant figures, so an amplitude under 1e-8 of
-# the peak lies below what the record resolves. A sideband or tone there is
-# missing. An LO line there cannot be told, so the run fails rather than
-# print a figure that the record does not hold.
-floor = 1e-8 * numpy.max(numpy.abs(signals["vout"]))
-if vin[bins["tone"]] <= 1e-8 * numpy.max(numpy.abs(signals["vin"])):
+# A sideband or tone under the record's resolution is missing. An LO line
+# there cannot be told, so the run fails rather than print a figure that
+# the record does not hold.
+if vin[bins["tone"]] <= vin_floor:
     fail("feedthrough.dat has no input at %g Hz" % tone)
 if vout[bins["usb"]] <= floor:
     fail("feedthrough.dat has no sideband at %g Hz, the output is zero" % (lo + tone))

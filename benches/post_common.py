@@ -151,6 +151,14 @@ def window_record(folder, name, columns, window, lo, highest, repeated,
     return windowed
 
 
+def spectrum(signal):
+    # Peak amplitude in each bin of a window of whole cycles, and the least
+    # amplitude that the record resolves. wrdata prints about ten significant
+    # figures, so an amplitude under 1e-8 of the peak counts as zero.
+    amplitude = 2 * numpy.abs(numpy.fft.rfft(signal)) / len(signal)
+    return amplitude, 1e-8 * numpy.max(numpy.abs(signal))
+
+
 def coherent_bins(frequencies, window):
     # Each frequency must hold a whole number of cycles in the window, within
     # 1e-6 of a cycle, and fall in a bin of its own.

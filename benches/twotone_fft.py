@@ -3,9 +3,7 @@
 # ==============================================================================
 import math
 
-import numpy
-
-from post_common import Parser, coherent_bins, fail, read_log, run_folder, window_record
+from post_common import Parser, coherent_bins, fail, read_log, run_folder, spectrum, window_record
 
 SETTINGS = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
 
@@ -53,21 +51,17 @@ bins = coherent_bins(frequencies, window)
 # ------------------------------------------------------------------------------
 signals = window_record(folder, "twotone.dat", ("vin", "vout"), window, lo,
                         max(frequencies.values()), ("vin", "vout"))
-count = len(signals["vin"])
 
 # ------------------------------------------------------------------------------
 # Spectra
 # ------------------------------------------------------------------------------
-vout = 2 * numpy.abs(numpy.fft.rfft(signals["vout"])) / count
-vin = 2 * numpy.abs(numpy.fft.rfft(signals["vin"])) / count
+vout, floor = spectrum(signals["vout"])
+vin, vin_floor = spectrum(signals["vin"])
 
-# wrdata prints about ten significant figures, so an amplitude under 1e-8 of
-# the peak lies below what the record resolves and counts as zero.
 for name in ("f1", "f2"):
-    if vin[bins[name]] <= 1e-8 * numpy.max(numpy.abs(signals["vin"])):
+    if vin[bins[name]] <= vin_floor:
         fail("twotone.dat has no input at %g Hz" % frequencies[name])
 
-floor = 1e-8 * numpy.max(numpy.abs(signals["vout"]))
 for name in ("usb_f1", "usb_f2", "lsb_f1", "lsb_f2"):
     if vout[bins[name]] <= floor:
         fail("twotone.dat has no sideband at %g Hz, the output is zero" % frequencies[name])

@@ -7,7 +7,7 @@ import re
 
 import numpy
 
-from post_common import Parser, coherent_bins, fail, read_record, run_folder, window_steps
+from post_common import Parser, coherent_bins, fail, read_record, run_folder, spectrum, window_steps
 
 COLUMNS          = ("time", "iout", "vin")
 PORT_OHM         = 50.0
@@ -109,12 +109,7 @@ def measure(name):
 
     spectra = {}
     for column in ("iout", "vin"):
-        signal = record[column][1:1 + count]
-        amplitude = 2 * numpy.abs(numpy.fft.rfft(signal)) / count
-
-        # wrdata prints nine significant figures, so an amplitude under 1e-8
-        # of the peak lies below what the record resolves and counts as zero.
-        floor = 1e-8 * numpy.max(numpy.abs(signal))
+        amplitude, floor = spectrum(record[column][1:1 + count])
         spectra[column] = ({key: amplitude[index] for key, index in bins.items()}, floor)
 
     iout, iout_floor = spectra["iout"]
