@@ -101,7 +101,7 @@ study-quad-routes:
 # seeds draw the quad's own devices here, not the samples of the mixer.
 QUAD_SEEDS := $(shell seq 1 30)
 
-study-quad-mismatch:
+study-quad-mismatch: | $(STUDIES)
 	@for seed in $(QUAD_SEEDS); do \
 	    run=$(STUDIES)/quad_mismatch/seed_$$seed; mkdir -p $$run; \
 	    cp $(KIT)/libs.tech/ngspice/.spiceinit $$run/; \
