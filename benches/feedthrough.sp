@@ -7,7 +7,8 @@
 * after 30 ns, not the plan's 5 ns, because a mismatched transconductor
 * shifts the mean of Y differentially when the tone starts, and the level
 * shift carries the last part of that shift to P3 with a time constant near
-* 15 ns. With 5 ns a third of the samples, and with 10 ns one, still moved.
+* 15 ns. With 5 ns a third of the samples of the earlier transconductor
+* still moved, and with 10 ns one sample of this one.
 .param level      = -14
 .param second     = 0
 .param f1         = 100meg
