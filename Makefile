@@ -128,25 +128,15 @@ study-feedthrough: | $(STUDIES)
 # Benches on the schematic
 # ------------------------------------------------------------------------------
 # run_cases runs each case of $(1), a bench and an optional --at setting
-# written as bench:setting, at every corner without mismatch samples, and
-# prints the figures whose lines match $(2). The bench named in $(3) must also print $(3)_ok = 1.
+# written as bench:setting, at every corner without mismatch samples, as
+# many at once as there are cores. It prints the figures whose lines match
+# $(2) in a fixed order, and the bench named in $(3) must also print
+# $(3)_ok = 1. The runs are kept in $(CASES)/$(4).
+JOBS  := $(shell nproc)
+CASES := $(BUILD)/cases
+
 define run_cases
-	@set -e; for corner in $(CORNERS); do \
-	    for case in $(1); do \
-	        bench=$${case%%:*}; setting=$${case#*:}; \
-	        signoff sim signoff/mixer.toml $$bench --corner $$corner --schematic --samples 0 \
-	            $${setting:+--at $$setting} > /dev/null; \
-	        run=$$(ls -td build/signoff/mixer.sim.$$bench/spec/$$bench/$$corner* | head -n 1); \
-	        figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null \
-	                   | grep -E '^$(2)' | grep -v '_margin_x' \
-	                   | sed -E 's/^([a-z0-9_]+) += +([^ ]+).*/\1=\2/'); \
-	        test -n "$$figures" || { echo "$$bench $$corner: no figures in $$run"; exit 1; }; \
-	        echo "$$bench $$corner $$setting:" $$figures; \
-	        if [ "$$bench" = "$(3)" ] && ! grep -qx '$(3)_ok = 1' $$run/post.log; then \
-	            echo "$$bench $$corner: $(3)_ok is not 1"; exit 1; \
-	        fi; \
-	    done; \
-	done
+	@CORNERS="$(CORNERS)" JOBS=$(JOBS) bash scripts/run_cases.sh $(CASES)/$(4) '$(2)' '$(3)' $(1)
 endef
 
 # The transconductor's match, two-tone and operating-point benches also run
@@ -158,7 +148,7 @@ GM_RANGE   := 0.92 1.00
 GM_CASES   := $(GM_BENCHES:%=%:) $(foreach level,$(GM_RANGE),$(GM_ENDS:%=%:port_cm=$(level)))
 
 gm-cell:
-	$(call run_cases,$(GM_CASES),gm_[a-z0-9_]+ +=,)
+	$(call run_cases,$(GM_CASES),gm_[a-z0-9_]+ +=,,gm_cell)
 
 # The mixer's match bench runs in signoff with the port floating, and here
 # also with its centre tied at both ends of the baseband common-mode range.
@@ -171,7 +161,7 @@ MIXER_CASES := op: startup: $(GM_RANGE:%=match:port_cm=%) $(LO_RANGE:%=lo_drive:
                feedthrough:
 
 mixer:
-	$(call run_cases,$(MIXER_CASES),[a-z][a-z0-9_]* += +[-0-9.],startup)
+	$(call run_cases,$(MIXER_CASES),[a-z][a-z0-9_]* += +[-0-9.],startup,mixer)
 
 # ------------------------------------------------------------------------------
 # Two-tone forms outside CI
@@ -179,14 +169,19 @@ mixer:
 # The long form runs at every corner, the short form at both ends of the LO
 # range at every corner, at both ends of the baseband common-mode range at
 # tt and slow_hot, and over a level sweep at slow_hot, where the swing bench
-# runs beside it for node Y and the tails. Rows that miss away from the
+# runs beside it for node Y and the tails. The swing bench also runs at both
+# ends of the baseband common-mode range at tt and slow_hot. The swing
+# runs name the LO level, because the veb_max row would otherwise run each
+# of them over the whole LO range. Rows that miss away from the
 # benches' own conditions are part of what these runs show, so signoff's
 # status is not taken, and each run must print its figures instead.
 TWOTONE       := signoff sim signoff/mixer.toml --schematic
 TWOTONE_LONG  := twotone --at f2=105meg --at window=200n
 TWOTONE_LO    := twotone --at lo_dbm=-6,0
 TWOTONE_ENDS  := twotone --corner tt,slow_hot --at port_cm=0.92,1.00
-TWOTONE_SWEEP := twotone swing --corner slow_hot --at level=-40,-35,-30,-25,-20,-15,-10
+TWOTONE_SWEEP := twotone swing --corner slow_hot --at level=-40,-35,-30,-25,-20,-15,-10 \
+                 --at lo_dbm=-3
+SWING_ENDS    := swing --corner tt,slow_hot --at port_cm=0.92,1.00 --at lo_dbm=-3
 
 # twotone_study runs the benches and options $(3) as the study named $(1),
 # which must give $(2) runs with figures.
@@ -201,6 +196,7 @@ mixer-twotone: | $(STUDIES)
 	$(call twotone_study,lo,6,$(TWOTONE_LO))
 	$(call twotone_study,ends,4,$(TWOTONE_ENDS))
 	$(call twotone_study,sweep,14,$(TWOTONE_SWEEP))
+	$(call twotone_study,swing_ends,4,$(SWING_ENDS))
 
 $(STUDIES):
 	mkdir -p $@

@@ -32,6 +32,7 @@ save all
 + @q.xdut.xqd.xq2.qnpn13g2[ic] @q.xdut.xqd.xq2.qnpn13g2[ib]
 + @q.xdut.xqd.xq3.qnpn13g2[ic] @q.xdut.xqd.xq3.qnpn13g2[ib]
 + @q.xdut.xqd.xq4.qnpn13g2[ic] @q.xdut.xqd.xq4.qnpn13g2[ib]
++ @n.xdut.xcl.xcp.nsg13_hv_pmos[ids] @n.xdut.xcl.xcn.nsg13_hv_pmos[ids]
 run
 
 let vout   = v(rfp) - v(rfn)
@@ -43,4 +44,6 @@ let tail_n = @q.xdut.xqd.xq3.qnpn13g2[ic] + @q.xdut.xqd.xq3.qnpn13g2[ib]
 linearize vout vin tail_p tail_n
 wrdata feedthrough.dat vout vin tail_p tail_n
 .endc
+
+.include clamp_measure.inc
 .end

@@ -73,6 +73,15 @@ let lo_base = @n.xdut.xbs.xno2.nsg13_hv_nmos[ids] * 1e3
 echo "i_lo_tail_ma = $&lo_tail"
 echo "i_lo_base_bias_ma = $&lo_base"
 
+* Quad emitter clamps
+let clamp_p  = abs(@n.xdut.xcl.xcp.nsg13_hv_pmos[ids]) * 1e6
+let clamp_n  = abs(@n.xdut.xcl.xcn.nsg13_hv_pmos[ids]) * 1e6
+let clamp_sg = v(xdut.ep) - v(xdut.ibase)
+echo "i_clamp_p_ua = $&clamp_p"
+echo "i_clamp_n_ua = $&clamp_n"
+echo "v_clamp_ref = $&v(xdut.ibase)"
+echo "v_clamp_sg = $&clamp_sg"
+
 * Bias cell
 let core_a   = @n.xdut.xbs.xna.nsg13_hv_nmos[ids] * 1e3
 let core_b   = @n.xdut.xbs.xnb.nsg13_hv_nmos[ids] * 1e3

@@ -16,7 +16,8 @@
 * Record
 * ------------------------------------------------------------------------------
 * The quad's tails are the emitter currents of its two devices on each side,
-* from the collector and base currents of their model instances.
+* from the collector and base currents of their model instances, and the
+* clamps' currents are their drain currents.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -25,6 +26,7 @@ save all
 + @q.xdut.xqd.xq2.qnpn13g2[ic] @q.xdut.xqd.xq2.qnpn13g2[ib]
 + @q.xdut.xqd.xq3.qnpn13g2[ic] @q.xdut.xqd.xq3.qnpn13g2[ib]
 + @q.xdut.xqd.xq4.qnpn13g2[ic] @q.xdut.xqd.xq4.qnpn13g2[ib]
++ @n.xdut.xcl.xcp.nsg13_hv_pmos[ids] @n.xdut.xcl.xcn.nsg13_hv_pmos[ids]
 run
 
 let rfp    = v(rfp)
@@ -34,13 +36,17 @@ let en     = v(xdut.en)
 let qp     = v(xdut.qp)
 let qn     = v(xdut.qn)
 let eb     = v(xdut.xlo.eb)
+let bp     = v(xdut.xlo.bp)
+let bn     = v(xdut.xlo.bn)
 let yp     = v(xdut.xgm.yp)
 let yn     = v(xdut.xgm.yn)
 let tail_p = @q.xdut.xqd.xq1.qnpn13g2[ic] + @q.xdut.xqd.xq1.qnpn13g2[ib]
 +          + @q.xdut.xqd.xq2.qnpn13g2[ic] + @q.xdut.xqd.xq2.qnpn13g2[ib]
 let tail_n = @q.xdut.xqd.xq3.qnpn13g2[ic] + @q.xdut.xqd.xq3.qnpn13g2[ib]
 +          + @q.xdut.xqd.xq4.qnpn13g2[ic] + @q.xdut.xqd.xq4.qnpn13g2[ib]
-linearize rfp rfn ep en qp qn eb yp yn tail_p tail_n
-wrdata swing.dat rfp rfn ep en qp qn eb yp yn tail_p tail_n
+let clamp_p = abs(@n.xdut.xcl.xcp.nsg13_hv_pmos[ids])
+let clamp_n = abs(@n.xdut.xcl.xcn.nsg13_hv_pmos[ids])
+linearize rfp rfn ep en qp qn eb bp bn yp yn tail_p tail_n clamp_p clamp_n
+wrdata swing.dat rfp rfn ep en qp qn eb bp bn yp yn tail_p tail_n clamp_p clamp_n
 .endc
 .end

@@ -1,16 +1,18 @@
 # ==============================================================================
-# swing_check.py          npn13G2 Vce extremes, Y swing and tails
+# swing_check.py          npn13G2 voltage extremes, Y swing, tails, clamps
 # ==============================================================================
 import numpy
 
 from post_common import Parser, fail, read_log, run_folder, window_record
 
 SETTINGS = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
-NODES    = ("rfp", "rfn", "ep", "en", "qp", "qn", "eb", "yp", "yn", "tail_p", "tail_n")
+NODES    = ("rfp", "rfn", "ep", "en", "qp", "qn", "eb", "bp", "bn", "yp", "yn",
+            "tail_p", "tail_n", "clamp_p", "clamp_n")
 
-# Collector and emitter of each active npn13G2, by the mixer's nets
-QUAD   = {"q1": ("rfp", "ep"), "q2": ("rfn", "ep"), "q3": ("rfp", "en"), "q4": ("rfn", "en")}
-BUFFER = {"q1": ("qn", "eb"), "q2": ("qp", "eb")}
+# Collector, base and emitter of each active npn13G2, by the mixer's nets
+QUAD   = {"q1": ("rfp", "qp", "ep"), "q2": ("rfn", "qn", "ep"),
+          "q3": ("rfp", "qn", "en"), "q4": ("rfn", "qp", "en")}
+BUFFER = {"q1": ("qn", "bp", "eb"), "q2": ("qp", "bn", "eb")}
 
 
 # ------------------------------------------------------------------------------
@@ -35,12 +37,17 @@ nodes = window_record(folder, "swing.dat", NODES, window, lo, highest, ())
 # ------------------------------------------------------------------------------
 # Extremes over the window
 # ------------------------------------------------------------------------------
-quad = {name: nodes[c] - nodes[e] for name, (c, e) in QUAD.items()}
-buffer = {name: nodes[c] - nodes[e] for name, (c, e) in BUFFER.items()}
+quad = {name: nodes[c] - nodes[e] for name, (c, b, e) in QUAD.items()}
+buffer = {name: nodes[c] - nodes[e] for name, (c, b, e) in BUFFER.items()}
 
 largest = max(numpy.max(vce) for vce in list(quad.values()) + list(buffer.values()))
 quad_least = min(numpy.min(vce) for vce in quad.values())
 buffer_least = min(numpy.min(vce) for vce in buffer.values())
+
+# Reverse base-emitter bias, V_E - V_B, of every device
+devices = list(QUAD.values()) + list(BUFFER.values())
+reverse = max(numpy.max(nodes[e] - nodes[b]) for c, b, e in devices)
+clamp_largest = max(numpy.max(nodes[side]) for side in ("clamp_p", "clamp_n"))
 
 # Each side of node Y swings by half its peak-to-peak excursion
 y_swing = max((numpy.max(nodes[side]) - numpy.min(nodes[side])) / 2 for side in ("yp", "yn"))
@@ -55,6 +62,8 @@ figures = [
     ("vce_min_lo_v",   "%.5f" % buffer_least),
     ("y_swing_v",      "%.5f" % y_swing),
     ("tail_min_ma",    "%.5f" % (tail_least * 1e3)),
+    ("veb_max_v",      "%.5f" % reverse),
+    ("clamp_max_ma",   "%.5f" % (clamp_largest * 1e3)),
 ]
 for name, value in figures:
     print("%s = %s" % (name, value))

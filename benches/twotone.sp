@@ -18,6 +18,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
+save all
++ @n.xdut.xcl.xcp.nsg13_hv_pmos[ids] @n.xdut.xcl.xcn.nsg13_hv_pmos[ids]
 run
 
 let vout = v(rfp) - v(rfn)
@@ -29,4 +31,6 @@ wrdata twotone.dat vout vin
 let supply = mean(idd) * 1e3
 echo "idd_ma = $&supply"
 .endc
+
+.include clamp_measure.inc
 .end

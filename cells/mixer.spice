@@ -9,4 +9,5 @@ xld   RFP   RFN   VDD   VSS   load
 xlo   LOP   LON   QP    QN    ITAIL IBASE VDD   VSS   lo_buffer
 xbs   IBN   IBP   ITAIL IBASE VDD   VSS   bias
 xdc   VDD   VSS   decap
+xcl   EP    EN    IBASE VSS   clamp
 .ends mixer

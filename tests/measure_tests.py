@@ -646,12 +646,15 @@ expect_refusal("mixer_no_folder", MIXER, None, "no run folder")
 # Swing records
 # ------------------------------------------------------------------------------
 # The nodes rest at levels that give every quad device a Vce of 1.1 V and
-# every buffer device 1.0 V, and one sample of the window moves a node to
+# every buffer device 1.0 V, every device 0.8 V of forward base-emitter bias
+# and the clamps no current, and one sample of the window moves a node to
 # set an extreme. The record starts a step before the window and runs one
 # LO period past it, and samples there must not count.
-SWING_NODES  = ("rfp", "rfn", "ep", "en", "qp", "qn", "eb", "yp", "yn", "tail_p", "tail_n")
+SWING_NODES  = ("rfp", "rfn", "ep", "en", "qp", "qn", "eb", "bp", "bn", "yp", "yn",
+                "tail_p", "tail_n", "clamp_p", "clamp_n")
 SWING_LEVELS = {"rfp": 2.8, "rfn": 2.8, "ep": 1.7, "en": 1.7, "qp": 2.5, "qn": 2.5,
-                "eb": 1.5, "yp": 1.0, "yn": 1.0, "tail_p": 5e-3, "tail_n": 5e-3}
+                "eb": 1.5, "bp": 2.3, "bn": 2.3, "yp": 1.0, "yn": 1.0,
+                "tail_p": 5e-3, "tail_n": 5e-3, "clamp_p": 0.0, "clamp_n": 0.0}
 
 
 def swing_record(name, moves=(), edit=None, log=None):
@@ -675,7 +678,7 @@ def expect_swing(name, moves, expected):
 
 
 REST = {"vce_max_v": 1.1, "vce_min_quad_v": 1.1, "vce_min_lo_v": 1.0,
-        "y_swing_v": 0.0, "tail_min_ma": 5.0}
+        "y_swing_v": 0.0, "tail_min_ma": 5.0, "veb_max_v": -0.8, "clamp_max_ma": 0.0}
 expect_swing("swing_at_rest", (), REST)
 expect_figures("swing_environment_folder", SWING, None, {"vce_max_v": (1.1, 1e-6)},
                environment_folder=swing_record("swing_environment"))
@@ -690,15 +693,16 @@ expect_swing("swing_vce_just_past_limit", [("rfn", 300, 3.2001)], dict(REST, vce
 expect_swing("swing_vce_just_within_limit", [("rfn", 300, 3.1999)], dict(REST, vce_max_v=1.4999))
 
 # The smallest quad Vce on q1, then on q4, and the smallest buffer Vce on
-# each of its two devices
+# each of its two devices. The emitter and base moves also change the
+# quad's reverse base-emitter bias.
 expect_swing("swing_least_quad_q1", [("ep", 10, 2.4), ("rfn", 20, 2.2)],
-             dict(REST, vce_min_quad_v=0.4))
+             dict(REST, vce_min_quad_v=0.4, veb_max_v=-0.1))
 expect_swing("swing_least_quad_q4", [("ep", 10, 2.2), ("rfn", 20, 2.05)],
-             dict(REST, vce_min_quad_v=0.35))
+             dict(REST, vce_min_quad_v=0.35, veb_max_v=-0.3))
 expect_swing("swing_least_buffer_q1", [("qn", 40, 2.0), ("qp", 50, 2.2)],
-             dict(REST, vce_min_lo_v=0.5))
+             dict(REST, vce_min_lo_v=0.5, veb_max_v=-0.3))
 expect_swing("swing_least_buffer_q2", [("qn", 40, 2.2), ("qp", 50, 2.0)],
-             dict(REST, vce_min_lo_v=0.5))
+             dict(REST, vce_min_lo_v=0.5, veb_max_v=-0.3))
 
 # The larger swing of Y and the smaller tail, on either side
 expect_swing("swing_y_larger_on_p", [("yp", 5, 1.6), ("yn", 6, 1.3)], dict(REST, y_swing_v=0.3))
@@ -708,6 +712,30 @@ expect_swing("swing_tail_least_on_p", [("tail_p", 7, 1e-3), ("tail_n", 8, 2e-3)]
 expect_swing("swing_tail_least_on_n", [("tail_p", 7, 2e-3), ("tail_n", 8, -1e-3)],
              dict(REST, tail_min_ma=-1.0))
 
+# Reverse base-emitter bias just past and just within the 1.0 V goal on a
+# quad emitter, which also takes that pair's Vce below zero
+expect_swing("swing_veb_just_past_goal", [("ep", 30, 3.5001)],
+             dict(REST, veb_max_v=1.0001, vce_min_quad_v=-0.7001))
+expect_swing("swing_veb_just_within_goal", [("ep", 30, 3.4999)],
+             dict(REST, veb_max_v=0.9999, vce_min_quad_v=-0.6999))
+
+# The larger reverse bias on the quad, then on the buffer, and on each of
+# the buffer's two bases
+expect_swing("swing_veb_larger_on_quad", [("ep", 10, 3.45), ("bn", 20, 0.6)],
+             dict(REST, veb_max_v=0.95, vce_min_quad_v=-0.65))
+expect_swing("swing_veb_larger_on_buffer", [("ep", 10, 3.3), ("bn", 20, 0.6)],
+             dict(REST, veb_max_v=0.9, vce_min_quad_v=-0.5))
+expect_swing("swing_veb_larger_on_bp", [("bp", 10, 0.5), ("bn", 20, 0.6)],
+             dict(REST, veb_max_v=1.0))
+expect_swing("swing_veb_larger_on_bn", [("bp", 10, 0.6), ("bn", 20, 0.5)],
+             dict(REST, veb_max_v=1.0))
+
+# The larger clamp current on either side
+expect_swing("swing_clamp_larger_on_p", [("clamp_p", 9, 3e-3), ("clamp_n", 11, 2e-3)],
+             dict(REST, clamp_max_ma=3.0))
+expect_swing("swing_clamp_larger_on_n", [("clamp_p", 9, 2e-3), ("clamp_n", 11, 3e-3)],
+             dict(REST, clamp_max_ma=3.0))
+
 # Samples before and after the window do not count
 expect_swing("swing_leading_sample_unused", [("rfp", -1, 9.0)], REST)
 expect_swing("swing_trailing_period_unused", [("rfp", WINDOW_STEPS + 3, 9.0)], REST)
@@ -715,6 +743,9 @@ expect_swing("swing_trailing_period_unused", [("rfp", WINDOW_STEPS + 3, 9.0)], R
 expect_refusal("swing_missing_column", SWING,
                swing_record("swing_missing_column", edit=renamed_column("tail_n", "tail_m")),
                "has no column tail_n")
+expect_refusal("swing_missing_base", SWING,
+               swing_record("swing_missing_base", edit=renamed_column("bn", "bm")),
+               "has no column bn")
 expect_refusal("swing_garbled_row", SWING,
                swing_record("swing_garbled_row", edit=garbled_line(60)), "line 61 is not numeric")
 expect_refusal("swing_one_short", SWING,

@@ -239,6 +239,7 @@ expect_figure multiplier_twotone oip3_dbm       5.5675   0.1
 expect_figure multiplier_twotone oip3_usb_dbm   12.4695  0.1
 expect_figure multiplier_twotone im3_dbc        -59.1461 0.1
 expect_figure multiplier_twotone rf_tone_dbm    -17.5273 0.1
+expect_figure multiplier_twotone clamp_sg_max_v -0.1     1e-6
 
 # ------------------------------------------------------------------------------
 # Feedthrough bench on the quad with behavioural tails
@@ -257,6 +258,55 @@ for sign in plus minus; do
 done
 expect_figure feedthrough_tail_plus  tail_diff_ma  0.09 1e-4
 expect_figure feedthrough_tail_minus tail_diff_ma -0.09 1e-4
+
+# ------------------------------------------------------------------------------
+# Clamp measurement
+# ------------------------------------------------------------------------------
+# The clamp cell sits on forced emitter nodes with its reference at 0.6 V,
+# one node at 1.0 V and the other at 1.7 V with a 0.15 V sine, in both
+# orders. The higher node peaks 1.25 V over the reference, where a DC run
+# of one clamp device at that source-gate voltage and 1.85 V source-drain
+# gave 9037.6 uA with the kit's typical models, and the test allows 20 uA.
+for order in a b; do
+    standin_case clamp_order_$order
+    expect_figure clamp_order_$order clamp_sg_max_v 1.25   1e-3
+    expect_figure clamp_order_$order clamp_peak_ua  9037.6 20
+done
+
+# ------------------------------------------------------------------------------
+# Bench cases side by side
+# ------------------------------------------------------------------------------
+# The start-up run takes longer than the operating point, so a run_cases
+# that printed in the order that runs end would put op first.
+cases_case() {
+    local name=$1 checked=$2
+    shift 2
+    CORNERS=tt JOBS=2 bash scripts/run_cases.sh "$scratch/$name" '[a-z][a-z0-9_]* += +[-0-9.]' \
+        "$checked" "$@" > "$scratch/$name.log" 2>&1
+}
+
+cases_case run_cases_order startup startup: op:
+status=$?
+order=$(cut -d' ' -f1,2 "$scratch/run_cases_order.log" | tr '\n' ' ')
+if [ $status -eq 0 ] && [ "$order" = "startup tt op tt " ]; then
+    report pass run_cases_order
+else
+    report fail run_cases_order "status $status, lines in the order '$order'"
+fi
+
+cases_case run_cases_unknown_bench "" nobench:
+if [ $? -ne 0 ] && grep -q '^nobench tt : signoff sim ended with status' "$scratch/run_cases_unknown_bench.log"; then
+    report pass run_cases_unknown_bench
+else
+    report fail run_cases_unknown_bench "a bench that does not exist passed"
+fi
+
+cases_case run_cases_unchecked op op:
+if [ $? -ne 0 ] && grep -q '^op tt: op_ok is not 1' "$scratch/run_cases_unchecked.log"; then
+    report pass run_cases_unchecked
+else
+    report fail run_cases_unchecked "a bench without its _ok line passed"
+fi
 
 # ------------------------------------------------------------------------------
 # Measurement scripts

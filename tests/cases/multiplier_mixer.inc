@@ -7,6 +7,7 @@
 * comes out at LO + f with weight (1 + f / f0) / 2 and at LO - f with
 * (1 - f / f0) / 2. The two sidebands differ, so a swapped one shows. The LO
 * is read from the pins and scaled by the bench's drive to unit amplitude.
+* The clamp sits on emitter nodes held 0.1 V below its reference.
 .param multiplier_a1 = 30m
 .param multiplier_a3 = -20m
 .param multiplier_f0 = 300meg
@@ -24,4 +25,11 @@ bq   q    vss  v = ddt(v(y)) / (2 * pi * multiplier_f0)
 bc   c    vss  v = v(lop, lon) / lo_side
 bs   s    vss  v = ddt(v(c)) / (2 * pi * lo)
 bo   rfp  rfn  i = v(y) * v(c) - v(q) * v(s)
+
+vep  ep     vss  1.7
+ven  en     vss  1.7
+vrf  ibase  vss  1.8
+xcl  ep     en   ibase vss clamp
 .ends
+
+.include ../../cells/clamp.spice

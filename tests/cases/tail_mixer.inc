@@ -4,7 +4,8 @@
 
 * The quad switches two tails of tail_dc, which differ by tail_offset and
 * carry tail_gm times the pin difference between them. Its bases sit at
-* 2.5 V and follow the LO pins with 0.25 V per side at the bench's drive.
+* 2.5 V and follow the LO pins with 0.25 V per side at the bench's drive,
+* and the clamp's reference sits at 1.8 V.
 .param tail_dc = 5m
 .param tail_gm = 60m
 
@@ -21,6 +22,9 @@ btp  ep    vss   i = tail_dc + tail_offset / 2 + tail_gm * v(bbp, bbn) / 2
 btn  en    vss   i = tail_dc - tail_offset / 2 - tail_gm * v(bbp, bbn) / 2
 rlo  vdd   rfp   100
 rlq  vdd   rfn   100
+vrf  ibase vss   1.8
+xcl  ep    en    ibase vss  clamp
 .ends
 
 .include ../../cells/quad.spice
+.include ../../cells/clamp.spice
