@@ -52,12 +52,12 @@ finding are filled in as the issue that owns it lands.
      - met on the schematic. The P3 path of Q7 replaced N3. ``make
        gm-cell`` gives an IM3 slope of 3.05 and IIP3 of 9.18 dBm at
        slow_hot, and at least 0.130 V of Vds - Vdsat on every device over
-       the -20 dBm window. The mixer's twotone gives OIP3 of 9.89 dBm at
-       slow_hot, the lowest over both sidebands, and 14.31 dBm on the
-       upper sideband (signoff run). ``make mixer-twotone`` sweeps the tones at
+       the -20 dBm window. The mixer's twotone gives OIP3 of 9.97 dBm at
+       slow_hot, the lowest over both sidebands, and 15.44 dBm on the
+       upper sideband, with the clamp of H1 (signoff run). ``make mixer-twotone`` sweeps the tones at
        slow_hot with the twotone and swing benches side by side, for the
        slope of IM3, the swing at Y and the least tail at each level
-       (mixer datasheet, section 7.3). The worst IM3 product rises 2.80
+       (mixer datasheet, section 7.3). The worst IM3 product rises 2.97
        dB for each dB from -25 to -15 dBm, and Y swings by 0.270 V at -20
        dBm, against 0.274 V by hand from gm_op's gain to Y.
    * - R3
@@ -111,7 +111,7 @@ finding are filled in as the issue that owns it lands.
        The twotone's idd_ma is 25.90, 25.56 and 28.54 mA with LO and
        tones applied (signoff run), and at most 28.57 mA at fast_cold
        over the long form and the LO range (mixer datasheet, section 7).
-       With 0 dBm of LO and no tones the supply is 28.64 mA at fast_cold,
+       With 0 dBm of LO and no tones the supply is 28.65 mA at fast_cold,
        over the plan's 28.5 mA. The extracted netlist is open.
    * - R7
      - LO buffer bias contradicts the quad
@@ -123,11 +123,11 @@ finding are filled in as the issue that owns it lands.
      - .op of Vce and Vbc of every npn13G2 at tt and fast_cold, and the
        swing bench.
      - met on the schematic. R_CM sets the high collector at VDD - 0.57
-       V, and the op bench gives a buffer Vce of 1.045 to 1.091 V and Vbc
-       of -0.18 V or less at rest. With -6 to 0 dBm of LO the buffer's Vce
-       stays within 0.550 and 1.313 V at the three corners (mixer
-       datasheet, section 5), and at full swing its least Vce is 0.612 V
-       (swing bench, section 8).
+       V, and the op bench gives a buffer Vce of 1.036 to 1.081 V and Vbc
+       of -0.17 V or less at rest. With -6 to 0 dBm of LO the buffer's Vce
+       stays within 0.528 and 1.290 V at the three corners (mixer
+       datasheet, section 5), and at full swing its least Vce is 0.560 V
+       (swing bench, section 8), all with the clamp of H1.
    * - R8
      - Quad on devices saturate
      - The budget left out the LO peak. On devices sit at Vce 0.43 V at
@@ -138,11 +138,12 @@ finding are filled in as the issue that owns it lands.
      - swing bench at slow_hot printing the smallest quad Vce.
      - in part. With the LO alone the least quad Vce is 0.867 V at
        slow_hot (lo_drive, mixer datasheet, section 5). At -20 dBm per
-       tone the swing bench gives 0.762 V at slow_hot (``make
+       tone the swing bench gives 0.761 V at slow_hot (``make
        mixer-twotone``, mixer datasheet, section 7.3). At full
        swing, -3 dBm per tone, the tails empty and the quad runs in
-       reverse, with Vce down to -1.50 V at slow_hot (swing bench in
-       signoff run, mixer datasheet, section 8, finding M5).
+       reverse, with Vce down to -0.98 V with the clamp of H1 and -1.50
+       V before it (swing bench in signoff run, mixer datasheet, section
+       8, finding M5).
    * - R9
      - CI cannot end within 60 minutes
      - At 2 ps and 220 ns an extracted twotone run takes about 12
@@ -237,7 +238,7 @@ buffer bases from a divider on VDD (plan section 1.1).
        at tt and slow_hot (mixer datasheet, sections 6 and 7.2).
 
 3 Findings of the runs on the landed quad
-========================================
+=========================================
 
 The runs on the landed quad (plan review, section 5) gave the findings
 below. They keep the review's numbers. Q6 and Q7 belong to the
@@ -260,10 +261,11 @@ transconductor (section 4).
      - op bench at the three corners and the swing bench, with the LO
        buffer and the mixer.
      - met on the schematic. V_E follows VDD through R_CM. With -6 to 0
-       dBm of LO, VDD - V_E is 1.507 to 1.564 V at the three corners. At
-       full swing the swing bench gives vce_max_v of 1.466, 1.477 and
-       1.474 V at tt, slow_hot and fast_cold (signoff run, mixer
-       datasheet, section 8).
+       dBm of LO, VDD - V_E is 1.509 to 1.566 V at the three corners. At
+       full swing the swing bench gives vce_max_v of 1.463, 1.471 and
+       1.474 V at tt, slow_hot and fast_cold with the clamp of H1 (signoff
+       run, mixer datasheet, section 8). At -6 dBm of LO it gives 1.501 V
+       at fast_cold, over the row (finding M6).
    * - Q2
      - The quad's EP and EN wiring differed by 1.7 fF to VSS, and the
        extracted quad leaked LO with no device mismatch.
@@ -359,12 +361,12 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
      - The buffer's bases sit a constant drop below VDD, set by R_bias
        and a reference-derived current, so its emitters follow VDD about
        0.3 V under V_E.
-     - op and lo_drive at three corners. V_E lies 0.240 to 0.374 V over
-       the buffer's mean emitter, and the buffer's Vce stays within 0.550
-       and 1.313 V over -6 to 0 dBm of LO (mixer datasheet, section 5).
-     - met on the schematic. At full swing the buffer's least Vce is 0.612
-       V and the largest Vce of any npn13G2 1.477 V (swing bench in
-       signoff run, mixer datasheet, section 8).
+     - op and lo_drive at three corners. V_E lies 0.216 to 0.355 V over
+       the buffer's mean emitter, and the buffer's Vce stays within 0.528
+       and 1.290 V over -6 to 0 dBm of LO (mixer datasheet, section 5).
+     - met on the schematic. At full swing the buffer's least Vce is 0.560
+       V and the largest Vce of any npn13G2 1.474 V (swing bench in
+       signoff run with the clamp of H1, mixer datasheet, section 8).
    * - C3
      - S11 at slow_hot missed with wiring because R_in rises as Z_Y
        falls.
@@ -374,7 +376,7 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
        worst to 500 MHz before the change of finding M3, and -10.9 dB
        after it.
      - met on the mixer schematic, -11.1 dB at slow_hot against the
-       row's -10 dB. The gm_cell's own -11 dB budget is missed by 0.1 dB
+       row's -10 dB, with and without the clamp of H1. The gm_cell's own -11 dB budget is missed by 0.1 dB
        since M3 (finding M4).
    * - C4
      - At -20 dBm the quad's own leak grows against the smaller sideband,
@@ -384,9 +386,10 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
      - feedthrough in signoff run over 30 seeds at tt, with the tails'
        difference printed for each sample, and ``make
        study-quad-mismatch`` for the quad alone.
-     - met on the schematic since finding M3. The worst sample gives
-       -31.26 dBc with the tails 0.061 mA apart, the largest difference is
-       0.062 mA, and the quad alone leaks at -43.14 dBc worst. Over 300
+     - met on the schematic since finding M3. With the clamp of H1 the
+       worst sample gives -31.04 dBc with the tails 0.062 mA apart, the
+       largest difference is 0.063 mA, and the quad alone leaks at -43.14
+       dBc worst. Over 300
        seeds (``make study-feedthrough``) the worst is -26.76 dBc and
        three samples exceed 0.09 mA (mixer datasheet, section 9.1).
 
@@ -549,8 +552,9 @@ gave the findings below.
        LO range. The emitter currents were seen in an edited copy of the
        twotone deck, which is not kept (mixer datasheet, section 7.4).
      - open. Since the change of M3 the oip3 row holds at -6, -3 and 0
-       dBm of LO at every corner, with 0.45 dB to spare at -6 dBm and
-       slow_hot, and the sidebands' intercepts lie 3.8 dB apart at tt.
+       dBm of LO at every corner, with 0.55 dB to spare at -6 dBm and
+       slow_hot since the clamp of H1, and the sidebands' intercepts lie
+       4.6 dB apart at tt.
    * - M3
      - The quad's tails were up to 0.23 mA apart over the first 30
        mismatch samples, against the 0.09 mA of C4, and the worst sample
@@ -583,9 +587,144 @@ gave the findings below.
        cycle while P3 still feeds its emitter node, which rises above the
        quad's bases and collectors. The quad runs in reverse, with Vce
        down to -1.50 V and tails of down to -0.64 mA.
-     - None taken. No row limits the state, but the reverse bias on the
-       quad's base-emitter junctions is a reliability question for the
-       plan.
-     - swing bench in signoff run at three corners (mixer datasheet,
-       section 8).
+     - The clamp of finding H1 holds the emitter node. The quad still
+       runs in reverse over part of the cycle, because its collector falls
+       with the RF swing.
+     - swing bench in signoff run at three corners and -6 to 0 dBm of LO
+       (mixer datasheet, section 8).
+     - in part. The reverse base-emitter bias is 0.72 V at most (H1).
+       With the clamp, Vce falls to -0.98 V and the tails to -0.62 mA,
+       and the base-collector junction comes into forward bias.
+   * - M6
+     - At -6 dBm of LO and full swing the largest Vce of any npn13G2 is
+       1.501 V at fast_cold, over the vce_max row's 1.5 V, and it was
+       1.503 V at slow_hot before the clamp. The row runs the bench at
+       -3 dBm only, so signoff does not see it, but the stated LO range
+       reaches -6 dBm.
+     - None taken yet.
+     - swing bench with --at lo_dbm=-6,0, and the veb_max row of signoff
+       run, which runs it over the LO range (mixer datasheet, section 8).
      - open
+   * - M7
+     - With the clamp the short and long two-tone forms give OIP3 0.58 dB
+       apart at tt, over the plan's 0.5 dB, where they were 0.49 dB apart
+       before it. The short form gives the lower figure, so the oip3 row
+       in CI is the stricter of the two.
+     - None taken yet.
+     - ``make mixer-twotone`` at three corners (mixer datasheet, section
+       7.2).
+     - open
+
+7 Findings of the full-swing change
+===================================
+
+H1 and D3 come from runs on the mixer schematic that the plan's review
+made, and V1 to V4 from one reviewer who read the change that answers
+them with only the specification, the plan and the change before it
+landed. The reviewer ran the cases named below on a copy of the design
+with the change applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - H1
+     - At two tones of -3 dBm each the side whose N2 turns off still
+       gets P3's current, and its emitter node rises to 3.14 V at
+       slow_hot. The quad's emitter-base junctions reach 1.23 V of
+       reverse bias at slow_hot, 1.12 V at tt and 1.11 V at fast_cold,
+       against the 1.0 V BVEBO minimum of the SG13G2 process
+       specification.
+     - high
+     - swing_check.py prints veb_max_v over every quad and buffer device.
+       A PMOS clamp on each emitter node, source and NWell on the node and
+       gate on VREF, takes the current to VSS once the node rises about
+       0.4 V over VREF. VREF sits R_ref below the buffer's base bias, a
+       constant drop below VDD (mixer datasheet, section 3.4).
+     - The project's veb_max row runs the swing bench at -6, -3 and 0 dBm
+       of LO at the three corners, and a [[goal]] holds its largest value
+       at or below 1.0 V. The clamp's current is printed by the op,
+       twotone and feedthrough benches.
+     - met on the schematic. veb_max_v is 0.634 to 0.724 V over the LO
+       range and the corners, and 0.649 to 0.688 V at the common-mode
+       ends. The clamp carries at most 4.8e-4 uA at rest, 0.042 uA at
+       -20 dBm and 3.9e-4 uA over the 30 feedthrough samples. The
+       extracted netlist is open.
+   * - D3
+     - A limit on P3's current cannot hold H1. At -20 dBm per tone P3
+       reaches 3.88 mA at slow_hot, and with P3 limited at 4.0 mA the
+       reverse bias at full swing stays at 1.226 V, since the node charges
+       while N2 is off and its own capacitance holds it. The bases swing
+       from 1.893 to 2.500 V, so a junction clamp referred to the bases
+       would leave about 1.1 V.
+     - high
+     - No current limit. The clamp's reference sits 0.66 to 0.81 V below
+       the quad base common mode, it is sized for P3's 5.2 mA peak, and
+       its two devices load EP and EN alike.
+     - swing bench at three corners with the clamp, op and twotone with
+       its current, and the 5.2 mA point by hand from a DC run of one
+       clamp device (mixer datasheet, section 12).
+     - met on the schematic. At 5.2 mA the node would sit 0.81 V over the
+       lowest base at slow_hot. The EP and EN balance with the clamp's
+       wells waits for the layout.
+   * - V1
+     - The first clamp, 300 um wide, was not checked at P3's 5.2 mA. P3
+       peaks at 5.17 mA at slow_hot and 0 dBm of LO, and a DC run gave
+       the clamp 5.2 mA at 1.370 V over VREF. With VREF 58 mV above its
+       rest level during full swing and the lowest base at 1.873 V, the
+       reverse bias would be 0.998 V.
+     - medium
+     - The clamp is 600 um wide in 60 fingers.
+     - The same sum with the 600 um clamp, 1.140 V over VREF and VREF
+       101 mV above rest, gives 0.81 V (mixer datasheet, section 12).
+     - met on the schematic
+   * - V2
+     - The first goal saw only the bench's -3 dBm of LO with the port
+       floating. At 0 dBm the reverse bias is larger, 0.791 V at tt with
+       the first clamp against 0.767 V at -3 dBm. The goal names only the
+       schematic's figure.
+     - low
+     - The veb_max row runs over -6, -3 and 0 dBm of LO. ``make
+       mixer-twotone`` runs the swing bench at both ends of the
+       common-mode range.
+     - signoff run, and ``make mixer-twotone``
+     - in part. The goal moves to the extracted figure with the mixer's
+       layout.
+   * - V3
+     - The clamp's comments said that it conducts about 0.5 V over VREF,
+       where 1 uA flows at 0.40 to 0.44 V for the first clamp, and that
+       P3's current is taken to VSS, where the quad still runs in reverse
+       (tails -0.427 mA at slow_hot). At rest EP sits 4 mV below VREF at
+       slow_hot against 0.16 to 0.21 V at the other corners, so VREF does
+       not follow the bases across process, though it is off in every
+       case run.
+     - low
+     - The comments give the figures of the DC runs and say that the
+       quad carries the rest in reverse. VREF is kept, as the clamp stays
+       off with 0.17 V of margin at slow_hot and -20 dBm.
+     - op at the three corners, twotone over the LO and common-mode
+       ranges (mixer datasheet, sections 4 and 7)
+     - met on the schematic
+   * - V4
+     - The base-bias mirror's drain moved from BB to VREF, 1.44 V at
+       slow_hot, so its current falls by 0.9 % and the buffer's bases rise
+       by about 10 mV. No row moves.
+     - low
+     - None needed. The shift is written in the mixer datasheet, section
+       3.4.
+     - op before and after the change
+     - met on the schematic
+
+The reviewer also ran the start-up ramp with the clamp. The quad's
+reverse bias stayed at or below 0.45 V and the buffer's junctions
+forward biased, and the clamp carried up to 0.26 mA during the ramp.
+The clamp's source-drain voltage reached 3.13 V at most and its
+source-gate voltage lay between -0.70 and 1.19 V. The reviewer's decks
+are not kept.
+

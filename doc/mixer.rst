@@ -30,8 +30,14 @@ inversion, where its current approaches a PTAT voltage over R. rppd's small
 temperature coefficient then holds the current within 9 % of its tt value
 at the two extreme corners.
 
-The top cell holds only the six sub-cells below, with no ideal element and
-no m= on any subcircuit.
+At full swing the side of the transconductor whose N2 turns off still
+drives P3's current into its emitter node. A clamp on each emitter node
+takes that current to VSS once the node rises well above its normal
+level, so that no quad junction sees more reverse bias than the process
+allows (section 3.4).
+
+The top cell holds only the seven sub-cells below, with no ideal element
+and no m= on any subcircuit.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +63,9 @@ no m= on any subcircuit.
    * - xdc
      - decap
      - 9.6 pF of cap_cmim from VDD to VSS
+   * - xcl
+     - clamp
+     - one sg13_hv_pmos from each quad emitter node to VSS
 
 2 Pins
 ======
@@ -93,8 +102,10 @@ The top cell has the eight pins below.
 -------------
 
 Each LO pin reaches its buffer base through a 1.95 pF cap_cmim. Two 50 ohm
-rppd resistors from the bases to the node IBASE terminate the LO in 100
-ohm differential, and IBASE carries the base bias. The pair's collector
+rppd resistors from the bases to the node BB terminate the LO in 100 ohm
+differential, and BB carries the base bias. The bias cell's base-bias
+current flows from VDD through R_bias to BB and on through R_ref to the
+pin IBASE, which is the clamp's reference VREF (section 3.4). The pair's collector
 loads R_B join at CM, which R_CM feeds from VDD. The tail is a 1:66 NMOS
 mirror of the bias cell's 50 uA. The plan lists rsil for the buffer, but R_B
 and R_CM are rppd, because rsil's sheet spread and its temperature
@@ -123,7 +134,15 @@ fast_cold to 0.77 V at slow_hot, by hand, and V_E with it.
    * - xcbs
      - cap_cmim
      - 20 x 20 um, 0.60 pF
-     - IBASE to VDD
+     - BB to VDD
+   * - xrrf
+     - rppd
+     - 1 / 9.1 um, 2.41 kohm
+     - R_ref, clamp reference drop of about 0.5 V
+   * - xcrf
+     - cap_cmim
+     - 40 x 40 um, 2.41 pF
+     - VREF to VDD
    * - xq1, xq2
      - npn13G2
      - Nx 3
@@ -212,12 +231,58 @@ part of ``make mixer``.
      - unit size of their group
      - end dummies
 
+3.4 Clamp
+---------
+
+The clamp cell holds one sg13_hv_pmos on each quad emitter node, with its
+source and NWell on the node, its drain on VSS and its gate on VREF. Each
+device sits in an NWell of its own, so its body follows its node. It
+passes 1 uA once its node rises 0.37 to 0.42 V over VREF, by DC runs of
+the device alone at the three corners that are not kept, and at full
+swing it takes most of the
+current that P3 drives into a side whose N2 has turned off. The quad
+still carries the rest in reverse (section 8).
+
+VREF is the node IBASE of section 3.1, R_ref times the base-bias current
+below the buffer's base bias, so it sits a constant drop below VDD and
+follows it as the quad's bases do. It lies 0.66 to 0.81 V below the quad
+base common mode at rest (section 4), against the plan's 0.3 V at least.
+A limit on P3's current could not hold the node, and a junction referred
+to the bases would leave about 1.1 V of reverse bias (design review, H1
+and D3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Size
+     - Function
+   * - xcp, xcn
+     - sg13_hv_pmos
+     - 600 / 0.45 um in 60 fingers, NWell on its own node
+     - clamp of EP and of EN
+
+The devices are 600 um wide so that P3's peak of about 5.2 mA would leave
+the reverse bias at 0.81 V at slow_hot (section 12). xcrf holds VREF
+against the gate charge of a conducting device. Copies of the slow_hot
+swing run saw VREF move between 1.30 and 1.56 V with 0.60 pF there, a
+clamp of half this width and -3 dBm of LO, and between 1.39 and 1.54 V
+with 2.41 pF, this width and 0 dBm, against 1.44 V at rest. The base-bias mirror's
+drain now sits at VREF, 1.44 V at slow_hot, which lowers its current by
+0.9 % and raises the buffer's bases by about 10 mV.
+
+The two devices are equal, so the clamp loads EP and EN alike in the
+schematic. Its NWell capacitance to the substrate is not in the models
+and joins the extracted EP and EN balance of plan section 4.1 with the
+layout.
+
 4 Operating point
 =================
 
 The figures below come from the op bench of ``make mixer`` on the
-schematic after the change of section 9.2, with the baseband port floating, the LO pins resting on their
-50 ohm source resistors and no LO applied. Currents are those of the BBP
+schematic with the clamp of section 3.4, with the baseband port floating,
+the LO pins resting on their 50 ohm source resistors and no LO applied. Currents are those of the BBP
 half unless a row says otherwise.
 
 .. list-table::
@@ -259,9 +324,9 @@ half unless a row says otherwise.
      - 3.72
      - 3 to 4
    * - bias overhead (mA)
-     - 0.436
-     - 0.435
-     - 0.475
+     - 0.434
+     - 0.433
+     - 0.473
      - at most 0.7
    * - V_E, VDD - V_E (V)
      - 1.643, 1.657
@@ -270,28 +335,43 @@ half unless a row says otherwise.
      -
    * - CM, VDD - CM (V)
      - 2.727, 0.573
-     - 2.508, 0.627
+     - 2.507, 0.628
      - 2.898, 0.567
      -
    * - buffer emitter, VDD - level (V)
-     - 1.437, 1.863
-     - 1.164, 1.971
-     - 1.619, 1.846
+     - 1.446, 1.854
+     - 1.174, 1.961
+     - 1.628, 1.837
      -
+   * - VREF, below the quad bases (V)
+     - 1.800, 0.693
+     - 1.443, 0.812
+     - 2.006, 0.658
+     - at least 0.3 below
+   * - V_E less VREF (V)
+     - -0.158
+     - -0.004
+     - -0.207
+     -
+   * - clamp current, each side (uA)
+     - 6.2e-7
+     - 4.8e-4
+     - 4.6e-8
+     - at most 1
    * - quad Vce, Vbc (V)
      - 1.167, -0.316
      - 1.160, -0.344
      - 1.179, -0.313
      - Vbc at most 0
    * - buffer Vce, Vbc (V)
-     - 1.057, -0.209
-     - 1.091, -0.280
-     - 1.045, -0.182
+     - 1.048, -0.199
+     - 1.081, -0.269
+     - 1.036, -0.173
      - Vbc at most 0
    * - Ic / Nx, largest (mA)
      - 0.614
      - 0.606
-     - 0.677
+     - 0.676
      - at most 3
 
 The bias overhead counts the core, the start-up, every output of the bias
@@ -305,8 +385,8 @@ lower at rest than with the LO applied (section 5).
 
 The lo_drive bench applies the LO at 5 GHz and reads ten cycles after 4 ns
 of settling, with no baseband signal. The figures come from ``make mixer``
-after the change of section 9.2. The drive is the peak per side of
-the difference of the quad's bases. The table gives the figures at -3 dBm
+with the clamp of section 3.4. The drive is the peak per side of the
+difference of the quad's bases. The table gives the figures at -3 dBm
 available and, in brackets, the least and greatest over -6, -3 and 0 dBm.
 
 .. list-table::
@@ -318,57 +398,57 @@ available and, in brackets, the least and greatest over -6, -3 and 0 dBm.
      - fast_cold
      - Target
    * - drive per side (V)
-     - 0.249 (0.239, 0.260)
-     - 0.263 (0.250, 0.276)
-     - 0.249 (0.241, 0.259)
+     - 0.250 (0.240, 0.261)
+     - 0.263 (0.251, 0.276)
+     - 0.250 (0.242, 0.260)
      - about 0.25
    * - VDD - V_E, mean (V)
+     - 1.514 (1.511, 1.522)
+     - 1.555 (1.551, 1.566)
      - 1.512 (1.509, 1.520)
-     - 1.554 (1.549, 1.564)
-     - 1.510 (1.507, 1.518)
      - 1.25 to 1.6
    * - V_E less buffer emitter, mean (V)
-     - 0.289 (0.253, 0.308)
-     - 0.359 (0.323, 0.374)
-     - 0.275 (0.240, 0.292)
+     - 0.269 (0.233, 0.288)
+     - 0.339 (0.303, 0.355)
+     - 0.251 (0.216, 0.270)
      - about 0.3
    * - quad Vce, least and greatest (V)
-     - 0.886, 1.247
-     - 0.888, 1.241
-     - 0.875, 1.270
+     - 0.886, 1.248
+     - 0.888, 1.243
+     - 0.875, 1.272
      - greatest at most 1.4 at fast_cold
    * - quad Vce over the range (V)
-     - 0.858 to 1.284
-     - 0.867 to 1.271
-     - 0.842 to 1.316
+     - 0.859 to 1.286
+     - 0.868 to 1.272
+     - 0.842 to 1.317
      -
    * - buffer Vce, least and greatest (V)
-     - 0.635, 1.266
-     - 0.649, 1.304
-     - 0.631, 1.264
+     - 0.614, 1.244
+     - 0.629, 1.282
+     - 0.607, 1.238
      - least at least 0.5 at slow_hot, greatest at most 1.4 at fast_cold
    * - buffer Vce over the range (V)
-     - 0.550 to 1.275
-     - 0.559 to 1.313
-     - 0.551 to 1.272
+     - 0.530 to 1.252
+     - 0.540 to 1.290
+     - 0.528 to 1.246
      -
    * - Vbc, greatest (V)
-     - 0.258
-     - 0.215
-     - 0.272
+     - 0.278
+     - 0.235
+     - 0.296
      -
    * - supply current, mean (mA)
-     - 25.97 (25.93, 26.00)
-     - 25.61 (25.57, 25.64)
-     - 28.60 (28.57, 28.64)
+     - 25.98 (25.95, 26.01)
+     - 25.62 (25.58, 25.65)
+     - 28.62 (28.59, 28.65)
      - at most 28.5 at fast_cold
 
-The supply with the LO applied is 0.07 to 0.14 mA over the plan's 28.5
+The supply with the LO applied is 0.09 to 0.15 mA over the plan's 28.5
 mA at fast_cold since the change of section 9.2, which moved N2 by 1.7 %
 at the extreme corners. The specification's row allows 30 mA.
 
 The buffer's on device has its least Vce at the top of the LO range, where
-its emitter follows the larger base swing up. The Vbc of up to 0.35 V at 0
+its emitter follows the larger base swing up. The Vbc of up to 0.38 V at 0
 dBm is that of an on quad device whose base peaks while its collector is
 low, within the model's range and without the signal swing, which the
 swing bench adds.
@@ -392,12 +472,12 @@ mixer`` also with its centre tied at both ends of the common-mode range.
    * - S11 worst to 500 MHz, floating (dB)
      - -14.0
      - -11.1
-     - -17.4
+     - -17.5
      - at most -10
    * - S11 worst at 0.92 V and 1.00 V (dB)
      - -14.2, -14.4
-     - -11.1, -11.3
-     - -17.7, -17.9
+     - -11.2, -11.3
+     - -17.8, -17.9
      - at most -10
    * - R_in at 0 Hz, floating (ohm)
      - 48.1
@@ -405,9 +485,10 @@ mixer`` also with its centre tied at both ends of the common-mode range.
      - 42.2
      - 42.5 to 57.5
 
-The S11 figures are those after the change of section 9.2, which lowered
-them from -25.5, -19.2 and -21.5 dB with the port floating (section 9.2
-gives why). R_in at fast_cold lies 0.3 ohm under the 15 % band of plan
+The S11 figures come from signoff run and ``make mixer`` with the clamp,
+which moved none of them by more than 0.1 dB. The change of section 9.2
+had lowered them from -25.5, -19.2 and -21.5 dB with the port floating
+(section 9.2 gives why). R_in at fast_cold lies 0.3 ohm under the 15 % band of plan
 section 1.2. The reference gives the gm_cell 9 % more current there than
 the ideal 50 uA of its own benches, which raised gm1 and took R_in from
 45.3 to 42.2 ohm. The worst S11 at 500 MHz holds the row with 1.1 dB to
@@ -432,9 +513,11 @@ intercept is printed beside it as oip3_usb_dbm.
 --------------
 
 The table below gives the short form at the three corners, from signoff
-run on the schematic after the change of section 9.2. Before it, the
-same run gave gains of 2.43, 1.63 and 3.12 dB and OIP3 of 9.18, 9.00 and
-9.75 dBm.
+run on the schematic with the clamp of section 3.4. Before the clamp the
+same run gave OIP3 of 10.43, 9.89 and 11.05 dBm and 14.20, 14.31 and 14.33
+dBm on the upper sideband, with gains and supply currents within 0.01 dB
+and 0.01 mA of the table. Before the change of section 9.2 it gave gains
+of 2.43, 1.63 and 3.12 dB and OIP3 of 9.18, 9.00 and 9.75 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -445,45 +528,58 @@ same run gave gains of 2.43, 1.63 and 3.12 dB and OIP3 of 9.18, 9.00 and
      - fast_cold
      - Limit
    * - gain_db (dB)
-     - 2.36
-     - 1.48
-     - 3.14
+     - 2.37
+     - 1.49
+     - 3.15
      - at least 0
    * - oip3_dbm, lowest of both sidebands (dBm)
-     - 10.43
-     - 9.89
-     - 11.05
+     - 10.62
+     - 9.97
+     - 11.41
      - at least 8
    * - oip3_usb_dbm, upper sideband (dBm)
-     - 14.20
-     - 14.31
-     - 14.33
+     - 15.24
+     - 15.44
+     - 15.27
      -
    * - im3_dbc, worst product (dBc)
-     - -56.2
-     - -55.7
-     - -57.0
+     - -56.5
+     - -55.9
+     - -57.7
      -
    * - rf_tone_dbm, output per tone (dBm)
-     - -17.64
-     - -17.96
-     - -17.46
+     - -17.63
+     - -17.95
+     - -17.45
      -
    * - idd_ma, mean supply current (mA)
      - 25.90
      - 25.56
      - 28.54
      - at most 30
+   * - clamp_peak_ua, clamp current (uA)
+     - 1.2e-4
+     - 0.042
+     - 1.8e-5
+     - at most 1
+   * - clamp_sg_max_v, emitter over VREF (V)
+     - 0.047
+     - 0.204
+     - 0.002
+     -
 
 The tone level is -20 dBm available per tone at every corner, and the
-bench prints it as tone_level_dbm.
+bench prints it as tone_level_dbm. The upper sideband's intercept rose by
+about 1 dB with the clamp. The clamp adds its drain junctions'
+capacitance to each emitter node, as the capacitors tried in section 7.4
+did, and no run has separated that from its other effects.
 
 7.2 Long form, LO range and common-mode range
 ---------------------------------------------
 
 ``make mixer-twotone`` runs the long form, 100 and 105 MHz with a 200 ns
 window, at the three corners, and the short form at both ends of the LO
-range.
+range. The figures below are those with the clamp of section 3.4.
 
 .. list-table::
    :header-rows: 1
@@ -495,29 +591,30 @@ range.
      - fast_cold
    * - long form
      - gain_db, oip3_dbm, idd_ma
-     - 2.39, 10.92, 25.92
-     - 1.51, 10.43, 25.57
-     - 3.16, 11.73, 28.57
+     - 2.39, 11.19, 25.92
+     - 1.52, 10.63, 25.57
+     - 3.17, 12.15, 28.57
    * - long form
      - oip3_usb_dbm
-     - 14.50
-     - 14.87
-     - 14.93
+     - 15.66
+     - 15.97
+     - 16.01
    * - LO -6 dBm
      - gain_db, oip3_dbm, idd_ma
-     - 2.44, 8.52, 25.88
-     - 1.51, 8.45, 25.53
-     - 3.23, 8.97, 28.52
+     - 2.45, 8.72, 25.88
+     - 1.52, 8.55, 25.53
+     - 3.25, 9.26, 28.52
    * - LO 0 dBm
      - gain_db, oip3_dbm, idd_ma
-     - 2.26, 12.71, 25.92
-     - 1.40, 11.31, 25.57
-     - 3.03, 14.35, 28.56
+     - 2.26, 12.66, 25.92
+     - 1.40, 11.23, 25.57
+     - 3.03, 14.03, 28.56
 
 At tt the two forms give gains 0.03 dB apart, supply currents 0.02 mA
-apart and OIP3 0.49 dB apart, inside the 0.5 dB of plan section 3.1, and
-the upper sideband's intercepts lie 0.30 dB apart. Before the change of
-section 9.2 the OIP3 lay 0.61 dB apart. IM3 depends on the tone spacing,
+apart and OIP3 0.58 dB apart, over the 0.5 dB of plan section 3.1, and
+the upper sideband's intercepts lie 0.42 dB apart. The short form gives
+the lower OIP3. Before the clamp the OIP3 lay 0.49 dB apart, and before
+the change of section 9.2 0.61 dB apart. IM3 depends on the tone spacing,
 20 MHz in the short form and 5 MHz in the long. Two runs of the gm_cell
 alone at tt, before that change, with its emitters held at VDD - 1.45 V
 and 200 ns of settling, gave the worst IM3 at -58.9 dBc with the short
@@ -525,8 +622,9 @@ form's tones and -58.3 dBc with the long form's. The spacing thus also
 acts through the rest of the mixer, and that part has not been traced.
 
 The rows hold at both ends of the LO range at every corner. At -6 dBm of
-LO the oip3 row keeps 0.45 dB at slow_hot. Before the change of section
-9.2 it missed there, at 7.82 dBm at tt and 7.98 dBm at slow_hot.
+LO the oip3 row keeps 0.55 dB at slow_hot, against 0.45 dB before the
+clamp. Before the change of section 9.2 it missed there, at 7.82 dBm at
+tt and 7.98 dBm at slow_hot.
 
 With the port's centre tied at both ends of the baseband common-mode
 range, the rows hold at tt and slow_hot.
@@ -538,11 +636,11 @@ range, the rows hold at tt and slow_hot.
      - tt: gain_db, oip3_dbm, idd_ma
      - slow_hot: gain_db, oip3_dbm, idd_ma
    * - 0.92 V
-     - 2.42, 10.28, 26.07
-     - 1.51, 9.79, 25.64
+     - 2.43, 10.41, 26.07
+     - 1.52, 9.86, 25.64
    * - 1.00 V
-     - 2.44, 10.31, 26.16
-     - 1.54, 9.84, 25.77
+     - 2.45, 10.44, 26.16
+     - 1.54, 9.90, 25.77
 
 7.3 Level sweep
 ---------------
@@ -567,74 +665,77 @@ Vce.
      - vce_min_quad_v (V)
    * - -40
      - -37.96
-     - -85.48
-     - 4.77
-     - 1.53
-     - 0.033
-     - 2.36
+     - -87.47
+     - 5.78
+     - 1.54
+     - 0.032
+     - 2.34
      - 0.872
    * - -35
      - -32.96
-     - -81.87
-     - 7.97
+     - -82.81
+     - 8.44
      - 1.53
-     - 0.054
-     - 2.17
-     - 0.862
+     - 0.053
+     - 2.15
+     - 0.861
    * - -30
      - -27.96
-     - -74.09
-     - 9.08
+     - -74.33
+     - 9.21
      - 1.53
-     - 0.091
-     - 1.83
+     - 0.090
+     - 1.81
      - 0.844
    * - -25
      - -22.96
-     - -65.06
-     - 9.57
-     - 1.51
+     - -65.26
+     - 9.67
+     - 1.52
      - 0.156
-     - 1.27
+     - 1.26
      - 0.814
    * - -20
-     - -17.96
-     - -55.70
-     - 9.89
-     - 1.48
+     - -17.95
+     - -55.86
+     - 9.97
+     - 1.49
      - 0.270
      - 0.47
-     - 0.762
+     - 0.761
    * - -15
-     - -12.94
-     - -47.10
-     - 10.61
-     - 1.36
+     - -12.93
+     - -45.59
+     - 9.86
+     - 1.37
      - 0.451
      - -0.10
-     - 0.642
+     - 0.641
    * - -10
-     - -8.67
-     - -24.85
-     - 3.79
-     - 0.23
-     - 0.630
+     - -8.71
+     - -24.58
+     - 3.62
+     - 0.18
+     - 0.637
      - -0.17
-     - -0.311
+     - -0.172
 
-Around the stated level, from -25 to -15 dBm, the worst IM3 product
-rises 2.80 dB for each dB of tone. Below -30 dBm the products fall under
--100 dBm and the slope flattens, to 1.7 between -40 and -35 dBm. There
-ngspice's default tolerances may set them rather than the circuit, and no
-run with tighter tolerances was made. At -10 dBm the gain has fallen by
-1.3 dB and IM3 rises 5.3 dB for each dB.
+The table comes from the run with the clamp of section 3.4. Around the
+stated level, from -25 to -15 dBm, the worst IM3 product rises 2.97 dB
+for each dB of tone, against 2.80 dB before the clamp. Below -30 dBm the
+products fall under -100 dBm and the slope flattens, to 1.9 between -40
+and -35 dBm. There ngspice's default tolerances may set them rather than
+the circuit, and no run with tighter tolerances was made. At -10 dBm the
+gain has fallen by 1.35 dB and IM3 rises 5.0 dB for each dB. The clamp
+carries at most 0.16 uA up to -15 dBm and 0.86 mA at -10 dBm, where the
+tails empty over part of the cycle.
 
 At -20 dBm Y swings by 0.270 V, against 6.13 x 44.7 mV = 0.274 V from the
 gain to Y that gm_op gives at slow_hot and the two tones' peak of 44.7 mV
-per pin. The least quad Vce there is 0.762 V, above the plan's 0.45 V.
+per pin. The least quad Vce there is 0.761 V, above the plan's 0.45 V.
 The tail is the quad's emitter current of one side, which carries the
 emitter node's charging current at twice the LO. Its least value falls
-from 4.87 mA at rest to 2.36 mA at -40 dBm for that reason, and to 0.47
+from 4.87 mA at rest to 2.34 mA at -40 dBm for that reason, and to 0.47
 mA at -20 dBm, so the tails do not empty at the stated level. They do
 from -15 dBm on.
 
@@ -644,8 +745,8 @@ from -15 dBm on.
 The runs of this section and the next were made before the change of
 section 9.2 and were not repeated after it. The IM3 products of the two
 sidebands differed by about 10 dB, while their tones agreed within 0.05
-dB. After the change the two sidebands' intercepts lie 3.8 dB apart at tt
-(section 7.1). A copy of the short form at tt that also
+dB. After the change the two sidebands' intercepts lay 3.8 dB apart at tt,
+and with the clamp 4.6 dB (section 7.1). A copy of the short form at tt that also
 recorded the quad's emitter currents and voltages shows why. The tail
 current's difference carries IM3 at -55.8 dBc at baseband, 3 dB worse than
 the gm_cell alone with held emitters (-58.9 dBc). The quad's emitters also
@@ -715,13 +816,15 @@ The test allows 0.1 dB.
 ============
 
 The swing bench is the twotone's short form at -3 dBm available per tone,
-a peak envelope of +3 dBm. swing_check.py takes every quad and LO buffer
-device's collector and emitter nets from the record and prints the largest
-instantaneous Vce of any npn13G2 over the window, the smallest of the quad
-and of the buffer, the larger half peak-to-peak swing of the two Y nodes,
-and the smallest instantaneous tail current, the emitter current of a
-quad side. The table gives the three corners, from signoff run on the
-schematic.
+a peak envelope of +3 dBm. swing_check.py takes the collector, base and
+emitter nets of every quad and LO buffer device from the record and
+prints the largest instantaneous Vce of any npn13G2 over the window, the
+smallest of the quad and of the buffer, the largest reverse base-emitter
+voltage V_E - V_B of any of them, the larger half peak-to-peak swing of
+the two Y nodes, the smallest instantaneous tail current, the emitter
+current of a quad side, and the larger clamp current. The table gives
+the three corners at -3 dBm of LO from signoff run on the schematic, with
+the clamp and, beside it, before the clamp.
 
 .. list-table::
    :header-rows: 1
@@ -730,41 +833,86 @@ schematic.
      - tt
      - slow_hot
      - fast_cold
-     - Limit
+     - Bound
    * - vce_max_v (V)
-     - 1.466
-     - 1.477
-     - 1.474
+     - 1.463 (1.466)
+     - 1.471 (1.477)
+     - 1.474 (1.474)
      - at most 1.5
+   * - veb_max_v (V)
+     - 0.699 (1.121)
+     - 0.657 (1.227)
+     - 0.697 (1.108)
+     - at most 1.0, project goal
    * - vce_min_quad_v (V)
-     - -1.430
-     - -1.497
-     - -1.433
+     - -0.971 (-1.430)
+     - -0.896 (-1.497)
+     - -0.980 (-1.433)
      -
    * - vce_min_lo_v (V)
-     - 0.622
-     - 0.630
-     - 0.612
+     - 0.572 (0.622)
+     - 0.591 (0.630)
+     - 0.560 (0.612)
      -
    * - y_swing_v (V)
-     - 0.698
-     - 0.743
-     - 0.683
+     - 0.697 (0.698)
+     - 0.742 (0.743)
+     - 0.683 (0.683)
      -
    * - tail_min_ma (mA)
-     - -0.508
-     - -0.431
-     - -0.640
+     - -0.505 (-0.508)
+     - -0.424 (-0.431)
+     - -0.617 (-0.640)
+     -
+   * - clamp_max_ma (mA)
+     - 3.34
+     - 3.74
+     - 3.67
      -
 
-The row holds with 23 mV to spare at slow_hot. At this level each N2
-turns off over part of the cycle, while P3 still drives its current into
-the emitter node of its side. That node then rises above the quad's
-bases and its collectors, so the quad's devices on that side run in
-reverse, with Vce down to -1.50 V and a tail current of up to -0.64 mA.
-No row limits that state, but the reverse base-emitter bias that it puts
-on the quad is a reliability question that the design review carries as
-finding M5.
+The record of the run before the clamp holds no buffer bases, so its
+veb_max_v was taken on the quad alone from that record. The buffer's
+emitter-base junctions stay forward biased at full swing, with V_E - V_B
+at -0.41 V or less over the LO range in the clamp's runs.
+
+At this level each N2 turns off over part of the cycle, while P3 still
+drives its current into the emitter node of its side. Without the clamp
+that node charged towards VDD, to 3.14 V at slow_hot, and put 1.23 V of
+reverse bias on the quad's emitter-base junctions against the 1.0 V
+BVEBO minimum of the SG13G2 process specification. The clamp now holds
+the node at or below 2.57 V there and takes up to 3.74 mA. The quad still runs in
+reverse over part of the cycle, with Vce down to -0.98 V and a tail of
+down to -0.62 mA, as its collector on the other side falls with the RF
+swing and its base-collector junction comes into forward bias.
+
+The project's stretch row veb_max runs the swing bench at -6, -3 and 0
+dBm of LO, and a goal holds its largest value at or below 1.0 V. The
+table gives both ends of the LO range, from that row in signoff run and,
+before the clamp, from the same bench with --at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - -6 dBm
+     - veb_max_v, vce_max_v (V)
+     - 0.681, 1.486 (1.497)
+     - 0.634, 1.499 (1.503)
+     - 0.682, 1.501 (1.501)
+   * - 0 dBm
+     - veb_max_v, vce_max_v (V)
+     - 0.724, 1.428 (1.431)
+     - 0.683, 1.435 (1.448)
+     - 0.718, 1.436 (1.439)
+
+At -6 dBm of LO the largest Vce is 1.501 V at fast_cold, 1.1 mV over the
+vce_max row's 1.5 V, and it was 1.503 V at slow_hot before the clamp. The
+row is judged at the bench's -3 dBm, but the stated drive range reaches
+-6 dBm, so this stands as an open item (design review, M6).
 
 The window starts 10 ns after the tones, and the emitter nodes still
 rise through it, so swing_check.py does not ask the record to repeat. The
@@ -786,8 +934,8 @@ seeds of the kit's mismatch models at tt.
 ------------------
 
 signoff run gives the figures below over the 30 seeds, at -14 dBm per
-tone. The tail budget of plan section 1.2 is 0.09 mA and the quad's own
-share -36 dBc, both as the worst of 30.
+tone, with the clamp of section 3.4. The tail budget of plan section 1.2
+is 0.09 mA and the quad's own share -36 dBc, both as the worst of 30.
 
 .. list-table::
    :header-rows: 1
@@ -796,13 +944,13 @@ share -36 dBc, both as the worst of 30.
      - Value
      - Limit or budget
    * - worst lo_ft_dbc (dBc)
-     - -31.26, sample 27, tails -0.061 mA apart
+     - -31.04, sample 27, tails -0.062 mA apart
      - at most -25
    * - median lo_ft_dbc (dBc)
-     - -44.6
+     - -43.7
      -
    * - largest tail difference (mA)
-     - 0.062, sample 23, at -33.14 dBc
+     - 0.063, sample 23, at -33.15 dBc
      - at most 0.09
    * - sigma of the tail difference (mA)
      - 0.027
@@ -810,8 +958,21 @@ share -36 dBc, both as the worst of 30.
    * - quad alone, worst of 30 (dBc)
      - -43.14, seed 19
      - at most -36
+   * - largest clamp current (uA)
+     - 3.9e-4
+     - at most 1
 
-Without mismatch the figure is -81.0, -81.7 and -81.3 dBc at tt, slow_hot
+Before the clamp the same seeds gave -31.26 dBc worst (sample 27, tails
+0.061 mA apart) and a median of -44.6 dBc. Sample by sample the clamp
+moved lo_ft_dbc by -0.25 to +2.69 dB, the most on samples whose tails lie
+within 0.02 mA, where the quad's and the buffer's own leak sets the
+figure. R_ref and its capacitor stand at the end of the LO buffer's
+netlist for this comparison. Inserted ahead of the buffer's pair, an
+unconnected rppd alone moved the samples by -6.1 to +7.9 dB in a copy of the
+design before the clamp, because the kit then draws the later devices
+anew.
+
+Without mismatch the figure is -81.2, -82.0 and -81.5 dBc at tt, slow_hot
 and fast_cold, with the tails 0.21 to 0.25 uA apart (``make mixer``). The
 quad alone is ``make study-quad-mismatch``: the landed quad on ideal and
 equal 5 mA tails with a 2.7 mA peak signal, over seeds 1 to 30. Those
@@ -977,7 +1138,9 @@ per tone the quad stays out of saturation and the gain rises by 1.2 dB.
 The startup bench ramps VDD from 0 V to the corner's supply in 1 us and
 runs to 3 us. startup_check.py compares the reference current with its
 operating-point value from the end of the ramp on and reports the worst
-deviation, which must stay within 10 %.
+deviation, which must stay within 10 %. The figures come from ``make
+mixer`` with the clamp of section 3.4, and the deviations are those of the
+run before it.
 
 .. list-table::
    :header-rows: 1
@@ -991,9 +1154,9 @@ deviation, which must stay within 10 %.
      - 1.75
      - 3.75
    * - supply current peak during the ramp (mA)
-     - 52.5
-     - 50.2
-     - 54.5
+     - 52.1
+     - 49.3
+     - 54.8
 
 The worst deviation falls at the end of the ramp in each case and decays
 within the run. The supply peak comes from a burst near 0.87 us, seen at
@@ -1018,10 +1181,26 @@ x 1.694 mA = 2.494 V against 2.494 V. V_E lies a Vbe below them. The kit
 notes give 0.867 V at 3.5 mA for Nx 4 at tt, and 2.46 mA lowers it by
 V_T ln(3.5 / 2.46) = 9 mV, so V_E = 2.494 - 0.858 = 1.636 V against 1.643 V
 simulated. The buffer's bases sit R_bias times the base-bias current and
-both base currents below VDD, 3.3 - 4.797 kohm x (0.2067 + 2 x 1.694 /
-633) mA = 2.283 V against 2.285 V, with the kit notes' beta of 633. A
+both base currents below VDD, 3.3 - 4.797 kohm x (0.2049 + 2 x 1.694 /
+633) mA = 2.291 V against 2.294 V, with the kit notes' beta of 633. A
 fully switched pair gives a drive of R_B times half the tail per side,
-0.233 V, against 0.239 V at -6 dBm.
+0.233 V, against 0.240 V at -6 dBm.
+
+R_ref is 9.1 um of the 1 um rppd of R_bias, 4.797 kohm x 9.1 / 18.4 =
+2.372 kohm by length, against 2.408 kohm from the op bench's drop and
+current, the rest being the kit's end resistance. VREF then lies 2.291 -
+2.372 kohm x 0.2049 mA = 1.805 V by hand against 1.800 V simulated.
+
+The clamp's current was checked against DC runs of one clamp device, in
+the kit's slow models at 85 C, that are not kept. At the peak of the
+clamp's current in a copy of the slow_hot swing run at 0 dBm of LO, which
+also recorded VREF, the record gives 3.741 mA with the node at 2.5516 V
+and VREF at 1.4966 V, and the DC run 3.733 mA at that bias. The same DC
+runs give P3's peak of 5.2 mA at a source-gate voltage of 1.140 V. With
+VREF at its highest in that run, 1.5435 V, the node would sit at 2.684 V,
+and the lowest quad base, 1.873 V, leaves 0.81 V of reverse bias, under
+the 1.0 V of the process specification. With the 300 um clamp first drawn
+the same sum came to 1.00 V, which is why the clamp is 600 um wide.
 
 13 Benches
 ==========
@@ -1042,7 +1221,8 @@ The benches below run on the mixer schematic. Each feeds the cell from
    * - op
      - .op
      - every branch current, the supply current, the levels of section 4,
-       and Vce, Vbc and Ic / Nx of every npn13G2 but the dummies
+       the clamp's current and VREF, and Vce, Vbc and Ic / Nx of every
+       npn13G2 but the dummies
    * - lo_drive
      - .tran of the LO at 5 GHz, 1 ps step, 4 ns settling and a 2 ns window
      - the drive per side, mean levels and supply, and the extremes of
@@ -1056,44 +1236,59 @@ The benches below run on the mixer schematic. Each feeds the cell from
        and a 50 ns window
      - twotone_fft.py's gain_db, oip3_dbm (the gain and OIP3 rows),
        oip3_usb_dbm, im3_dbc, rf_tone_dbm, and the deck's idd_ma (the
-       supply row), tone and LO levels, frequencies and window
+       supply row), clamp_peak_ua and clamp_sg_max_v, tone and LO levels,
+       frequencies and window
    * - swing
      - the twotone's short form at -3 dBm per tone
-     - swing_check.py's vce_max_v (the vce_max row), least quad and
-       buffer Vce, Y swing and least tail
+     - swing_check.py's vce_max_v (the vce_max row), veb_max_v (the
+       project's veb_max row and goal, also at -6 and 0 dBm of LO), least
+       quad and buffer Vce, Y swing, least tail and largest clamp current
    * - feedthrough
      - .tran of one -14 dBm tone and the LO, 4 ps step, 30 ns settling
        and a 10 ns window, over 30 mismatch seeds at tt
      - feedthrough_fft.py's lo_ft_dbc (the feedthrough row) and
-       tail_diff_ma, and the deck's tone level
+       tail_diff_ma, and the deck's clamp_peak_ua, clamp_sg_max_v and tone
+       level
 
 ``make mixer`` runs op, startup, match at both ends of the common-mode
 range and lo_drive at -6, -3 and 0 dBm at the three corners, and fails if
 a corner's start-up deviation exceeds its limit. CI runs it after the
 sign-off. It also runs the feedthrough bench without mismatch at the three
-corners. ``make mixer-twotone`` runs the twotone runs of section 7.2 and
+corners. Its 24 runs go side by side, as many at once as the machine has
+cores, each with one ngspice thread, and their figures print in a fixed
+order. ``make mixer-twotone`` runs the twotone runs of section 7.2 and
 7.3 outside CI, ``make study-feedthrough`` the feedthrough over 300 seeds
 and ``make study-quad-mismatch`` the quad alone over 30. The post-scripts
 and feedthrough_spread.py have their own tests in tests/measure_tests.py.
 The twotone, swing and feedthrough decks share their ports, sources and
-analysis through benches/mixer_ports.inc.
+analysis through benches/mixer_ports.inc, and the twotone and feedthrough
+decks measure the clamp through benches/clamp_measure.inc. tests/run.sh
+checks that file on the clamp cell with forced emitter nodes, where the
+higher node peaks 1.25 V over VREF. Both orders give 9,043 uA against
+9,037.6 uA from a DC run of one device at that bias, and 1.250 V.
 
 14 Open items
 =============
 
 The open items of the block are listed below.
 
-- No layout exists for the mixer, lo_buffer, load, bias or decap, so
-  every row holds on the schematic only.
-- The quad runs in reverse at full swing (section 8).
+- No layout exists for the mixer, lo_buffer, load, bias, decap or clamp,
+  so every row holds on the schematic only, and the veb_max goal names
+  the schematic's figure.
+- The quad still runs in reverse over part of the cycle at full swing,
+  with its reverse base-emitter bias held at 0.72 V at most (section 8).
+- At -6 dBm of LO the largest Vce at full swing is 1.501 V at fast_cold,
+  over the vce_max row's 1.5 V, which the row does not see at its -3 dBm
+  (section 8).
 - doubled_load fails no row, and halved_degeneration fails supply_current
   but not the oip3 row that the plan expects (section 10).
-- The oip3 row keeps only 0.45 dB at -6 dBm of LO and slow_hot, and the
-  short and long two-tone forms give OIP3 0.49 dB apart at tt, against
-  the plan's 0.5 dB (section 7.2).
+- The oip3 row keeps only 0.55 dB at -6 dBm of LO and slow_hot, and the
+  short and long two-tone forms give OIP3 0.58 dB apart at tt since the
+  clamp, over the plan's 0.5 dB, with the short form the lower (section
+  7.2).
 - The IM3 of the two sidebands differs through the tail components at
   twice the LO (section 7.4). No fix has been taken.
-- The supply with 0 dBm of LO is 28.64 mA at fast_cold, over the plan's
+- The supply with 0 dBm of LO is 28.65 mA at fast_cold, over the plan's
   28.5 mA, within the row's 30 mA (section 5).
 - The reference rises 8.5 % at fast_cold. A deeper weak-inversion core (W
   / L of 100 at 2 um) rose 6 % in a run of the core alone, at ten times

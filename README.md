@@ -9,7 +9,8 @@ through KLayout, and everything around them is drawn by Magic Tcl. This
 release carries the switching quad and the primitives npn_device,
 guard_ring and npn_quad, each with a test cell, through DRC, LVS and
 extraction, the transconductor's schematic with its benches, and the
-mixer's schematic with its LO buffer, load, bias and decap cells.
+mixer's schematic with its LO buffer, load, bias, decap and emitter clamp
+cells.
 
 ## 1 Set-up
 
@@ -25,9 +26,11 @@ CI runs both through `bash .ci/run` on a clean clone, and between them
 `make mixer`, which runs the mixer schematic's operating-point, start-up,
 match and LO drive benches at the three corners and fails if the
 reference does not return after the supply ramp, and the feedthrough
-bench without mismatch. The sign-off itself runs the mixer's twotone and
-swing benches at the three corners, the feedthrough bench over 30
-mismatch seeds, and the planted faults. Outside CI, `make gm-cell` runs
+bench without mismatch, as many runs at once as the machine has cores.
+The sign-off itself runs the mixer's twotone and swing benches at the
+three corners, the swing bench also over the LO drive range for the
+project's reverse-bias goal, the feedthrough bench over 30 mismatch
+seeds, and the planted faults. Outside CI, `make gm-cell` runs
 the transconductor's benches on its schematic, `make mixer-twotone` the
 twotone bench's long form, its LO and common-mode ranges and a level
 sweep, `make study-feedthrough` the feedthrough over 300 seeds and `make
@@ -63,7 +66,7 @@ while any row of signoff/pending stands.
 | Folder | Contents |
 |---|---|
 | rusquad/ | the Magic Tcl primitives |
-| scripts/ | the PCell script and the Magic batch driver |
+| scripts/ | the PCell script, the Magic batch driver and the runner of make's bench cases |
 | layout/ | one Magic script for each cell |
 | cells/ | hand-written SPICE schematics |
 | benches/ | ngspice benches that signoff runs, with their post-scripts |
