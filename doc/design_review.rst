@@ -390,7 +390,7 @@ gm-cell`` and are listed per corner in the gm_cell datasheet.
        worst sample gives -31.04 dBc with the tails 0.062 mA apart, the
        largest difference is 0.063 mA, and the quad alone leaks at -43.14
        dBc worst. Over 300
-       seeds (``make study-feedthrough``) the worst is -26.76 dBc and
+       seeds (``make study-feedthrough``) the worst is -26.65 dBc and
        three samples exceed 0.09 mA (mixer datasheet, section 9.1).
 
 5 Runs

@@ -982,7 +982,7 @@ seeds draw only the quad's own devices, not the samples of the mixer.
 30 give the row's figures again. doc/feedthrough_samples.txt, which
 studies/feedthrough_spread.py writes from that run, lists each seed's
 figure and tail difference. The table gives the distribution of
-lo_ft_dbc.
+lo_ft_dbc with the clamp.
 
 .. list-table::
    :header-rows: 1
@@ -992,26 +992,26 @@ lo_ft_dbc.
    * - -80 to -60
      - 5
    * - -60 to -50
-     - 37
+     - 32
    * - -50 to -45
-     - 48
+     - 50
    * - -45 to -40
      - 80
    * - -40 to -35
-     - 72
+     - 73
    * - -35 to -30
-     - 51
+     - 52
    * - -30 to -25
-     - 7
+     - 8
    * - above -25
      - 0
 
-The worst of the 300 lies at -26.76 dBc (seed 96, tails 0.104 mA apart),
-the median at -41.3 dBc and the 99th percentile at -28.9 dBc. The tail
-difference has a sigma of 0.032 mA, and three of the 300 exceed the 0.09
-mA budget, the largest by 0.111 mA (seed 52). Across the samples the
-magnitude of the tail difference and lo_ft_dbc correlate with a
-coefficient of 0.71.
+The worst of the 300 lies at -26.65 dBc (seed 96, tails 0.105 mA apart),
+the median at -40.9 dBc and the 99th percentile at -28.7 dBc, against
+-26.76, -41.3 and -28.9 dBc before the clamp. The tail difference has a
+sigma of 0.032 mA, and three of the 300 exceed the 0.09 mA budget, the
+largest by 0.111 mA (seed 52). Across the samples the magnitude of the
+tail difference and lo_ft_dbc correlate with a coefficient of 0.70.
 
 9.2 Tail mismatch and the change to the transconductor
 ------------------------------------------------------
