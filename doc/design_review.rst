@@ -429,11 +429,27 @@ three corners.
    * - swing, feedthrough and faults in the sign-off (issue 15)
      - 591
      - 1005
+   * - emitter clamp, veb_max over the LO range, bench cases side by side
+       (issue 19)
+     - 398
+     - 546
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
 sign-off, 296 s for ``make mixer`` and 1719 s in all, against the 60
 minutes that CI allows.
+
+From issue 19 ``make mixer`` runs its 24 cases side by side, as many at
+once as there are cores, and took 49 s of the 546 s on eight cores. The
+sign-off also runs the swing bench at -6, -3 and 0 dBm of LO for the
+veb_max row. The whole job ran 100 ngspice runs: 57 in signoff run (3
+twotone, 12 swing, 3 match and 30 feedthrough runs for the rows, and 9
+twotone runs for the three faults), 24 in ``make mixer`` and 19 in ``make
+test``. The 12 swing runs hold 3 for the vce_max row and 9 for veb_max,
+which repeats the -3 dBm runs. The eight-core times of the table come
+from a run at 2c3a1b1. A run at 6005d80, with the same code, held to two
+cores by taskset while other work used the remaining six, took 1124 s to
+the end of the sign-off, 98 s for ``make mixer`` and 1286 s in all.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the

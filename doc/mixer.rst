@@ -238,10 +238,9 @@ The clamp cell holds one sg13_hv_pmos on each quad emitter node, with its
 source and NWell on the node, its drain on VSS and its gate on VREF. Each
 device sits in an NWell of its own, so its body follows its node. It
 passes 1 uA once its node rises 0.37 to 0.42 V over VREF, by DC runs of
-the device alone at the three corners that are not kept, and at full
-swing it takes most of the
-current that P3 drives into a side whose N2 has turned off. The quad
-still carries the rest in reverse (section 8).
+the device alone at the three corners that are not kept. At full swing
+it takes most of the current that P3 drives into a side whose N2 has
+turned off, and the quad still carries the rest in reverse (section 8).
 
 VREF is the node IBASE of section 3.1, R_ref times the base-bias current
 below the buffer's base bias, so it sits a constant drop below VDD and
@@ -268,9 +267,9 @@ the reverse bias at 0.81 V at slow_hot (section 12). xcrf holds VREF
 against the gate charge of a conducting device. Copies of the slow_hot
 swing run saw VREF move between 1.30 and 1.56 V with 0.60 pF there, a
 clamp of half this width and -3 dBm of LO, and between 1.39 and 1.54 V
-with 2.41 pF, this width and 0 dBm, against 1.44 V at rest. The base-bias mirror's
-drain now sits at VREF, 1.44 V at slow_hot, which lowers its current by
-0.9 % and raises the buffer's bases by about 10 mV.
+with 2.41 pF, this width and 0 dBm, against 1.44 V at rest. The
+base-bias mirror's drain now sits at VREF, 1.44 V at slow_hot, which
+lowers its current by 0.9 % and raises the buffer's bases by about 10 mV.
 
 The two devices are equal, so the clamp loads EP and EN alike in the
 schematic. Its NWell capacitance to the substrate is not in the models
