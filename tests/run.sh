@@ -294,19 +294,20 @@ else
     report fail run_cases_order "status $status, lines in the order '$order'"
 fi
 
-cases_case run_cases_unknown_bench "" nobench:
-if [ $? -ne 0 ] && grep -q '^nobench tt : signoff sim ended with status' "$scratch/run_cases_unknown_bench.log"; then
-    report pass run_cases_unknown_bench
-else
-    report fail run_cases_unknown_bench "a bench that does not exist passed"
-fi
+cases_refuses() {
+    local name=$1 pattern=$2
+    shift 2
+    cases_case "$name" "$@"
+    local status=$?
+    if [ $status -ne 0 ] && grep -q -- "$pattern" "$scratch/$name.log"; then
+        report pass "$name"
+    else
+        report fail "$name" "status $status"
+    fi
+}
 
-cases_case run_cases_unchecked op op:
-if [ $? -ne 0 ] && grep -q '^op tt: op_ok is not 1' "$scratch/run_cases_unchecked.log"; then
-    report pass run_cases_unchecked
-else
-    report fail run_cases_unchecked "a bench without its _ok line passed"
-fi
+cases_refuses run_cases_unknown_bench '^nobench tt : signoff sim ended with status' "" nobench:
+cases_refuses run_cases_unchecked '^op tt: op_ok is not 1' op op:
 
 # ------------------------------------------------------------------------------
 # Measurement scripts
