@@ -17,7 +17,7 @@ DEVICES      := 2 4
 export KLAYOUT_PATH
 
 .PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer \
-        mixer-twotone study-feedthrough study-quad-mismatch
+        mixer-twotone study-feedthrough study-quad-mismatch study-corners
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -63,7 +63,7 @@ corner_slow_hot  := hbt_wcs 85 3.135
 corner_fast_cold := hbt_bcs 0  3.465
 STUDIES          := $(BUILD)/studies
 
-studies: study-quad-leak study-quad-routes study-quad-mismatch study-feedthrough
+studies: study-quad-leak study-quad-routes study-quad-mismatch study-feedthrough study-corners
 
 study-quad-leak: layout
 	signoff run signoff/mixer.toml --only pex
@@ -75,6 +75,37 @@ study-quad-leak: layout
 	        echo "$$netlist $$line"; \
 	    done; \
 	done
+
+# The corner space: op and match at all 80 ends of the specification's
+# ranges, twotone at the 40 with passives wcs, the swing short form over
+# the LO range at the 40 with passives bcs, and start-up and twotone at the
+# ends of the op bench's extremes. The swing long form runs at the worst
+# swing end and, beside the short form, at tt over the LO range. Rows that
+# miss at an end are what the study shows, so signoff's status is not
+# taken, and the table fails on any run that gives no figures.
+CORNER_STUDY := $(STUDIES)/corners
+CORNER_SPACE := python3 studies/corner_space.py
+CORNER_CASES  = CONFIG=$(CORNER_STUDY)/ends.toml JOBS=$(JOBS) bash scripts/run_cases.sh
+SWING_CASES   = $(LO_RANGE:%=swing:lo_dbm=%)
+
+# corner_cases runs the cases $(3) at the corners $(2) into the group $(1)
+define corner_cases
+	-CORNERS="$(2)" $(CORNER_CASES) $(CORNER_STUDY)/$(1) '[a-z][a-z0-9_]* += +[-0-9.]' '' $(3) \
+	    > $(CORNER_STUDY)/$(1).txt
+endef
+
+study-corners: | $(STUDIES)
+	$(CORNER_SPACE) configuration $(CORNER_STUDY)/ends.toml
+	$(call corner_cases,op_match,$$($(CORNER_SPACE) ends),op: match:)
+	$(call corner_cases,twotone,$$($(CORNER_SPACE) ends --passives wcs),twotone:)
+	$(call corner_cases,swing,$$($(CORNER_SPACE) ends --passives bcs),$(SWING_CASES))
+	$(call corner_cases,forms_tt,tt,$(SWING_CASES) $(SWING_CASES:%=%+long_form=1))
+	$(CORNER_SPACE) extremes $(CORNER_STUDY) > $(CORNER_STUDY)/extreme_ends.txt
+	$(call corner_cases,extremes,$$(cat $(CORNER_STUDY)/extreme_ends.txt),startup: twotone:)
+	$(CORNER_SPACE) swing $(CORNER_STUDY) > $(CORNER_STUDY)/swing_end.txt
+	$(call corner_cases,forms_worst,$$(cut -d' ' -f1 $(CORNER_STUDY)/swing_end.txt),\
+	    swing:lo_dbm=$$(cut -d' ' -f2 $(CORNER_STUDY)/swing_end.txt)+long_form=1)
+	$(CORNER_SPACE) table $(CORNER_STUDY) --out doc/corner_space.txt
 
 # The route resistances are the hand estimates of doc/primitives.rst, at the
 # kit's typical sheet and via values and, at slow_hot, at its high ones.
@@ -168,20 +199,22 @@ mixer:
 # ------------------------------------------------------------------------------
 # The long form runs at every corner, the short form at both ends of the LO
 # range at every corner, at both ends of the baseband common-mode range at
-# tt and slow_hot, and over a level sweep at slow_hot, where the swing bench
-# runs beside it for node Y and the tails. The swing bench also runs at both
-# ends of the baseband common-mode range at tt and slow_hot. The swing
-# runs name the LO level, because the veb_max row would otherwise run each
-# of them over the whole LO range. Rows that miss away from the
-# benches' own conditions are part of what these runs show, so signoff's
-# status is not taken, and each run must print its figures instead.
+# tt and slow_hot, and over a level sweep at slow_hot, where the swing
+# bench's long form runs beside it for node Y and the tails. The swing
+# bench's long form also runs at both ends of the baseband common-mode
+# range at tt and slow_hot. The swing runs name the LO level, because the
+# veb_max row would otherwise run each of them over the whole LO range.
+# Rows that miss away from the benches' own conditions are part of what
+# these runs show, so signoff's status is not taken, and each run must
+# print its figures instead.
 TWOTONE       := signoff sim signoff/mixer.toml --schematic
 TWOTONE_LONG  := twotone --at f2=105meg --at window=200n
 TWOTONE_LO    := twotone --at lo_dbm=-6,0
 TWOTONE_ENDS  := twotone --corner tt,slow_hot --at port_cm=0.92,1.00
-TWOTONE_SWEEP := twotone swing --corner slow_hot --at level=-40,-35,-30,-25,-20,-15,-10 \
-                 --at lo_dbm=-3
-SWING_ENDS    := swing --corner tt,slow_hot --at port_cm=0.92,1.00 --at lo_dbm=-3
+SWEEP         := --corner slow_hot --at level=-40,-35,-30,-25,-20,-15,-10 --at lo_dbm=-3
+TWOTONE_SWEEP := twotone $(SWEEP)
+SWING_SWEEP   := swing $(SWEEP) --at long_form=1
+SWING_ENDS    := swing --corner tt,slow_hot --at port_cm=0.92,1.00 --at lo_dbm=-3 --at long_form=1
 
 # twotone_study runs the benches and options $(3) as the study named $(1),
 # which must give $(2) runs with figures.
@@ -195,7 +228,8 @@ mixer-twotone: | $(STUDIES)
 	$(call twotone_study,long,3,$(TWOTONE_LONG))
 	$(call twotone_study,lo,6,$(TWOTONE_LO))
 	$(call twotone_study,ends,4,$(TWOTONE_ENDS))
-	$(call twotone_study,sweep,14,$(TWOTONE_SWEEP))
+	$(call twotone_study,sweep,7,$(TWOTONE_SWEEP))
+	$(call twotone_study,swing_sweep,7,$(SWING_SWEEP))
 	$(call twotone_study,swing_ends,4,$(SWING_ENDS))
 
 $(STUDIES):

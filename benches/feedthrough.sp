@@ -10,6 +10,7 @@
 * 15 ns. With 5 ns a third of the samples of the earlier transconductor
 * still moved, and with 10 ns one sample of this one.
 .param level      = -14
+.param first      = 1
 .param second     = 0
 .param f1         = 100meg
 .param f2         = 120meg

@@ -4,10 +4,11 @@
 
 * level is the power available per tone from the 100 ohm baseband source, so
 * each pin's source carries half of the open-circuit amplitude sqrt(8 x 100 x P).
-* The deck sets level and second, 1 for two equal tones and 0 for one. The
-* port floats unless port_cm is set, which ties its centre to that level as
-* a DC-coupled 50 ohm source on each pin does. The LO is given the same way
-* and reaches the pins through the buffer's coupling capacitors only.
+* The deck sets level, and first and second, the two tones' amplitudes in
+* units of one tone of that level. The port floats unless port_cm is set,
+* which ties its centre to that level as a DC-coupled 50 ohm source on each
+* pin does. The LO is given the same way and reaches the pins through the
+* buffer's coupling capacitors only.
 * tone_level and lo_level name level and lo_dbm in braces, which signoff
 * needs to set them from --at.
 .param tone_level = {level}
@@ -32,12 +33,12 @@ xdut bbp bbn lop lon rfp rfn vdd 0 mixer
 * step sources hold each side at zero until the first step. A tone that
 * starts at zero charges the level-shift capacitors with its first half
 * cycle, which then leaks LO into the window for tens of ns.
-vp1  sp   sk   sin(0 {tone}           {f1} 0 0 90)
+vp1  sp   sk   sin(0 {first * tone}   {f1} 0 0 90)
 vp2  sq   sp   sin(0 {second * tone}  {f2} 0 0 90)
-vkp  sk   cm   pwl(0 {-(1 + second) * tone} {step} 0)
-vn1  sn   sl   sin(0 {-tone}          {f1} 0 0 90)
+vkp  sk   cm   pwl(0 {-(first + second) * tone} {step} 0)
+vn1  sn   sl   sin(0 {-first * tone}  {f1} 0 0 90)
 vn2  so   sn   sin(0 {-second * tone} {f2} 0 0 90)
-vkn  sl   cm   pwl(0 {(1 + second) * tone}  {step} 0)
+vkn  sl   cm   pwl(0 {(first + second) * tone}  {step} 0)
 rbp  sq   bbp  50
 rbn  so   bbn  50
 rcm  cm   cmr  {port_cm > 0 ? 1m : 1T}

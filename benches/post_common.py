@@ -11,6 +11,11 @@ import numpy
 
 PROGRAM = os.path.splitext(os.path.basename(sys.argv[0]))[0]
 
+# Collector, base and emitter of each active npn13G2, by the mixer's nets
+QUAD   = {"q1": ("rfp", "qp", "ep"), "q2": ("rfn", "qn", "ep"),
+          "q3": ("rfp", "qn", "en"), "q4": ("rfn", "qp", "en")}
+BUFFER = {"q1": ("qn", "bp", "eb"), "q2": ("qp", "bn", "eb")}
+
 
 def fail(message):
     sys.stderr.write(PROGRAM + ": " + message + "\n")
@@ -149,6 +154,11 @@ def window_record(folder, name, columns, window, lo, highest, repeated,
                      "peak, the record is not coherent or not settled" % (name, column, drift / scale))
         windowed[column] = part
     return windowed
+
+
+def collector_emitter(nodes, devices):
+    # Vce over the record of each device named in devices
+    return {name: nodes[c] - nodes[e] for name, (c, b, e) in devices.items()}
 
 
 def spectrum(signal):

@@ -2,12 +2,20 @@
 * swing.sp          npn13G2 collector-emitter extremes at full swing
 * ==============================================================================
 
+* The short form drives one tone at the peak of two tones of level each,
+* over one period of the tone. Its figures fall as the settling grows, so
+* the window starts after 15 ns, where both lay within 4 mV of the long
+* form at tt and each LO level. After 10 ns veb_max_v lay 14 mV over it,
+* and a 4 ps step put vce_max_v 12 mV under it at 0 dBm of LO. long_form =
+* 1 gives the long form, the twotone's short form at this level.
+.param long_form  = 0
 .param level      = -3
-.param second     = 1
+.param first      = {long_form ? 1 : 2}
+.param second     = {long_form ? 1 : 0}
 .param f1         = 100meg
 .param f2         = 120meg
-.param settle     = 10n
-.param window     = 50n
+.param settle     = {long_form ? 10n : 15n}
+.param window     = {long_form ? 50n : 10n}
 .param step       = 2p
 
 .include mixer_ports.inc

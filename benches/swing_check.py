@@ -3,16 +3,12 @@
 # ==============================================================================
 import numpy
 
-from post_common import Parser, fail, read_log, run_folder, window_record
+from post_common import (BUFFER, QUAD, Parser, collector_emitter, fail, read_log, run_folder,
+                         window_record)
 
 SETTINGS = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
 NODES    = ("rfp", "rfn", "ep", "en", "qp", "qn", "eb", "bp", "bn", "yp", "yn",
             "tail_p", "tail_n", "clamp_p", "clamp_n")
-
-# Collector, base and emitter of each active npn13G2, by the mixer's nets
-QUAD   = {"q1": ("rfp", "qp", "ep"), "q2": ("rfn", "qn", "ep"),
-          "q3": ("rfp", "qn", "en"), "q4": ("rfn", "qp", "en")}
-BUFFER = {"q1": ("qn", "bp", "eb"), "q2": ("qp", "bn", "eb")}
 
 
 # ------------------------------------------------------------------------------
@@ -37,10 +33,11 @@ nodes = window_record(folder, "swing.dat", NODES, window, lo, highest, ())
 # ------------------------------------------------------------------------------
 # Extremes over the window
 # ------------------------------------------------------------------------------
-quad = {name: nodes[c] - nodes[e] for name, (c, b, e) in QUAD.items()}
-buffer = {name: nodes[c] - nodes[e] for name, (c, b, e) in BUFFER.items()}
+quad = collector_emitter(nodes, QUAD)
+buffer = collector_emitter(nodes, BUFFER)
 
-largest = max(numpy.max(vce) for vce in list(quad.values()) + list(buffer.values()))
+quad_largest = max(numpy.max(vce) for vce in quad.values())
+buffer_largest = max(numpy.max(vce) for vce in buffer.values())
 quad_least = min(numpy.min(vce) for vce in quad.values())
 buffer_least = min(numpy.min(vce) for vce in buffer.values())
 
@@ -57,7 +54,9 @@ tail_least = min(numpy.min(nodes[side]) for side in ("tail_p", "tail_n"))
 # Figures
 # ------------------------------------------------------------------------------
 figures = [
-    ("vce_max_v",      "%.5f" % largest),
+    ("vce_max_v",      "%.5f" % max(quad_largest, buffer_largest)),
+    ("vce_max_quad_v", "%.5f" % quad_largest),
+    ("vce_max_lo_v",   "%.5f" % buffer_largest),
     ("vce_min_quad_v", "%.5f" % quad_least),
     ("vce_min_lo_v",   "%.5f" % buffer_least),
     ("y_swing_v",      "%.5f" % y_swing),

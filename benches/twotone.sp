@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .param level      = -20
+.param first      = 1
 .param second     = 1
 .param f1         = 100meg
 .param f2         = 120meg
@@ -15,6 +16,8 @@
 * ------------------------------------------------------------------------------
 * Record and supply
 * ------------------------------------------------------------------------------
+* The record also holds the quad's collectors and emitters, from which the
+* post-script takes the quad's least Vce.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -25,8 +28,12 @@ run
 let vout = v(rfp) - v(rfn)
 let vin  = v(bbp) - v(bbn)
 let idd  = -i(vdd)
-linearize vout vin idd
-wrdata twotone.dat vout vin
+let rfp  = v(rfp)
+let rfn  = v(rfn)
+let ep   = v(xdut.ep)
+let en   = v(xdut.en)
+linearize vout vin idd rfp rfn ep en
+wrdata twotone.dat vout vin rfp rfn ep en
 
 let supply = mean(idd) * 1e3
 echo "idd_ma = $&supply"

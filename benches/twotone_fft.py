@@ -1,9 +1,12 @@
 # ==============================================================================
-# twotone_fft.py          mixer gain and OIP3 from a two-tone record
+# twotone_fft.py          mixer gain, OIP3 and quad Vce, two tones
 # ==============================================================================
 import math
 
-from post_common import Parser, coherent_bins, fail, read_log, run_folder, spectrum, window_record
+import numpy
+
+from post_common import (QUAD, Parser, coherent_bins, collector_emitter, fail, read_log,
+                         run_folder, spectrum, window_record)
 
 SETTINGS = ("tone_f1_hz", "tone_f2_hz", "lo_hz", "window_s")
 
@@ -49,8 +52,8 @@ bins = coherent_bins(frequencies, window)
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
-signals = window_record(folder, "twotone.dat", ("vin", "vout"), window, lo,
-                        max(frequencies.values()), ("vin", "vout"))
+signals = window_record(folder, "twotone.dat", ("vin", "vout", "rfp", "rfn", "ep", "en"),
+                        window, lo, max(frequencies.values()), ("vin", "vout"))
 
 # ------------------------------------------------------------------------------
 # Spectra
@@ -101,15 +104,20 @@ for side in ("usb", "lsb"):
 
 tones = [power_dbm(vout[bins["usb_f1"]]), power_dbm(vout[bins["usb_f2"]])]
 
+# The on device's floor of the plan's budget is the least quad Vce over
+# the window at the stated level.
+quad_least = min(numpy.min(vce) for vce in collector_emitter(signals, QUAD).values())
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 figures = [
-    ("gain_db",      "%.4f" % min(gains)),
-    ("oip3_dbm",     "%.4f" % min(intercepts.values())),
-    ("oip3_usb_dbm", "%.4f" % intercepts["usb"]),
-    ("im3_dbc",      "%.4f" % max(im3.values())),
-    ("rf_tone_dbm",  "%.4f" % min(tones)),
+    ("gain_db",        "%.4f" % min(gains)),
+    ("oip3_dbm",       "%.4f" % min(intercepts.values())),
+    ("oip3_usb_dbm",   "%.4f" % intercepts["usb"]),
+    ("im3_dbc",        "%.4f" % max(im3.values())),
+    ("rf_tone_dbm",    "%.4f" % min(tones)),
+    ("vce_min_quad_v", "%.5f" % quad_least),
 ]
 for name, value in figures:
     print("%s = %s" % (name, value))

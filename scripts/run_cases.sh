@@ -4,8 +4,10 @@
 # ==============================================================================
 set -uo pipefail
 
-# A case is a bench and an optional --at setting, written as bench:setting.
-# The bench named as checked must also print checked_ok = 1.
+# A case is a bench and optional --at settings, written as bench:setting,
+# with + between settings. The bench named as checked must also print
+# checked_ok = 1. CONFIG names another configuration, such as one with
+# more corners.
 folder=$1
 pattern=$2
 checked=$3
@@ -13,6 +15,7 @@ shift 3
 cases=("$@")
 
 : "${CORNERS:?no corners given}"
+: "${CONFIG:=signoff/mixer.toml}"
 : "${JOBS:?no job count given}"
 [ ${#cases[@]} -gt 0 ] || { echo "run_cases: no cases given"; exit 1; }
 
@@ -26,15 +29,19 @@ mkdir -p "$folder"
 # thread, so that JOBS runs share as many cores.
 simulate() {
     local corner=$1 case=$2
-    local bench=${case%%:*} setting=${case#*:}
+    local bench=${case%%:*} setting
     local run=$folder/$corner/$case
+    local settings=()
+    for setting in $(tr + ' ' <<< "${case#*:}"); do
+        settings+=(--at "$setting")
+    done
     mkdir -p "$run"
-    OMP_NUM_THREADS=1 signoff sim signoff/mixer.toml "$bench" --corner "$corner" --schematic \
-        --samples 0 -j 1 ${setting:+--at "$setting"} --out "$run/sim" > "$run/sim.txt" 2>&1
+    OMP_NUM_THREADS=1 signoff sim "$CONFIG" "$bench" --corner "$corner" --schematic \
+        --samples 0 -j 1 "${settings[@]}" --out "$run/sim" > "$run/sim.txt" 2>&1
     echo $? > "$run/status"
 }
 export -f simulate
-export folder
+export folder CONFIG
 
 for corner in $CORNERS; do
     for case in "${cases[@]}"; do

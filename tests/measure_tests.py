@@ -17,6 +17,7 @@ MIXER   = os.path.join(ROOT, "benches", "twotone_fft.py")
 SWING   = os.path.join(ROOT, "benches", "swing_check.py")
 FEED    = os.path.join(ROOT, "benches", "feedthrough_fft.py")
 SPREAD  = os.path.join(ROOT, "studies", "feedthrough_spread.py")
+CORNERS = os.path.join(ROOT, "studies", "corner_space.py")
 
 F1           = 100e6
 F2           = 120e6
@@ -408,12 +409,18 @@ def finished_record(folder, file_name, lines, edit, log):
     return folder
 
 
+# The quad's collectors rest 1.1 V over its emitters in the two-tone records
+MIXER_QUAD = {"rfp": 2.8, "rfn": 2.8, "ep": 1.7, "en": 1.7}
+
+
 def mixer_record(name, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
-                 f1=F1, f2=F2, lo=LO, step=MIXER_STEP, samples=None, log=None, edit=None):
+                 f1=F1, f2=F2, lo=LO, step=MIXER_STEP, samples=None, log=None, edit=None,
+                 moves=()):
     # usb and lsb are the gains of the two tones' sidebands, im3 and lsb_im3
     # the products at 2 f1 - f2 and 2 f2 - f1 over the tone beside each, all
-    # as ratios. The record starts a step before the window and runs one LO
-    # period past it.
+    # as ratios. moves holds (node, sample, level) for the quad's nodes,
+    # sample counted from the window's start. The record starts a step
+    # before the window and runs one LO period past it.
     folder = folder_for(name)
     lsb = usb if lsb is None else lsb
     lsb_im3 = im3 if lsb_im3 is None else lsb_im3
@@ -427,7 +434,12 @@ def mixer_record(name, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
                               + gains[1] * tone(lo + sign * f2, time)
                               + products[0] * gains[0] * tone(lo + sign * (2 * f1 - f2), time)
                               + products[1] * gains[1] * tone(lo + sign * (2 * f2 - f1), time))
-    lines = ["time vout vin"] + ["%.10e %.10e %.10e" % row for row in zip(time, vout, vin)]
+    quad = {node: numpy.full(samples, level) for node, level in MIXER_QUAD.items()}
+    for node, sample, level in moves:
+        quad[node][1 + sample] = level
+    columns = [time, vout, vin] + [quad[node] for node in MIXER_QUAD]
+    lines = ["time vout vin " + " ".join(MIXER_QUAD)] + [
+        " ".join("%.10e" % value for value in row) for row in zip(*columns)]
     return finished_record(folder, "twotone.dat", lines, edit, log or mixer_log)
 
 
@@ -451,6 +463,7 @@ def expect_mixer(name, folder, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_i
         "oip3_usb_dbm": intercept(usb, im3),
         "im3_dbc":      max(20 * math.log10(ratio) for ratio in im3 + lsb_im3),
         "rf_tone_dbm":  min(tone_dbm(gain) for gain in usb),
+        "vce_min_quad_v": 1.1,
     }
     expect_figures(name, MIXER, folder,
                    {figure: (value, tolerance) for figure, value in expected.items()})
@@ -466,6 +479,7 @@ expect_figures("mixer_hand_case", MIXER, folder, {
     "oip3_usb_dbm": (12.2789, 1e-3),
     "im3_dbc":      (-60.0, 1e-3),
     "rf_tone_dbm":  (-17.7211, 1e-3),
+    "vce_min_quad_v": (1.1, 1e-6),
 })
 expect_mixer("mixer_formula_case", folder)
 expect_figures("mixer_environment_folder", MIXER, None,
@@ -499,6 +513,23 @@ for name, im3 in (("mixer_lower_product_worse", (3e-3, 1e-3)),
 for name, im3, lsb_im3 in (("mixer_lower_sideband_im3_worse", (1e-3, 1e-3), (1e-3, 3e-3)),
                            ("mixer_upper_sideband_im3_worse", (1e-3, 3e-3), (1e-3, 1e-3))):
     expect_mixer(name, mixer_record(name, im3=im3, lsb_im3=lsb_im3), im3=im3, lsb_im3=lsb_im3)
+
+# The least quad Vce on q1, then on q4, just past and just within the
+# plan's 0.45 V floor, and samples outside the window, which do not count
+def expect_quad_least(name, moves, least):
+    expect_figures(name, MIXER, mixer_record(name, moves=moves),
+                   {"vce_min_quad_v": (least, 1e-6), "gain_db": (2.2789, 1e-3)})
+
+
+expect_quad_least("mixer_quad_least_on_q1", [("rfp", 100, 2.3), ("en", 200, 1.9)], 0.6)
+expect_quad_least("mixer_quad_least_on_q4", [("rfp", 100, 2.4), ("en", 200, 2.1)], 0.7)
+expect_quad_least("mixer_quad_just_under_floor", [("ep", 300, 2.3501)], 0.4499)
+expect_quad_least("mixer_quad_just_over_floor", [("ep", 300, 2.3499)], 0.4501)
+expect_quad_least("mixer_quad_leading_unused", [("rfn", -1, 0.0)], 1.1)
+expect_quad_least("mixer_quad_trailing_unused", [("rfn", WINDOW_STEPS + 3, 0.0)], 1.1)
+expect_refusal("mixer_quad_missing_emitter", MIXER,
+               mixer_record("mixer_quad_missing_emitter", edit=renamed_column(" en", " em")),
+               "has no column en")
 
 # ------------------------------------------------------------------------------
 # Mixer two-tone refusals
@@ -556,7 +587,7 @@ expect_refusal("mixer_record_one_short", MIXER,
 
 def wild_first(lines):
     fields = lines[1].split()
-    return [lines[0], " ".join([fields[0], "1.0e+01", "-1.0e+01"])] + lines[2:]
+    return [lines[0], " ".join([fields[0], "1.0e+01", "-1.0e+01"] + fields[3:])] + lines[2:]
 
 
 expect_mixer("mixer_first_sample_unused", mixer_record("mixer_wild_first", edit=wild_first))
@@ -623,7 +654,7 @@ expect_refusal("mixer_garbled_row", MIXER,
                mixer_record("mixer_garbled_row", edit=garbled_line(90)), "line 91 is not numeric")
 expect_refusal("mixer_short_row", MIXER,
                mixer_record("mixer_short_row", edit=shortened_line(90, 2)),
-               "has 2 fields for 3 columns")
+               "has 2 fields for 7 columns")
 expect_refusal("mixer_missing_column", MIXER,
                mixer_record("mixer_missing_column", edit=renamed_column("vout", "vrf")),
                "has no column vout")
@@ -677,20 +708,28 @@ def expect_swing(name, moves, expected):
                    {figure: (value, 1e-6) for figure, value in expected.items()})
 
 
-REST = {"vce_max_v": 1.1, "vce_min_quad_v": 1.1, "vce_min_lo_v": 1.0,
+REST = {"vce_max_v": 1.1, "vce_max_quad_v": 1.1, "vce_max_lo_v": 1.0,
+        "vce_min_quad_v": 1.1, "vce_min_lo_v": 1.0,
         "y_swing_v": 0.0, "tail_min_ma": 5.0, "veb_max_v": -0.8, "clamp_max_ma": 0.0}
 expect_swing("swing_at_rest", (), REST)
 expect_figures("swing_environment_folder", SWING, None, {"vce_max_v": (1.1, 1e-6)},
                environment_folder=swing_record("swing_environment"))
 
-# The largest Vce on a quad device, then on a buffer device, and just past
-# and just within the vce_max row's 1.5 V
+# The largest Vce on a quad device, then on a buffer device, each printed
+# apart too, and just past and just within the vce_max row's 1.5 V and the
+# plan's 1.47 V
 expect_swing("swing_largest_on_quad", [("rfp", 100, 3.3), ("qn", 200, 2.8)],
-             dict(REST, vce_max_v=1.6))
+             dict(REST, vce_max_v=1.6, vce_max_quad_v=1.6, vce_max_lo_v=1.3))
 expect_swing("swing_largest_on_buffer", [("rfp", 100, 3.2), ("qn", 200, 3.15)],
-             dict(REST, vce_max_v=1.65))
-expect_swing("swing_vce_just_past_limit", [("rfn", 300, 3.2001)], dict(REST, vce_max_v=1.5001))
-expect_swing("swing_vce_just_within_limit", [("rfn", 300, 3.1999)], dict(REST, vce_max_v=1.4999))
+             dict(REST, vce_max_v=1.65, vce_max_quad_v=1.5, vce_max_lo_v=1.65))
+expect_swing("swing_vce_just_past_limit", [("rfn", 300, 3.2001)],
+             dict(REST, vce_max_v=1.5001, vce_max_quad_v=1.5001))
+expect_swing("swing_vce_just_within_limit", [("rfn", 300, 3.1999)],
+             dict(REST, vce_max_v=1.4999, vce_max_quad_v=1.4999))
+expect_swing("swing_buffer_just_past_plan", [("qp", 300, 2.9701)],
+             dict(REST, vce_max_v=1.4701, vce_max_lo_v=1.4701))
+expect_swing("swing_buffer_just_within_plan", [("qp", 300, 2.9699)],
+             dict(REST, vce_max_v=1.4699, vce_max_lo_v=1.4699))
 
 # The smallest quad Vce on q1, then on q4, and the smallest buffer Vce on
 # each of its two devices. The emitter and base moves also change the
@@ -1086,6 +1125,328 @@ expect_refusal("startup_supply_leaves", STARTUP, folder, "leaves its last value"
 
 expect_refusal("startup_no_record", STARTUP, folder_for("startup_none"), "cannot read")
 expect_refusal("startup_no_folder", STARTUP, None, "no run folder")
+
+# ------------------------------------------------------------------------------
+# Corner-space study
+# ------------------------------------------------------------------------------
+# Study folders as make study-corners leaves them, one run_cases folder for
+# each group, with every figure at a level inside the plan's limits unless a
+# case changes it. A change is (group, end, case, figure, value), and a miss
+# (group, end, case, row) ends that run with status 1 and the row's line.
+status, stdout, stderr = run(CORNERS, options=["ends"])
+ENDS_ALL = stdout.split()
+status, stdout, stderr = run(CORNERS, options=["ends", "--passives", "wcs"])
+ENDS_WCS = stdout.split()
+status, stdout, stderr = run(CORNERS, options=["ends", "--passives", "bcs"])
+ENDS_BCS = stdout.split()
+if (len(ENDS_ALL), len(ENDS_WCS), len(ENDS_BCS), len(set(ENDS_ALL))) == (80, 40, 40, 80) \
+        and set(ENDS_WCS) | set(ENDS_BCS) == set(ENDS_ALL):
+    report("corner_ends")
+else:
+    report("corner_ends", "%d ends, %d wcs, %d bcs" % (len(ENDS_ALL), len(ENDS_WCS), len(ENDS_BCS)))
+
+LO_CASES = ["swing:lo_dbm=%d" % level for level in (-6, -3, 0)]
+STUDY_FIGURES = {
+    "op:":      {"idd_ma": 26.0, "v_e_below_vdd": 1.65, "v_clamp_sg": -0.1,
+                 "i_clamp_p_ua": 0.001, "i_clamp_n_ua": 0.001},
+    "match:":   {"s11_db": -14.0},
+    "twotone:": {"gain_db": 2.0, "oip3_dbm": 10.0, "idd_ma": 26.2, "vce_min_quad_v": 0.7,
+                 "clamp_peak_ua": 0.01},
+    "swing:":   {"vce_max_v": 1.40, "vce_max_quad_v": 1.40, "vce_max_lo_v": 1.20,
+                 "veb_max_v": 0.60},
+    "startup:": {"startup_error_pct": 1.0},
+}
+EXTREME_ENDS = ENDS_ALL[:2]
+
+
+def study_run(folder, group, end, case, figures, rows=(), lines=None):
+    run_path = os.path.join(folder, group, end, case)
+    logs = os.path.join(run_path, "sim", "spec", case.split(":")[0], end)
+    os.makedirs(logs)
+    with open(os.path.join(run_path, "status"), "w") as stream:
+        stream.write("%d\n" % (1 if rows else 0))
+    with open(os.path.join(run_path, "sim.txt"), "w") as stream:
+        for row in rows:
+            stream.write("row %s, missed on the schematic: 1.5 V (at most 1.5) at %s\n" % (row, end))
+        stream.write("Not a sign-off.\n")
+    if lines is None:
+        lines = ["%s = %.6g" % item for item in figures.items()]
+    with open(os.path.join(logs, "run.log"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def study_folder(name, changes=(), misses=(), skip=(), edit=None):
+    folder = folder_for(name)
+    plan = [("op_match", end, case) for end in ENDS_ALL for case in ("op:", "match:")]
+    plan += [("twotone", end, "twotone:") for end in ENDS_WCS]
+    plan += [("swing", end, case) for end in ENDS_BCS for case in LO_CASES]
+    plan += [("extremes", end, case) for end in EXTREME_ENDS for case in ("startup:", "twotone:")]
+    plan += [("forms_tt", "tt", case) for case in LO_CASES]
+    plan += [("forms_tt", "tt", case + "+long_form=1") for case in LO_CASES]
+
+    values = {}
+    for group, end, case in plan:
+        values[group, end, case] = dict(STUDY_FIGURES[case.split(":")[0] + ":"])
+    for group, end, case, figure, value in changes:
+        values[group, end, case][figure] = value
+
+    # The long form runs at the worst swing end, as make study-corners picks it
+    worst = None
+    for case in LO_CASES:
+        for end in ENDS_BCS:
+            figures = values["swing", end, case]
+            value = max(figures["vce_max_quad_v"], figures["vce_max_lo_v"])
+            if worst is None or value > worst[0]:
+                worst = (value, end, case)
+    key = ("forms_worst", worst[1], worst[2] + "+long_form=1")
+    values[key] = dict(values["swing", worst[1], worst[2]])
+    for group, end, case, figure, value in changes:
+        if (group, end, case) == key:
+            values[key][figure] = value
+    plan.append(key)
+
+    rows = {}
+    for group, end, case, row in misses:
+        rows.setdefault((group, end, case), []).append(row)
+    for run_key in plan:
+        if run_key in skip:
+            continue
+        lines = edit(run_key, values[run_key]) if edit is not None else None
+        study_run(folder, *run_key, values[run_key], rows.get(run_key, ()), lines)
+    return folder
+
+
+def study_table(folder):
+    # The table's cells by end and column title, and its worst lines
+    status, stdout, stderr = run(CORNERS, options=["table", folder])
+    if status != 0:
+        return None, None, stderr.strip()
+    lines = stdout.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("end "))
+    titles = lines[start].split()[1:-1]
+    cells = {}
+    for line in lines[start + 1:start + 1 + len(ENDS_ALL)]:
+        fields = line.split()
+        cells[fields[0]] = dict(zip(titles, fields[1:1 + len(titles)]))
+        cells[fields[0]]["missed"] = " ".join(fields[1 + len(titles):])
+    worst = {}
+    for fields in map(str.split, lines):
+        if fields[:1] == ["worst"]:
+            worst[fields[1], fields[2]] = (fields[3], fields[4], " ".join(fields[5:]))
+    return cells, worst, lines
+
+
+def expect_study(name, folder, cells=(), worst=(), lines=()):
+    # cells holds (end, title, text), worst (title, sense, end) and lines
+    # whole lines that the table must hold
+    found, picks, table_lines = study_table(folder)
+    if found is None:
+        report(name, "table refused: " + table_lines)
+        return
+    for end, title, text in cells:
+        if found[end][title] != text:
+            report(name, "%s at %s is '%s', expected '%s'" % (title, end, found[end][title], text))
+            return
+    for title, sense, end in worst:
+        if picks[title, sense][1] != end:
+            report(name, "worst %s %s at %s, expected %s" % (title, sense, picks[title, sense][1], end))
+            return
+    for line in lines:
+        if not any(" ".join(line.split()) == " ".join(held.split()) for held in table_lines):
+            report(name, "no line '%s'" % line)
+            return
+    report(name)
+
+
+folder = study_folder("study_at_rest")
+expect_study("study_at_rest", folder,
+             cells=[(ENDS_ALL[0], "idd_op", "26.00"), (ENDS_WCS[0], "oip3", "10.00"),
+                    (ENDS_BCS[0], "quad-6", "1.400"), (ENDS_WCS[0], "quad-6", "-"),
+                    (ENDS_BCS[5], "gain", "-"), (ENDS_ALL[0], "gain", "2.00"),
+                    (ENDS_ALL[2], "start_pct", "-"), (ENDS_ALL[1], "start_pct", "1.00"),
+                    (ENDS_ALL[0], "missed", "-")],
+             lines=["worst idd_op max 26.00 %s 0 of 80 past 29" % ENDS_ALL[0],
+                    "worst vce_on min 0.700 %s 0 of 42 past 0.45" % ENDS_ALL[0],
+                    "missed none",
+                    "tt -6 vce_max_v 1.4000 1.4000 +0.0000",
+                    "%s -6 veb_max_v 0.6000 0.6000 +0.0000" % ENDS_BCS[0]])
+
+# Just past and just within each of the plan's limits, on two ends
+PAST = [("op_match", "op:", "idd_ma", "idd_op", 29.01, 28.99, "29.01", "28.99", ENDS_ALL),
+        ("op_match", "op:", "i_clamp_n_ua", "clamp_op", 1.01, 0.99, "1", "0.99", ENDS_ALL),
+        ("twotone", "twotone:", "idd_ma", "idd_2t", 29.01, 28.99, "29.01", "28.99", ENDS_WCS),
+        ("twotone", "twotone:", "vce_min_quad_v", "vce_on", 0.4499, 0.4501, "0.450", "0.450",
+         ENDS_WCS),
+        ("twotone", "twotone:", "clamp_peak_ua", "clamp_2t", 1.01, 0.99, "1", "0.99", ENDS_WCS),
+        ("swing", LO_CASES[0], "vce_max_quad_v", "quad-6", 1.4701, 1.4699, "1.470", "1.470",
+         ENDS_BCS),
+        ("swing", LO_CASES[2], "vce_max_lo_v", "buffer+0", 1.4701, 1.4699, "1.470", "1.470",
+         ENDS_BCS)]
+changes = []
+cells = []
+for group, case, figure, title, past, within, past_text, within_text, ends in PAST:
+    changes += [(group, ends[3], case, figure, past), (group, ends[4], case, figure, within)]
+    cells += [(ends[3], title, past_text + "*"), (ends[4], title, within_text)]
+expect_study("study_plan_limits", study_folder("study_plan_limits", changes), cells=cells,
+             lines=["worst idd_op max 29.01 %s 1 of 80 past 29" % ENDS_ALL[3],
+                    "worst vce_on min 0.450 %s 1 of 42 past 0.45" % ENDS_WCS[3]])
+
+# A twotone run at an extreme end with passives bcs counts like the others
+changes = [("extremes", EXTREME_ENDS[1], "twotone:", "idd_ma", 34.5)]
+expect_study("study_twotone_at_extreme", study_folder("study_twotone_at_extreme", changes),
+             cells=[(EXTREME_ENDS[1], "idd_2t", "34.50*")],
+             lines=["worst idd_2t max 34.50 %s 1 of 42 past 29" % EXTREME_ENDS[1]])
+
+# Each column's worst end, with the worse value on one end and then on the
+# other. Values move by a tenth of a unit, away from the plan's limits.
+WORST = [("op_match", "op:", "idd_ma", "idd_op", "max"),
+         ("op_match", "op:", "v_e_below_vdd", "drop", "max"),
+         ("op_match", "op:", "v_clamp_sg", "ve_vref", "max"),
+         ("op_match", "op:", "i_clamp_p_ua", "clamp_op", "max"),
+         ("op_match", "match:", "s11_db", "s11", "max"),
+         ("twotone", "twotone:", "gain_db", "gain", "min"),
+         ("twotone", "twotone:", "oip3_dbm", "oip3", "min"),
+         ("twotone", "twotone:", "idd_ma", "idd_2t", "max"),
+         ("twotone", "twotone:", "vce_min_quad_v", "vce_on", "min"),
+         ("twotone", "twotone:", "clamp_peak_ua", "clamp_2t", "max"),
+         ("extremes", "startup:", "startup_error_pct", "start_pct", "max")]
+for index, level in enumerate((-6, -3, 0)):
+    case = LO_CASES[index]
+    WORST += [("swing", case, "vce_max_quad_v", "quad%+d" % level, "max"),
+              ("swing", case, "vce_max_lo_v", "buffer%+d" % level, "max"),
+              ("swing", case, "veb_max_v", "veb%+d" % level, "max")]
+
+
+def worst_changes(first, second):
+    changes = []
+    for group, case, figure, title, sense in WORST:
+        ends = {"op_match": ENDS_ALL, "twotone": ENDS_WCS, "swing": ENDS_BCS,
+                "extremes": EXTREME_ENDS}[group]
+        base = STUDY_FIGURES[case.split(":")[0] + ":"][figure]
+        step = 0.1 if sense == "max" else -0.1
+        if figure in ("vce_max_quad_v", "vce_max_lo_v"):
+            step = 0.02
+        changes += [(group, ends[first], case, figure, base + 2 * step),
+                    (group, ends[second], case, figure, base + step)]
+    return changes
+
+
+for name, first, second in (("study_worst_on_first", 0, 1), ("study_worst_on_second", 1, 0)):
+    folder = study_folder(name, worst_changes(first, second))
+    expected = []
+    for group, case, figure, title, sense in WORST:
+        ends = {"op_match": ENDS_ALL, "twotone": ENDS_WCS, "swing": ENDS_BCS,
+                "extremes": EXTREME_ENDS}[group]
+        expected.append((title, sense, ends[first]))
+    expect_study(name, folder, worst=expected)
+
+# The least VDD - V_E on either end
+for name, first, second in (("study_least_drop_on_first", 5, 6), ("study_least_drop_on_second", 6, 5)):
+    changes = [("op_match", ENDS_ALL[first], "op:", "v_e_below_vdd", 1.45),
+               ("op_match", ENDS_ALL[second], "op:", "v_e_below_vdd", 1.55)]
+    expect_study(name, study_folder(name, changes), worst=[("drop", "min", ENDS_ALL[first])])
+
+
+# The extremes are the ends of the op bench's greatest and least supply and
+# VDD - V_E, each once, in that order
+def expect_pick(name, folder, command, expected):
+    status, stdout, stderr = run(CORNERS, options=[command, folder])
+    if status != 0:
+        report(name, "status %d, %s" % (status, stderr.strip()))
+    elif stdout.split() != expected:
+        report(name, "picked '%s', expected '%s'" % (stdout.strip(), " ".join(expected)))
+    else:
+        report(name)
+
+
+for name, order in (("study_extremes", (10, 20, 30, 40)), ("study_extremes_swapped", (20, 10, 40, 30))):
+    high, low, wide, narrow = (ENDS_ALL[index] for index in order)
+    changes = [("op_match", high, "op:", "idd_ma", 28.0), ("op_match", low, "op:", "idd_ma", 24.0),
+               ("op_match", wide, "op:", "v_e_below_vdd", 1.8),
+               ("op_match", narrow, "op:", "v_e_below_vdd", 1.5)]
+    expect_pick(name, study_folder(name, changes), "extremes", [high, low, wide, narrow])
+
+changes = [("op_match", ENDS_ALL[7], "op:", "idd_ma", 28.0),
+           ("op_match", ENDS_ALL[7], "op:", "v_e_below_vdd", 1.8)]
+expect_pick("study_extremes_once", study_folder("study_extremes_once", changes), "extremes",
+            [ENDS_ALL[7], ENDS_ALL[0]])
+
+# The worst swing end by the largest Vce of quad or buffer at any LO level,
+# on the quad and then on the buffer
+for name, quad, expected in (("study_swing_end_on_quad", 1.46, [ENDS_BCS[3], "-3"]),
+                             ("study_swing_end_on_buffer", 1.44, [ENDS_BCS[8], "0"])):
+    changes = [("swing", ENDS_BCS[3], LO_CASES[1], "vce_max_quad_v", quad),
+               ("swing", ENDS_BCS[8], LO_CASES[2], "vce_max_lo_v", 1.45)]
+    expect_pick(name, study_folder(name, changes), "swing", expected)
+
+# The rows that signoff sim reported missed, by end and LO level
+misses = [("swing", ENDS_BCS[2], LO_CASES[0], "vce_max"), ("twotone", ENDS_WCS[5], "twotone:", "supply_current"),
+          ("twotone", ENDS_WCS[6], "twotone:", "supply_current")]
+expect_study("study_missed_rows", study_folder("study_missed_rows", misses=misses),
+             cells=[(ENDS_BCS[2], "missed", "vce_max@-6"), (ENDS_WCS[5], "missed", "supply_current"),
+                    (ENDS_BCS[3], "missed", "-")],
+             lines=["missed supply_current 2 ends", "missed vce_max@-6 1 ends"])
+
+# The two swing forms just past and just within 10 mV, either way round
+for name, shift, mark in (("study_forms_just_past", 0.0101, "*"), ("study_forms_just_within", -0.0099, ""),
+                          ("study_forms_just_past_below", -0.0101, "*")):
+    changes = [("forms_tt", "tt", LO_CASES[1] + "+long_form=1", "veb_max_v", 0.6 + shift)]
+    expect_study(name, study_folder(name, changes),
+                 lines=["tt -3 veb_max_v 0.6000 %.4f %+.4f%s" % (0.6 + shift, shift, mark)])
+
+# Runs that are missing, garbled, cut short or failed
+def study_refusal(name, folder, pattern, command="table"):
+    expect_refusal(name, CORNERS, None, pattern, options=[command, folder])
+
+
+study_refusal("study_missing_run",
+              study_folder("study_missing_run", skip=[("swing", ENDS_BCS[9], LO_CASES[2])]),
+              "no run of swing:lo_dbm=0 at " + ENDS_BCS[9])
+
+
+def garbled(run_key, figures):
+    lines = ["%s = %.6g" % item for item in figures.items()]
+    if run_key == ("twotone", ENDS_WCS[4], "twotone:"):
+        lines = [line.replace("10", "1O") if line.startswith("oip3_dbm") else line for line in lines]
+    return lines
+
+
+def measured(run_key, figures):
+    lines = ["%s = %.6g" % item for item in figures.items()]
+    if run_key[2] == "match:":
+        lines = ["s11_db              =  %.6e at=  5.000000e+08" % figures["s11_db"]]
+    return lines
+
+
+expect_study("study_measure_lines", study_folder("study_measure_lines", edit=measured),
+             cells=[(ENDS_ALL[4], "s11", "-14.00")])
+
+
+def cut_short(run_key, figures):
+    lines = ["%s = %.6g" % item for item in figures.items()]
+    if run_key == ("op_match", ENDS_ALL[11], "match:"):
+        lines = []
+    return lines
+
+
+study_refusal("study_garbled_figure", study_folder("study_garbled_figure", edit=garbled),
+              "value '1O' of oip3_dbm does not parse")
+study_refusal("study_figure_missing", study_folder("study_figure_missing", edit=cut_short),
+              "run of match at %s gives no s11_db" % ENDS_ALL[11])
+
+folder = study_folder("study_failed_run")
+with open(os.path.join(folder, "op_match", ENDS_ALL[1], "op:", "status"), "w") as stream:
+    stream.write("1\n")
+study_refusal("study_failed_run", folder, "ended with status 1 and missed no row")
+
+folder = study_folder("study_no_extremes",
+                      skip=[("extremes", end, case) for end in EXTREME_ENDS
+                            for case in ("startup:", "twotone:")])
+study_refusal("study_no_extremes", folder, "no extremes runs")
+study_refusal("study_no_folder", os.path.join(scratch, "study_absent"), "does not exist")
+study_refusal("study_pick_missing_run",
+              study_folder("study_pick_missing_run", skip=[("op_match", ENDS_ALL[0], "op:")]),
+              "no run of op at " + ENDS_ALL[0], command="extremes")
 
 scratch_folder.cleanup()
 print("measure: %d passed, %d failed" % (passed, failed))
