@@ -617,10 +617,13 @@ gave the findings below.
        1.503 V at slow_hot before the clamp. The row runs the bench at
        -3 dBm only, so signoff does not see it, but the stated LO range
        reaches -6 dBm.
-     - None taken yet.
-     - swing bench with --at lo_dbm=-6,0, and the veb_max row of signoff
-       run, which runs it over the LO range (mixer datasheet, section 8).
-     - open
+     - The locked vce_max row now runs over -6, -3 and 0 dBm of LO (X3),
+       so signoff sees it. The design is not changed yet.
+     - the vce_max row of signoff run over the LO range, on the swing
+       short form (mixer datasheet, section 8).
+     - open. The short form misses at slow_hot, 1.50001 V, and gives
+       1.4977 V at fast_cold, where the long form gives 1.4989 and 1.5011
+       V. It stands in signoff/pending until the corner-space mend.
    * - M7
      - With the clamp the short and long two-tone forms give OIP3 0.58 dB
        apart at tt, over the plan's 0.5 dB, where they were 0.49 dB apart
@@ -743,4 +746,122 @@ forward biased, and the clamp carried up to 0.26 mA during the ramp.
 The clamp's source-drain voltage reached 3.13 V at most and its
 source-gate voltage lay between -0.70 and 1.19 V. The reviewer's decks
 are not kept.
+
+8 Findings of the corner space
+==============================
+
+X1 to X3 come from runs of the mixer schematic at ends of the
+specification's ranges that the plan's review made through ``signoff
+sim``, and C1 to C5 from one reviewer who read the plan's change that
+answers them (plan review, section 8). The corner-space study of the
+mixer datasheet, section 14, repeated the runs on the landed schematic
+with ``make study-corners`` at 867f2e6. The mend itself is the next step
+of the plan, so most findings stay open here with the study's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - X1
+     - The reference goes as T / R, and the signed-off corners pair heat
+       with high resistance. Supply current is 34.5 mA in the twotone
+       bench at sf, 3.465 V, 85 C, passives bcs, npn13G2 wcs, and the op
+       bench is over 30 mA at 20 of 80 ends.
+     - high
+     - The cut is budgeted branch by branch (C1), to hold 29 mA at the
+       worst end.
+     - ``make study-corners``, before and after the mend, with the worst
+       end kept as a corner in CI
+     - open. The study gives 34.57 mA in the twotone at sf, 3.465 V, 85
+       C, bcs, bcs and 34.46 mA with npn13G2 wcs, and 20 of 80 ends over
+       29 mA at rest, up to 34.27 mA. The T / R law gives the supply at
+       tt, 3.465 V, 85 C, bcs within 1.1 % (mixer datasheet, section
+       14.3).
+   * - X2
+     - vce_max is 1.532 V at -3 dBm of LO and 1.559 V at -6 dBm at the
+       same end, and VDD - V_E spans 1.573 to 1.806 V against 1.658 to
+       1.696 V at the three corners.
+     - high
+     - All four terms of VDD - V_E are designed out (C2), to hold
+       vce_max at or below 1.47 V at -6 dBm at every end.
+     - swing short form at every LO level at the 40 ends with passives
+       bcs
+     - open. The short form misses the row at 25 of the 40 ends, at up
+       to 1.571 V on the quad at ss, 3.465 V, 85 C, bcs, wcs and -6 dBm.
+       VDD - V_E spans 1.572 to 1.806 V.
+   * - X3
+     - The vce_max row ran at -3 dBm of LO only, where the stated drive
+       reaches -6 dBm. At -6 dBm the schematic gives 1.501 V at
+       fast_cold (M6).
+     - high
+     - The locked row carries the LO range, and its swing runs are shared
+       with the veb_max row.
+     - signoff run, vce_max/schematic at nine points
+     - done. signoff run judges the row at -6, -3 and 0 dBm at the three
+       corners, nine swing runs in place of twelve. It misses at slow_hot
+       and -6 dBm (M6).
+   * - C1
+     - A change that scales every branch alike cannot bring the supply to
+       29 mA, because the worst S11 end is hot as well and would fall to
+       about 21.3 mA, with S11 between -10.4 and -8.6 dB.
+     - high
+     - N1 and P1 stay on the constant-gm current, and the other branches
+       carry the cut from a current with less spread.
+     - match at the hot, high-resistance ends, twotone supply at the worst
+       end, gain at slow_hot
+     - open. The study gives S11 of -11.13 dB worst at ss, 3.135 V, 85 C,
+       wcs, bcs before the mend.
+   * - C2
+     - Temperature moves VDD - V_E by only 0.09 to 0.11 V. Passives,
+       supply and the npn13G2 corner move it too, and the on device's
+       worst end is hot with passives wcs, where a shift of V_E alone
+       would take it under its 0.45 V floor.
+     - high
+     - The drop and R_L come from one current type through one resistor
+       type, the drop follows VDD one for one, and the collector level
+       moves with V_E.
+     - twotone printing the quad's least Vce at the 40 ends with passives
+       wcs, swing at the 40 ends with passives bcs
+     - in part. twotone_fft.py prints vce_min_quad_v, 0.688 V least at
+       ss, 3.465 V, 85 C, wcs, bcs in the study. The mend is open.
+   * - C3
+     - With three LO levels and two more corners the schematic CI would
+       grow to about 39 twotone-length runs, about 59 minutes on 2 cores.
+     - high
+     - A short swing form of one tone at the two-tone peak amplitude over
+       one baseband period, agreeing with the two-tone long form within 10
+       mV at tt.
+     - 2-core CI time, and the swing forms at tt
+     - met. The short form agrees within 4 mV at tt over the LO range
+       and takes 12,600 steps of 2 ps against 30,100, not the plan's one
+       eighth, as its window must start 15 ns after the tone (mixer
+       datasheet, section 8). At the worst swing end it gives veb_max_v
+       15 mV above the long form. CI times are in section 5.
+   * - C4
+     - The clamp's reference follows VDD but not V_E, and V_E sits up to
+       40 mV above it at rest at the hot, low-resistance ends, so a mend
+       that raises V_E there turns the clamp on.
+     - medium
+     - The clamp's reference is derived from the same drop as V_E.
+     - op and twotone at every end with the clamp's current
+     - open. The study gives V_E up to 0.040 V above VREF at rest, the
+       clamp 0.010 uA at rest and 0.92 uA at -20 dBm, both at hot,
+       low-resistance ends, against its 1 uA.
+   * - C5
+     - The op bench's top of VDD - V_E does not rank vce_max, so a kept
+       corner taken from it may not be the swing bench's worst end.
+     - medium
+     - The swing bench runs at every LO level at the 40 ends with passives
+       bcs and prints the quad's and the buffer's largest Vce apart.
+     - the study's table, and a test that each kept corner is the worst
+       of its table
+     - in part. swing_check.py prints vce_max_quad_v and vce_max_lo_v,
+       and the quad sets vce_max at every end. No corner is kept before
+       the mend.
 

@@ -28,7 +28,10 @@ constant-gm core with an rppd resistor, so each drop is a reference
 current times an rppd resistance. The core's pair runs near weak
 inversion, where its current approaches a PTAT voltage over R. rppd's small
 temperature coefficient then holds the current within 9 % of its tt value
-at the two extreme corners.
+at the two extreme corners. Those corners pair heat with high resistance
+and cold with low resistance. Inside the specification's ranges the
+current goes as T / R and reaches 1.33 times its tt value at the hot,
+low-resistance ends, where the supply and vce_max rows miss (section 14).
 
 At full swing the side of the transconductor whose N2 turns off still
 drives P3's current into its emitter node. A clamp on each emitter node
@@ -814,16 +817,22 @@ The test allows 0.1 dB.
 8 Full swing
 ============
 
-The swing bench is the twotone's short form at -3 dBm available per tone,
-a peak envelope of +3 dBm. swing_check.py takes the collector, base and
+The swing bench holds the mixer at the peak envelope of two tones of -3
+dBm available each, +3 dBm. Its short form, which signoff runs, drives
+one 100 MHz tone at that peak amplitude and records one period of it
+after 15 ns of settling at a 2 ps step. Its long form is the twotone's
+short form at -3 dBm per tone, two tones over 50 ns after 10 ns, and runs
+outside CI (section 14.4). swing_check.py takes the collector, base and
 emitter nets of every quad and LO buffer device from the record and
-prints the largest instantaneous Vce of any npn13G2 over the window, the
-smallest of the quad and of the buffer, the largest reverse base-emitter
-voltage V_E - V_B of any of them, the larger half peak-to-peak swing of
-the two Y nodes, the smallest instantaneous tail current, the emitter
-current of a quad side, and the larger clamp current. The table gives
-the three corners at -3 dBm of LO from signoff run on the schematic, with
-the clamp and, beside it, before the clamp.
+prints the largest instantaneous Vce of any npn13G2 over the window, and
+of the quad and of the buffer apart, the smallest of the quad and of the
+buffer, the largest reverse base-emitter voltage V_E - V_B of any of
+them, the larger half peak-to-peak swing of the two Y nodes, the
+smallest instantaneous tail current, the emitter current of a quad side,
+and the larger clamp current. The table gives the three corners at -3
+dBm of LO from the short form in signoff run on the schematic with the
+clamp, and in brackets the long form's figures, which signoff ran before
+the short form was taken.
 
 .. list-table::
    :header-rows: 1
@@ -833,61 +842,68 @@ the clamp and, beside it, before the clamp.
      - slow_hot
      - fast_cold
      - Bound
-   * - vce_max_v (V)
-     - 1.463 (1.466)
-     - 1.471 (1.477)
-     - 1.474 (1.474)
+   * - vce_max_v, the quad's (V)
+     - 1.460 (1.463)
+     - 1.473 (1.471)
+     - 1.473 (1.474)
      - at most 1.5
+   * - vce_max_lo_v, the buffer's (V)
+     - 1.222
+     - 1.269
+     - 1.222
+     -
    * - veb_max_v (V)
-     - 0.699 (1.121)
-     - 0.657 (1.227)
-     - 0.697 (1.108)
+     - 0.700 (0.699)
+     - 0.658 (0.657)
+     - 0.697 (0.697)
      - at most 1.0, project goal
    * - vce_min_quad_v (V)
-     - -0.971 (-1.430)
-     - -0.896 (-1.497)
-     - -0.980 (-1.433)
+     - -0.981 (-0.971)
+     - -0.913 (-0.896)
+     - -0.986 (-0.980)
      -
    * - vce_min_lo_v (V)
-     - 0.572 (0.622)
-     - 0.591 (0.630)
-     - 0.560 (0.612)
+     - 0.572 (0.572)
+     - 0.581 (0.591)
+     - 0.564 (0.560)
      -
    * - y_swing_v (V)
-     - 0.697 (0.698)
-     - 0.742 (0.743)
-     - 0.683 (0.683)
+     - 0.693 (0.697)
+     - 0.742 (0.742)
+     - 0.679 (0.683)
      -
    * - tail_min_ma (mA)
-     - -0.505 (-0.508)
-     - -0.424 (-0.431)
-     - -0.617 (-0.640)
+     - -0.501 (-0.505)
+     - -0.425 (-0.424)
+     - -0.609 (-0.617)
      -
    * - clamp_max_ma (mA)
-     - 3.34
-     - 3.74
-     - 3.67
+     - 3.25 (3.34)
+     - 3.68 (3.74)
+     - 3.56 (3.67)
      -
 
-The record of the run before the clamp holds no buffer bases, so its
-veb_max_v was taken on the quad alone from that record. The buffer's
-emitter-base junctions stay forward biased at full swing, with V_E - V_B
-at -0.41 V or less over the LO range in the clamp's runs.
+Before the clamp the long form gave vce_max_v of 1.466, 1.477 and 1.474 V
+and veb_max_v of 1.121, 1.227 and 1.108 V, on the quad alone, as that
+record held no buffer bases. The buffer's emitter-base junctions stay
+forward biased at full swing, with V_E - V_B at -0.41 V or less over the
+LO range in the clamp's runs of the long form.
 
 At this level each N2 turns off over part of the cycle, while P3 still
 drives its current into the emitter node of its side. Without the clamp
 that node charged towards VDD, to 3.14 V at slow_hot, and put 1.23 V of
 reverse bias on the quad's emitter-base junctions against the 1.0 V
 BVEBO minimum of the SG13G2 process specification. The clamp now holds
-the node at or below 2.57 V there and takes up to 3.74 mA. The quad still runs in
-reverse over part of the cycle, with Vce down to -0.98 V and a tail of
-down to -0.62 mA, as its collector on the other side falls with the RF
+the node at or below 2.57 V there and takes up to 3.74 mA in the long
+form. The quad still runs in reverse over part of the cycle, with Vce down
+to -0.99 V and a tail down to -0.62 mA, as its collector on the other side falls with the RF
 swing and its base-collector junction comes into forward bias.
 
-The project's stretch row veb_max runs the swing bench at -6, -3 and 0
-dBm of LO, and a goal holds its largest value at or below 1.0 V. The
-table gives both ends of the LO range, from that row in signoff run and,
-before the clamp, from the same bench with --at.
+The vce_max row and the project's stretch row veb_max run the swing bench
+at -6, -3 and 0 dBm of LO and share those runs, and a goal holds the
+largest veb_max_v at or below 1.0 V. The table gives both ends of the LO
+range from signoff run, with the long form in brackets from signoff sim
+(section 14.4 for tt).
 
 .. list-table::
    :header-rows: 1
@@ -899,25 +915,30 @@ before the clamp, from the same bench with --at.
      - fast_cold
    * - -6 dBm
      - veb_max_v, vce_max_v (V)
-     - 0.681, 1.486 (1.497)
-     - 0.634, 1.499 (1.503)
-     - 0.682, 1.501 (1.501)
+     - 0.684, 1.483 (1.486)
+     - 0.642, 1.500 (1.499)
+     - 0.685, 1.498 (1.501)
    * - 0 dBm
      - veb_max_v, vce_max_v (V)
-     - 0.724, 1.428 (1.431)
-     - 0.683, 1.435 (1.448)
-     - 0.718, 1.436 (1.439)
+     - 0.720, 1.425 (1.428)
+     - 0.682, 1.439 (1.435)
+     - 0.714, 1.436 (1.436)
 
-At -6 dBm of LO the largest Vce is 1.501 V at fast_cold, 1.1 mV over the
-vce_max row's 1.5 V, and it was 1.503 V at slow_hot before the clamp. The
-row is judged at the bench's -3 dBm, but the stated drive range reaches
--6 dBm, so this stands as an open item (design review, M6).
+At -6 dBm of LO the short form gives 1.50001 V at slow_hot, over the
+vce_max row's 1.5 V by 0.01 mV, and 1.4977 V at fast_cold. The long form
+gives 1.4989 V at slow_hot and 1.5011 V at fast_cold (design review, M6),
+so the row misses at -6 dBm in either form, at one corner or the other.
+It stands as an open item until the mend of the corner space (section
+14), which misses it by more.
 
-The window starts 10 ns after the tones, and the emitter nodes still
-rise through it, so swing_check.py does not ask the record to repeat. The
-long form, 100 and 105 MHz over 200 ns, gave vce_max_v within 6 mV of the
-short form at each corner on the transconductor of issue 14 (1.472,
-1.483 and 1.482 V against 1.473, 1.489 and 1.486 V).
+The short form settles for 15 ns because its figures fall as the settling
+grows. At tt and -3 dBm of LO, 5, 10, 20, 30 and 40 ns of settling at a 4
+ps step gave veb_max_v of 0.735, 0.713, 0.692, 0.681 and 0.672 V against
+0.699 V from the long form, and 15 ns at 2 ps gave 0.700 V. A 4 ps step
+at 15 ns put vce_max_v 12 mV under the long form at 0 dBm of LO, and 2.5
+ps put it 6 mV under at -3 dBm. Those runs are not kept. The short form
+takes 12,600 steps against the long form's 30,100, and its runs took 21 s
+against 48 s each, eight at once on the 8-core machine.
 
 9 LO feedthrough
 ================
@@ -1234,14 +1255,17 @@ The benches below run on the mixer schematic. Each feeds the cell from
      - .tran of two baseband tones and the LO, 2 ps step, 10 ns settling
        and a 50 ns window
      - twotone_fft.py's gain_db, oip3_dbm (the gain and OIP3 rows),
-       oip3_usb_dbm, im3_dbc, rf_tone_dbm, and the deck's idd_ma (the
+       oip3_usb_dbm, im3_dbc, rf_tone_dbm, the quad's least Vce
+       vce_min_quad_v, and the deck's idd_ma (the
        supply row), clamp_peak_ua and clamp_sg_max_v, tone and LO levels,
        frequencies and window
    * - swing
-     - the twotone's short form at -3 dBm per tone
-     - swing_check.py's vce_max_v (the vce_max row), veb_max_v (the
-       project's veb_max row and goal, also at -6 and 0 dBm of LO), least
-       quad and buffer Vce, Y swing, least tail and largest clamp current
+     - .tran of one tone at the peak of two -3 dBm tones and the LO, 2 ps
+       step, 15 ns settling and a 10 ns window, at -6, -3 and 0 dBm of LO
+     - swing_check.py's vce_max_v (the vce_max row), the largest Vce of
+       the quad and of the buffer apart, veb_max_v (the project's veb_max
+       row and goal), least quad and buffer Vce, Y swing, least tail and
+       largest clamp current
    * - feedthrough
      - .tran of one -14 dBm tone and the LO, 4 ps step, 30 ns settling
        and a 10 ns window, over 30 mismatch seeds at tt
@@ -1266,7 +1290,222 @@ checks that file on the clamp cell with forced emitter nodes, where the
 higher node peaks 1.25 V over VREF. Both orders give 9,043 uA against
 9,037.6 uA from a DC run of one device at that bias, and 1.250 V.
 
-14 Open items
+14 Corner space
+===============
+
+The specification's ranges allow every MOS corner (tt, ss, ff, sf and fs),
+VDD from 3.135 to 3.465 V, 0 to 85 C, passives from bcs to wcs and
+npn13G2 from bcs to wcs, each on its own. The three signed-off corners are
+three points of that space. ``make study-corners`` runs the schematic at
+its 80 ends, outside CI, and writes doc/corner_space.txt.
+
+14.1 Study
+----------
+
+studies/corner_space.py writes a configuration under build/ that is
+signoff/mixer.toml with one corner for each end, res and cap taken
+together as the passives. scripts/run_cases.sh then runs each bench case
+at each of its ends through ``signoff sim``, as many runs at once as the
+machine has cores, each in a run folder of its own with one ngspice
+thread. The benches run at the ends below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Ends
+     - Figures
+   * - op, match
+     - all 80
+     - supply at rest, VDD - V_E, V_E less VREF, clamp current at rest, S11
+   * - twotone
+     - the 40 with passives wcs, where the on device has least room, and
+       the ends of the op bench's extremes
+     - gain, OIP3 of both sidebands, supply, the quad's least Vce, the
+       clamp's peak
+   * - swing, short form
+     - the 40 with passives bcs, where V_E sits lowest against the
+       collectors, at -6, -3 and 0 dBm of LO
+     - largest Vce of the quad and of the buffer apart, largest reverse
+       base-emitter voltage
+   * - startup
+     - the ends of the op bench's greatest and least supply and VDD - V_E
+     - worst deviation of the reference after the ramp
+   * - swing, long form
+     - tt at each LO level, and the worst swing end
+     - vce_max_v and veb_max_v beside the short form's
+
+The table script picks the worst end of each figure and stars each value
+past the plan's own limits of section 1.4 of the plan, 29 mA of supply,
+1.47 V of Vce at any LO level, 0.45 V of least quad Vce at -20 dBm per
+tone and 1 uA of clamp current. Which row a figure misses is taken from
+``signoff sim``'s own verdict at that end. The table's code has its own
+tests in tests/measure_tests.py.
+
+14.2 Results
+------------
+
+The figures below come from ``make study-corners`` at 867f2e6 on the
+schematic with the clamp of section 3.4. The table gives the worst end of
+each figure. An end is written MOS, VDD, temperature, passives and
+npn13G2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - End
+     - Limit
+     - Ends past it
+   * - supply at rest, op (mA)
+     - 34.27
+     - sf, 3.465 V, 85 C, bcs, bcs
+     - 29 (plan)
+     - 20 of 80
+   * - supply, twotone (mA)
+     - 34.57
+     - sf, 3.465 V, 85 C, bcs, bcs
+     - 30 (row), 29 (plan)
+     - 2 of 42
+   * - VDD - V_E, greatest and least (V)
+     - 1.806, 1.572
+     - sf, 3.465 V, 85 C, bcs, wcs and fs, 3.135 V, 0 C, wcs, bcs
+     -
+     -
+   * - V_E less VREF at rest (V)
+     - +0.040
+     - sf, 3.465 V, 85 C, bcs, wcs
+     -
+     -
+   * - clamp current at rest, -20 dBm (uA)
+     - 0.010, 0.92
+     - ff, 3.465 V, 85 C, bcs, wcs and sf, 3.465 V, 85 C, bcs, wcs
+     - 1 (plan)
+     - 0
+   * - S11 to 500 MHz (dB)
+     - -11.13
+     - ss, 3.135 V, 85 C, wcs, bcs
+     - -10 (row)
+     - 0
+   * - gain (dB)
+     - 1.49
+     - ss, 3.135 V, 85 C, wcs, wcs
+     - 0 (row)
+     - 0
+   * - OIP3, both sidebands (dBm)
+     - 9.27
+     - ff, 3.135 V, 0 C, wcs, bcs
+     - 8 (row)
+     - 0
+   * - quad's least Vce at -20 dBm (V)
+     - 0.688
+     - ss, 3.465 V, 85 C, wcs, bcs
+     - 0.45 (plan)
+     - 0
+   * - quad's largest Vce at -6, -3 and 0 dBm of LO (V)
+     - 1.571, 1.544, 1.505
+     - ss, 3.465 V, 85 C, bcs, wcs
+     - 1.5 (row), 1.47 (plan)
+     - 25 of 40 (row), 36 of 40 (plan)
+   * - buffer's largest Vce at -6, -3 and 0 dBm of LO (V)
+     - 1.304, 1.321, 1.335
+     - sf, 3.465 V, 85 C, bcs, wcs
+     - 1.47 (plan)
+     - 0
+   * - reverse base-emitter voltage (V)
+     - 0.815
+     - ss, 3.465 V, 0 C, bcs, bcs, 0 dBm of LO
+     - 1.0 (goal)
+     - 0
+   * - start-up deviation (%)
+     - 4.34
+     - fs, 3.135 V, 0 C, wcs, bcs
+     - 10
+     - 0
+
+Two rows miss inside the ranges, both at hot, low-resistance ends.
+supply_current misses at both ends of the op bench's largest supply at
+which the twotone runs, and vce_max at 25 of the 40 ends with passives
+bcs, at 25 ends at -6 dBm of LO, 14 at -3 dBm and 1 at 0 dBm. The quad
+sets vce_max at every end, with the buffer 0.11 V or more below it.
+Every other row that the study runs and the veb_max goal hold at every
+end at which they run, and lo_feedthrough is not run at the ends. The
+twotone runs at the ends with passives wcs as the plan asks, so the ends
+with passives bcs and a cold, fast MOS corner are not run for OIP3.
+
+VDD - V_E spans 1.572 to 1.806 V over the 80 ends, against 1.657 to 1.695
+V at the three corners (section 4). The largest Vce follows it at well
+under one for one. At ss, 3.465 V, 85 C with passives bcs it is 1.571 V
+at -6 dBm with npn13G2 wcs and 1.551 V with npn13G2 bcs, where the drop is
+32 mV smaller.
+
+14.3 Supply current by hand
+---------------------------
+
+The reference of a constant-gm core in weak inversion goes as V_T / R,
+and every branch is a mirror of it, so the supply scales as T / R. At tt
+the op bench gives 25.70 mA (section 4). From 27 to 85 C the temperature
+ratio is 358.15 / 300.15 = 1.1932. The core's rppd falls to 234 / 260 =
+0.900 of its sheet resistance at bcs and rises by 1 + 170e-6 x 58 + 0.4e-6
+x 58^2 = 1.0112 with the kit's temperature coefficients, a ratio of 0.910,
+with its end resistance, 2 % of the resistor, left out. The law gives
+25.70 x 1.1932 / 0.910 = 33.69 mA at tt MOS, 85 C and passives bcs. The op
+bench gives 34.05 mA there at 3.465 V and npn13G2 bcs, 1.1 % above the
+law, and 32.72 mA at 3.135 V, 2.9 % below it. The law has no supply term,
+and the reference itself moves from 32.54 to 33.22 uA between the two
+supplies there, so the law holds within 2 % at the upper supply only.
+
+14.4 Short and long swing forms
+-------------------------------
+
+The short form of section 8 and its long form, the twotone's short form at
+-3 dBm per tone, ran side by side at tt over the LO range and at the
+study's worst swing end. The table gives the long form less the short.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO (dBm)
+     - vce_max_v, short and long (V)
+     - veb_max_v, short and long (V)
+   * - tt
+     - -6
+     - 1.4831, 1.4858 (+2.7 mV)
+     - 0.6841, 0.6814 (-2.7 mV)
+   * - tt
+     - -3
+     - 1.4595, 1.4626 (+3.1 mV)
+     - 0.7004, 0.6991 (-1.3 mV)
+   * - tt
+     - 0
+     - 1.4254, 1.4282 (+2.8 mV)
+     - 0.7200, 0.7237 (+3.7 mV)
+   * - ss, 3.465 V, 85 C, bcs, wcs
+     - -6
+     - 1.5710, 1.5737 (+2.8 mV)
+     - 0.6926, 0.6776 (-15.0 mV)
+
+The two forms agree within 4 mV at tt, against the plan's 10 mV. At the
+worst swing end the short form gives veb_max_v 15 mV above the long form,
+on the side of the goal.
+
+14.5 Table of the ends
+----------------------
+
+The table below is doc/corner_space.txt, which studies/corner_space.py
+wrote from the run of section 14.2. Its columns are the supply at rest
+and in the twotone (mA), VDD - V_E and V_E less VREF at rest (V), the
+clamp's current at rest and its peak at -20 dBm per tone (uA), S11 (dB),
+gain (dB), OIP3 (dBm), the quad's least Vce at -20 dBm (V), and at each
+LO level the largest Vce of the quad and of the buffer and the largest
+reverse base-emitter voltage (V), and the start-up deviation (%).
+
+.. literalinclude:: corner_space.txt
+   :language: none
+
+15 Open items
 =============
 
 The open items of the block are listed below.
@@ -1276,9 +1515,19 @@ The open items of the block are listed below.
   the schematic's figure.
 - The quad still runs in reverse over part of the cycle at full swing,
   with its reverse base-emitter bias held at 0.72 V at most (section 8).
-- At -6 dBm of LO the largest Vce at full swing is 1.501 V at fast_cold,
-  over the vce_max row's 1.5 V, which the row does not see at its -3 dBm
-  (section 8).
+- The vce_max row, now judged over -6, -3 and 0 dBm of LO, misses at
+  -6 dBm, at 1.50001 V at slow_hot in the short form and 1.5011 V at
+  fast_cold in the long form (section 8).
+- Inside the specification's ranges supply_current misses at up to 34.57
+  mA and vce_max at up to 1.571 V, both at hot, low-resistance ends, and
+  20 of 80 ends draw over the plan's 29 mA at rest (section 14). The
+  corner-space mend of plan section 1.4 is to hold both.
+- At the worst swing end the short swing form gives veb_max_v 15 mV above
+  the long form, against the plan's 10 mV, which the forms meet at tt
+  (section 14.4).
+- The supply current follows the T / R law within 2 % only at the upper
+  supply, as the reference moves by 2 % between the two supplies (section
+  14.3).
 - doubled_load fails no row, and halved_degeneration fails supply_current
   but not the oip3 row that the plan expects (section 10).
 - The oip3 row keeps only 0.55 dB at -6 dBm of LO and slow_hot, and the

@@ -27,15 +27,16 @@ CI runs both through `bash .ci/run` on a clean clone, and between them
 match and LO drive benches at the three corners and fails if the
 reference does not return after the supply ramp, and the feedthrough
 bench without mismatch, as many runs at once as the machine has cores.
-The sign-off itself runs the mixer's twotone and swing benches at the
-three corners, the swing bench also over the LO drive range for the
-project's reverse-bias goal, the feedthrough bench over 30 mismatch
-seeds, and the planted faults. Outside CI, `make gm-cell` runs
-the transconductor's benches on its schematic, `make mixer-twotone` the
-twotone bench's long form, its LO and common-mode ranges and a level
-sweep, `make study-feedthrough` the feedthrough over 300 seeds and `make
-study-quad-mismatch` the quad alone over 30, each printing the figures of
-its datasheet.
+The sign-off itself runs the mixer's twotone bench at the three corners,
+the swing bench's short form there over the LO drive range for the
+vce_max row and the project's reverse-bias goal, the feedthrough bench
+over 30 mismatch seeds, and the planted faults. Outside CI, `make
+gm-cell` runs the transconductor's benches on its schematic, `make
+mixer-twotone` the twotone bench's long form, its LO and common-mode
+ranges and a level sweep, `make study-feedthrough` the feedthrough over
+300 seeds, `make study-quad-mismatch` the quad alone over 30 and `make
+study-corners` the mixer at the 80 ends of the specification's ranges,
+each printing the figures of its datasheet.
 
 ## 2 Tools
 
