@@ -80,9 +80,11 @@ study-quad-leak: layout
 # ranges, twotone at the 40 with passives wcs, the swing short form over
 # the LO range at the 40 with passives bcs, and start-up and twotone at the
 # ends of the op bench's extremes. The swing long form runs at the worst
-# swing end and, beside the short form, at tt over the LO range. Rows that
-# miss at an end are what the study shows, so signoff's status is not
-# taken, and the table fails on any run that gives no figures.
+# swing end and, beside the short form, at tt over the LO range. Each run
+# has a folder of its own through run_cases, so the workers share one
+# configuration. Rows that miss at an end are what the study shows, so
+# signoff's status is not taken, and the table fails on any run that gives
+# no figures.
 CORNER_STUDY := $(STUDIES)/corners
 CORNER_SPACE := python3 studies/corner_space.py
 CORNER_CASES  = CONFIG=$(CORNER_STUDY)/ends.toml JOBS=$(JOBS) bash scripts/run_cases.sh

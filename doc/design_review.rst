@@ -433,6 +433,10 @@ three corners.
        (issue 19)
      - 398
      - 546
+   * - vce_max over the LO range, short swing form, corner-space study
+       (issue 28)
+     - 238
+     - 350
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
@@ -450,6 +454,17 @@ which repeats the -3 dBm runs. The eight-core times of the table come
 from a run at 2c3a1b1. A run at 6005d80, with the same code, held to two
 cores by taskset while other work used the remaining six, took 1124 s to
 the end of the sign-off, 98 s for ``make mixer`` and 1286 s in all.
+
+From issue 28 the vce_max row runs over -6, -3 and 0 dBm of LO and shares
+its swing runs with veb_max, nine in place of twelve, and the swing bench
+runs its short form. The whole job ran 97 ngspice runs: 54 in signoff run
+(3 twotone, 9 swing, 3 match and 30 feedthrough runs for the rows, and 9
+twotone runs for the three faults), 24 in ``make mixer`` and 19 in ``make
+test``. The eight-core times of the table come from a run at 867f2e6, in
+which the rows took 127 s and the faults 104 s. A run at 730de66, with
+the same code, held to two cores by taskset while the corner-space study
+used the remaining six, took 752 s to the end of the sign-off, 93 s for
+``make mixer`` and 919 s in all, against 1286 s at issue 19.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
@@ -755,7 +770,7 @@ specification's ranges that the plan's review made through ``signoff
 sim``, and C1 to C5 from one reviewer who read the plan's change that
 answers them (plan review, section 8). The corner-space study of the
 mixer datasheet, section 14, repeated the runs on the landed schematic
-with ``make study-corners`` at 867f2e6. The mend itself is the next step
+with ``make study-corners`` at 730de66. The mend itself is the next step
 of the plan, so most findings stay open here with the study's figures.
 
 .. list-table::

@@ -569,9 +569,16 @@ of 2.43, 1.63 and 3.12 dB and OIP3 of 9.18, 9.00 and 9.75 dBm.
      - 0.204
      - 0.002
      -
+   * - vce_min_quad_v, the quad's least Vce (V)
+     - 0.764
+     - 0.761
+     - 0.759
+     - at least 0.45, plan
 
 The tone level is -20 dBm available per tone at every corner, and the
-bench prints it as tone_level_dbm. The upper sideband's intercept rose by
+bench prints it as tone_level_dbm. vce_min_quad_v comes from signoff run
+at 867f2e6, the first run that printed it, and the other figures of the
+table are those of that run too. The upper sideband's intercept rose by
 about 1 dB with the clamp. The clamp adds its drain junctions'
 capacitance to each emitter node, as the capacitors tried in section 7.4
 did, and no run has separated that from its other effects.
@@ -1345,8 +1352,10 @@ tests in tests/measure_tests.py.
 14.2 Results
 ------------
 
-The figures below come from ``make study-corners`` at 867f2e6 on the
-schematic with the clamp of section 3.4. The table gives the worst end of
+The figures below come from ``make study-corners`` at 730de66 on the
+schematic with the clamp of section 3.4, run on six of the eight cores
+in 16 min 39 s. An earlier run of the same benches and table script,
+whose last steps were run by hand, gave the same table. The table gives the worst end of
 each figure. An end is written MOS, VDD, temperature, passives and
 npn13G2.
 
