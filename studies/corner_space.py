@@ -44,6 +44,10 @@ def ends_with(passives=None):
     return [end["name"] for end in ENDS if passives in (None, end["passives"])]
 
 
+def worse(sense, value, than):
+    return value > than if sense == "max" else value < than
+
+
 # ------------------------------------------------------------------------------
 # Columns of the table
 # ------------------------------------------------------------------------------
@@ -61,11 +65,8 @@ class Column:
         self.plan    = plan
         self.form    = form
 
-    def worse(self, value, than):
-        return value > than if self.worst == "max" else value < than
-
     def past_plan(self, value):
-        return self.plan is not None and self.worse(value, self.plan)
+        return self.plan is not None and worse(self.worst, value, self.plan)
 
 
 def swing_case(level):
@@ -208,7 +209,7 @@ def worst_of(cells, column, sense=None):
         value = cells[end].get(column.title)
         if value is None:
             continue
-        if worst is None or (value > worst[0] if sense == "max" else value < worst[0]):
+        if worst is None or worse(sense, value, worst[0]):
             worst = (value, end)
     if worst is None:
         fail("column %s has no value" % column.title)
@@ -254,10 +255,9 @@ def extreme_ends(study):
     return picked
 
 
-def swing_end(study):
+def swing_end(cells):
     # The end and LO level of the largest Vce of the swing runs, the first
     # on a tie
-    cells, _ = read_study(study, SWING)
     worst = None
     for level in LO_LEVELS:
         for title in ("quad%+d" % level, "buffer%+d" % level):
@@ -289,7 +289,7 @@ def forms(study, worst_end, worst_level):
 
 def table(study):
     cells, missed = read_study(study, OP + TWOTONE + SWING + ("extremes",))
-    worst_end, worst_level = swing_end(study)
+    worst_end, worst_level = swing_end(cells)
 
     def cell(column, width, end):
         value = cells[end].get(column.title)
@@ -366,7 +366,7 @@ else:
     if arguments.command == "extremes":
         print(" ".join(extreme_ends(arguments.study)))
     elif arguments.command == "swing":
-        print("%s %d" % swing_end(arguments.study))
+        print("%s %d" % swing_end(read_study(arguments.study, SWING)[0]))
     else:
         lines = table(arguments.study)
         print("\n".join(lines))
