@@ -13,7 +13,7 @@ let clamp         = abs(@n.xdut.xcl.xcp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcl.xc
 let ep            = v(xdut.ep)
 let en            = v(xdut.en)
 let emitter_high  = (ep + en + abs(ep - en)) / 2
-let clamp_sg      = emitter_high - v(xdut.ibase)
+let clamp_sg      = emitter_high - v(xdut.vref)
 let clamp_peak    = vecmax(clamp) * 1e6
 let clamp_sg_peak = vecmax(clamp_sg)
 echo "clamp_peak_ua = $&clamp_peak"

@@ -42,7 +42,7 @@ let n2_units = 16
 let p3_units = 10
 
 * N2's gate to source capacitance is bootstrapped by its degeneration
-let rs      = v(xdut.xhp.n2s) / (@n.xdut.xhp.xn2a.nsg13_hv_nmos[ids] * n2_units)
+let rs      = (v(xdut.xhp.n2s) - v(xdut.nb)) / (@n.xdut.xhp.xn2a.nsg13_hv_nmos[ids] * n2_units)
 let loop    = 1 + @n.xdut.xhp.xn2a.nsg13_hv_nmos[gm] * n2_units * rs
 let cgd2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[cgdol] * n2_units
 let cgg2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[cgg] * n2_units
@@ -69,7 +69,7 @@ meas ac gm_gm_s find gm at=100meg
 * Cancelling ratio gm2 / (gm3 (1 + R_F / 50)), with gm2 the XP half's N2
 * current over its gate voltage and gm3 its P3 current over node Y of the
 * other half, both read through the degeneration resistors
-let gm2     = mag(v(xdut.xhp.n2s) / op1.rs / v(xp))
+let gm2     = mag((v(xdut.xhp.n2s) - v(xdut.nb)) / op1.rs / v(xp))
 let gm3     = mag(v(xdut.xhp.p3s) / op1.rs3 / v(xdut.yn))
 let ratio   = gm2 / (gm3 * (1 + op1.rf / 50))
 meas ac gm_ratio find ratio at=100meg

@@ -82,7 +82,7 @@ let gm1     = @n.xdut.xhp.xn1.nsg13_hv_nmos[gm] * 1e3
 let gm2     = @n.xdut.xhp.xn2a.nsg13_hv_nmos[gm] * n2_units * 1e3
 let gmb2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[gmb] * n2_units * 1e3
 let gm3     = @n.xdut.xhp.xp3a.nsg13_hv_pmos[gm] * p3_units * 1e3
-let rs      = v(xdut.xhp.n2s) / (n2 / 1e3)
+let rs      = (v(xdut.xhp.n2s) - v(xdut.nb)) / (n2 / 1e3)
 let rs3     = (v(vdd) - v(xdut.xhp.p3s)) / (p3 / 1e3)
 let rfohm   = (v(xdut.yp) - v(xp)) / (rf / 1e3)
 let gcas    = @n.xdut.xhp.xn1.nsg13_hv_nmos[gds] * @n.xdut.xhp.xn1c.nsg13_hv_nmos[gds] / @n.xdut.xhp.xn1c.nsg13_hv_nmos[gm]

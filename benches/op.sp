@@ -69,36 +69,48 @@ echo "i_load_n_ma = $&load_n"
 
 * LO buffer
 let lo_tail = @n.xdut.xlo.xnt.nsg13_hv_nmos[ids] * 1e3
-let lo_base = @n.xdut.xbs.xno2.nsg13_hv_nmos[ids] * 1e3
+let lo_base = @n.xdut.xbs.xne1.nsg13_hv_nmos[ids] * 1e3
 echo "i_lo_tail_ma = $&lo_tail"
 echo "i_lo_base_bias_ma = $&lo_base"
 
 * Quad emitter clamps
 let clamp_p  = abs(@n.xdut.xcl.xcp.nsg13_hv_pmos[ids]) * 1e6
 let clamp_n  = abs(@n.xdut.xcl.xcn.nsg13_hv_pmos[ids]) * 1e6
-let clamp_sg = v(xdut.ep) - v(xdut.ibase)
+let clamp_sg = v(xdut.ep) - v(xdut.vref)
 echo "i_clamp_p_ua = $&clamp_p"
 echo "i_clamp_n_ua = $&clamp_n"
-echo "v_clamp_ref = $&v(xdut.ibase)"
+echo "v_clamp_ref = $&v(xdut.vref)"
 echo "v_clamp_sg = $&clamp_sg"
 
 * Bias cell
 let core_a   = @n.xdut.xbs.xna.nsg13_hv_nmos[ids] * 1e3
 let core_b   = @n.xdut.xbs.xnb.nsg13_hv_nmos[ids] * 1e3
-let start    = abs(@n.xdut.xbs.xsu.nsg13_hv_pmos[ids]) * 1e3
-let out_ibn  = abs(@n.xdut.xbs.xpo1.nsg13_hv_pmos[ids]) * 1e3
-let out_tail = abs(@n.xdut.xbs.xpo2.nsg13_hv_pmos[ids]) * 1e3
-let out_nd   = abs(@n.xdut.xbs.xpo3.nsg13_hv_pmos[ids]) * 1e3
+let ctat_a   = @n.xdut.xbs.xca.nsg13_hv_nmos[ids] * 1e3
+let ctat_b   = @n.xdut.xbs.xcb.nsg13_hv_nmos[ids] * 1e3
+let start    = (abs(@n.xdut.xbs.xsu.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbs.xtu.nsg13_hv_pmos[ids])) * 1e3
+let out_ibn  = (abs(@n.xdut.xbs.xpn1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbs.xpn2.nsg13_hv_pmos[ids])) * 1e3
+let out_tail = (abs(@n.xdut.xbs.xpt1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbs.xpt2.nsg13_hv_pmos[ids])) * 1e3
+let out_nd   = abs(@n.xdut.xbs.xpg.nsg13_hv_pmos[ids]) * 1e3
+let out_ne   = (abs(@n.xdut.xbs.xpd1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbs.xpd2.nsg13_hv_pmos[ids])) * 1e3
 let out_ibp  = @n.xdut.xbs.xno1.nsg13_hv_nmos[ids] * 1e3
-let overhead = core_a + core_b + start + out_ibn + out_tail + out_nd + out_ibp + lo_base
+let overhead = core_a + core_b + ctat_a + ctat_b + start + out_ibn + out_tail + out_nd + out_ne + out_ibp + lo_base
 echo "i_reference_ma = $&core_a"
 echo "i_reference_b_ma = $&core_b"
+echo "i_ctat_ma = $&ctat_a"
+echo "i_ctat_b_ma = $&ctat_b"
 echo "i_start_ma = $&start"
 echo "i_bias_ibn_ma = $&out_ibn"
 echo "i_bias_ibp_ma = $&out_ibp"
 echo "i_bias_tail_ma = $&out_tail"
 echo "i_bias_diode_ma = $&out_nd"
+echo "i_bias_base_diode_ma = $&out_ne"
 echo "i_bias_overhead_ma = $&overhead"
+
+* N2 tail loop
+let n2_replica = @n.xdut.xgm.xn2r.nsg13_hv_nmos[ids] * 1e3
+echo "i_n2_replica_ma = $&n2_replica"
+echo "v_n2_tail = $&v(xdut.xgm.nb)"
+echo "v_n2_tail_gate = $&v(xdut.xgm.tg)"
 
 * Levels
 echo "v_e = $&v(xdut.ep)"

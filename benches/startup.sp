@@ -21,23 +21,27 @@ rrf  rfp  rfn  100
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* The reference current is that of the core's diode. startup.dat holds it
-* over time beside its operating-point value, the supply and its current.
+* The reference currents are those of the PTAT and CTAT cores' diodes.
+* startup.dat holds each over time beside its operating-point value, with
+* the supply and its current.
 .control
 op
-let reference = @n.xdut.xbs.xna.nsg13_hv_nmos[ids] * 1e6
+let reference      = @n.xdut.xbs.xna.nsg13_hv_nmos[ids] * 1e6
+let ctat_reference = @n.xdut.xbs.xca.nsg13_hv_nmos[ids] * 1e6
 echo "startup_op_ua = $&reference"
 
 * The quad saturates while the supply rises, and the 0.5 ns step limit keeps
 * the run from stalling there at slow_hot.
-save vdd i(vdd) @n.xdut.xbs.xna.nsg13_hv_nmos[ids]
+save vdd i(vdd) @n.xdut.xbs.xna.nsg13_hv_nmos[ids] @n.xdut.xbs.xca.nsg13_hv_nmos[ids]
 tran 2n 3u 0 0.5n
-let core   = @n.xdut.xbs.xna.nsg13_hv_nmos[ids] * 1e6
-let held   = core * 0 + op1.reference
-let supply = v(vdd)
-let idd    = -i(vdd) * 1e3
+let core      = @n.xdut.xbs.xna.nsg13_hv_nmos[ids] * 1e6
+let held      = core * 0 + op1.reference
+let ctat      = @n.xdut.xbs.xca.nsg13_hv_nmos[ids] * 1e6
+let ctat_held = ctat * 0 + op1.ctat_reference
+let supply    = v(vdd)
+let idd       = -i(vdd) * 1e3
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat core held supply idd
+wrdata startup.dat core held ctat ctat_held supply idd
 .endc
 .end

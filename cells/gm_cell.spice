@@ -8,7 +8,9 @@
 * Bias references
 * ------------------------------------------------------------------------------
 * IBN and IBP each carry 50 uA from the bias cell, into an NMOS and out of a
-* PMOS diode. The PMOS mirror also feeds a diode that sets N1C's gate.
+* PMOS diode. IBN is the bias cell's current that is flat in temperature,
+* and IBP its PTAT current. The PMOS mirror also feeds a diode that sets
+* N1C's gate.
 xnr   IBN   IBN   VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
 xpr   IBP   IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
 xpc   CAS   IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
@@ -17,8 +19,30 @@ xnc   CAS   CAS   VSS   VSS   sg13_hv_nmos w=1u  l=0.9u  ng=1
 * ------------------------------------------------------------------------------
 * Halves
 * ------------------------------------------------------------------------------
-xhp   XP YP LSP LSN EP IBP CAS SHIFT SINK VDD VSS gm_half
-xhn   XN YN LSN LSP EN IBP CAS SHIFT SINK VDD VSS gm_half
+xhp   XP YP LSP LSN EP IBP CAS SHIFT SINK NB VDD VSS gm_half
+xhn   XN YN LSN LSP EN IBP CAS SHIFT SINK NB VDD VSS gm_half
+
+* ------------------------------------------------------------------------------
+* N2 tail
+* ------------------------------------------------------------------------------
+* R_S of both halves returns to NB, which the triode device M_T holds a few
+* tens of millivolts above VSS. The replica is N2, R_S and M_T scaled down
+* 384 times, with its gate at XREF, where the input loop holds the mean of
+* XP and XN. Its drain drives both gates, so M_T sets NB where the replica
+* carries its share of IBN, and N2 of both halves carries about 384 times
+* that share whatever R_S and temperature do. The replica's drain sits at
+* the gate level rather than at the emitters' level, so channel-length
+* modulation puts N2 up to a tenth under that ratio at 0 C. The capacitor
+* on TG sets the loop's dominant pole. Signal currents of the two halves
+* cancel at NB.
+xnq   PQ    IBN   VSS   VSS   sg13_hv_nmos w=3.42u l=2u   ng=1
+xpq   PQ    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1
+xpqr  TG    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1
+xn2r  TG    XREF  N2R   VSS   sg13_hv_nmos w=20u  l=0.45u ng=2
+xrsr  N2R   NBR   VSS   rppd w=1u l=11.62u b=0
+xmtr  NBR   TG    VSS   VSS   sg13_hv_nmos w=8u   l=0.45u ng=1
+xmt   NB    TG    VSS   VSS   sg13_hv_nmos w=3072u l=0.45u ng=256
+xctg  TG    VSS   cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
 * P3 replica
@@ -36,7 +60,7 @@ xrr7  R6    R7    VSS   rppd w=16u l=5.96u b=0
 xrr8  R7    R8    VSS   rppd w=16u l=5.96u b=0
 xrr9  R8    R9    VSS   rppd w=16u l=5.96u b=0
 xrr10 R9    P3R   VSS   rppd w=16u l=5.96u b=0
-xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=26.6u l=2u ng=5
+xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=19.6u l=2u ng=5
 
 * ------------------------------------------------------------------------------
 * Level-shift loop
@@ -93,7 +117,7 @@ xcxn  XNF   VSS   cap_cmim w=26u l=26u
 * ==============================================================================
 * One half
 * ==============================================================================
-.subckt gm_half X Y LS LSO E IBP CAS SHIFT SINK VDD VSS
+.subckt gm_half X Y LS LSO E IBP CAS SHIFT SINK NB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Shunt-feedback stage
@@ -126,7 +150,7 @@ xn2m  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
 xn2n  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
 xn2o  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
 xn2p  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xrs   N2S   VSS   VSS   rppd w=80u l=4.25u b=0
+xrs   N2S   NB    VSS   rppd w=80u l=4.65u b=0
 
 * ------------------------------------------------------------------------------
 * Level shift and cancelling path

@@ -2,19 +2,18 @@
 * lo_buffer.spice          emitter-coupled LO buffer for the quad bases
 * ==============================================================================
 
-.subckt lo_buffer LOP LON QP QN ITAIL IBASE VDD VSS
+.subckt lo_buffer LOP LON QP QN ITAIL BB VREF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input coupling, termination and base bias
 * ------------------------------------------------------------------------------
-* The bias cell draws its reference-derived current from IBASE through R_bias
-* and R_ref, so the bases at BB and the clamp reference at IBASE sit constant
-* drops below VDD and follow it one for one.
+* The bias cell draws its base-bias current from the pin BB through R_bias,
+* so the bases sit one current times R_bias below VDD.
 xcip  LOP   BP    cap_cmim w=36u l=36u
 xcin  LON   BN    cap_cmim w=36u l=36u
 xrtp  BP    BB    VSS   rppd w=8u  l=1.27u b=0
 xrtn  BN    BB    VSS   rppd w=8u  l=1.27u b=0
-xrbs  VDD   BB    VSS   rppd w=1u  l=18.4u b=0
+xrbs  VDD   BB    VSS   rppd w=1u  l=34.6u b=0
 xcbs  BB    VDD   cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
@@ -28,12 +27,13 @@ xqd2  VSS   VSS   VSS   VSS   npn13G2 Nx=3 le=0.9u we=0.07u
 * ------------------------------------------------------------------------------
 * Collector loads
 * ------------------------------------------------------------------------------
-* R_B and R_CM are rppd rather than rsil. rsil's spread and temperature
-* coefficient would move R_CM's drop from 0.45 V at fast_cold to 0.77 V at
-* slow_hot by hand, and V_E with it.
-xrbp  CM    QP    VSS   rppd w=4u  l=1.85u b=0
-xrbn  CM    QN    VSS   rppd w=4u  l=1.85u b=0
-xrcm  VDD   CM    VSS   rppd w=8u  l=4.93u b=0
+* R_B and R_CM are rppd, the resistor of the bias cell's cores, so their
+* drops are ratios of rppd times a core voltage and do not move with the
+* passives. ITAIL rises with temperature just enough to cancel the quad's
+* V_BE in V_E.
+xrbp  CM    QP    VSS   rppd w=4u  l=2.56u b=0
+xrbn  CM    QN    VSS   rppd w=4u  l=2.56u b=0
+xrcm  VDD   CM    VSS   rppd w=8u  l=5.73u b=0
 
 * ------------------------------------------------------------------------------
 * Tail mirror
@@ -46,9 +46,14 @@ xnd2  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u   l=1u  ng=1
 * ------------------------------------------------------------------------------
 * Clamp reference
 * ------------------------------------------------------------------------------
-* The kit's mismatch draws each device in netlist order, so R_ref and its
-* capacitor follow the devices above, whose samples then stay those of the
-* buffer before the clamp.
-xrrf  BB    IBASE VSS   rppd w=1u  l=9.1u  b=0
-xcrf  IBASE VDD   cap_cmim w=40u l=40u
+* VREF is a tap of a divider from VDD to the pair's emitters, which sit the
+* bases' drop and one V_BE below VDD as the quad's emitters do. VREF then
+* keeps a nearly fixed distance below V_E over temperature, passives and
+* supply. The capacitor takes the emitters' ripple at twice the LO
+* frequency off it.
+* The kit's mismatch draws each device in netlist order, so these follow
+* the devices above, whose samples then stay those of the buffer before.
+xrrf  VDD   VREF  VSS   rppd w=0.5u l=68.8u b=0
+xrrx  VREF  EB    VSS   rppd w=0.5u l=13u   b=0
+xcrf  VREF  VDD   cap_cmim w=40u l=40u
 .ends lo_buffer

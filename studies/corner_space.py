@@ -219,15 +219,35 @@ def worst_of(cells, column, sense=None):
 # ------------------------------------------------------------------------------
 # Configuration and picks
 # ------------------------------------------------------------------------------
+CORNER_NAME = re.compile(r'^name\s*=\s*"([^"]*)"', re.M)
+
+
+def corner_names(text):
+    # The names of the [[corner]] entries of a configuration's text
+    names = []
+    for block in re.split(r"^\[\[", text, flags=re.M)[1:]:
+        if block.startswith("corner]]"):
+            match = CORNER_NAME.search(block)
+            if match is None:
+                fail("a [[corner]] entry has no name")
+            names.append(match.group(1))
+    return names
+
+
 def write_configuration(path):
-    # signoff/mixer.toml with one [[corner]] for each end. signoff takes the
-    # configuration's paths from the project's root wherever it lies.
+    # signoff/mixer.toml with one [[corner]] for each end that it does not
+    # already hold as a kept corner. signoff takes the configuration's paths
+    # from the project's root wherever it lies.
     with open(os.path.join(ROOT, "signoff", "mixer.toml")) as stream:
-        lines = [stream.read().rstrip("\n"), "",
-                 "# " + "-" * 78,
-                 "# Ends of the corner space, written by studies/corner_space.py",
-                 "# " + "-" * 78]
+        text = stream.read()
+    kept = corner_names(text)
+    lines = [text.rstrip("\n"), "",
+             "# " + "-" * 78,
+             "# Ends of the corner space, written by studies/corner_space.py",
+             "# " + "-" * 78]
     for end in ENDS:
+        if end["name"] in kept:
+            continue
         lines += ["[[corner]]",
                   'name    = "%s"' % end["name"],
                   'process = "%s"' % end["process"],
@@ -339,6 +359,84 @@ def table(study):
 
 
 # ------------------------------------------------------------------------------
+# Kept corners
+# ------------------------------------------------------------------------------
+# Each row that missed at an end before the mend keeps the worst end of its
+# columns in the table as a [[corner]] of the configuration.
+KEPT_ROWS = (("supply_current", ("idd_2t",)),
+             ("vce_max", tuple("%s%+d" % (device, level)
+                               for device in ("quad", "buffer") for level in LO_LEVELS)))
+
+
+def read_table(path):
+    # cells[end][title] from a table that this script wrote
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        fail("table %s: %s" % (path, error.strerror))
+    start = next((number for number, line in enumerate(lines) if line.startswith("end ")), None)
+    if start is None:
+        fail("table %s has no header line" % path)
+    header = lines[start].split()
+    titles = [column.title for column in COLUMNS]
+    if header[1:len(titles) + 1] != titles:
+        fail("table %s has columns other than this script's" % path)
+
+    # The rows run from the header to the first empty line
+    cells = {}
+    for number, line in enumerate(lines[start + 1:], start + 2):
+        fields = line.split()
+        if not fields:
+            break
+        if fields[0] not in ends_with():
+            fail("table %s line %d names no end" % (path, number))
+        if len(fields) < len(titles) + 2:
+            fail("table %s line %d has %d fields" % (path, number, len(fields)))
+        cells[fields[0]] = {}
+        for title, field in zip(titles, fields[1:]):
+            if field == "-":
+                continue
+            try:
+                value = float(field.rstrip("*"))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                fail("table %s line %d, value '%s' of %s does not parse"
+                     % (path, number, field, title))
+            cells[fields[0]][title] = value
+    absent = [end for end in ends_with() if end not in cells]
+    if absent:
+        fail("table %s has no row of %s" % (path, ", ".join(absent)))
+    return cells
+
+
+def kept_corners(table_path, configuration):
+    cells = read_table(table_path)
+    try:
+        with open(configuration) as stream:
+            kept = [name for name in corner_names(stream.read()) if name in ends_with()]
+    except OSError as error:
+        fail("configuration %s: %s" % (configuration, error.strerror))
+
+    lines, wanted, faults = [], [], []
+    for row, titles in KEPT_ROWS:
+        worst = None
+        for title in titles:
+            value, end = worst_of(cells, column_named(title))
+            if worst is None or value > worst[0]:
+                worst = (value, end, title)
+        wanted.append(worst[1])
+        if worst[1] not in kept:
+            faults.append("%s is worst at %s, which is not kept" % (row, worst[1]))
+        lines.append("%-16s %-10s %8.4f  %s" % (row, worst[2], worst[0], worst[1]))
+    faults += ["%s is kept and is the worst end of no row" % end for end in kept if end not in wanted]
+    if faults:
+        fail("; ".join(faults))
+    print("\n".join(lines))
+
+
+# ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
 parser = Parser(prog="corner_space.py")
@@ -354,12 +452,17 @@ for name, text in (("extremes", "print the ends of the op bench's extremes"),
     command.add_argument("study", help="folder of the study's runs")
     if name == "table":
         command.add_argument("--out", help="file for the table")
+command = commands.add_parser("kept", help="check the kept corners against a table")
+command.add_argument("table", help="table that the table command wrote")
+command.add_argument("configuration", help="configuration that holds the kept corners")
 arguments = parser.parse_args()
 
 if arguments.command == "configuration":
     write_configuration(arguments.path)
 elif arguments.command == "ends":
     print(" ".join(ends_with(arguments.passives)))
+elif arguments.command == "kept":
+    kept_corners(arguments.table, arguments.configuration)
 else:
     if not os.path.isdir(arguments.study):
         fail("folder %s does not exist" % arguments.study)

@@ -1017,13 +1017,16 @@ REFERENCE  = 25.0
 START_TIME = numpy.linspace(0, 3e-6, 301)
 
 
-def startup_record(name, core, held=None, supply=None, idd=None, edit=None):
+def startup_record(name, core, held=None, supply=None, idd=None, edit=None, ctat=None,
+                   ctat_held=None):
     folder = folder_for(name)
     held = numpy.full_like(START_TIME, REFERENCE) if held is None else held
+    ctat = settling(0) if ctat is None else ctat
+    ctat_held = numpy.full_like(START_TIME, REFERENCE) if ctat_held is None else ctat_held
     supply = numpy.minimum(START_TIME / RAMP, 1) * 3.3 if supply is None else supply
     idd = 20 + 30 * numpy.exp(-((START_TIME - 0.5e-6) / 0.1e-6) ** 2) if idd is None else idd
-    lines = ["time core held supply idd"]
-    for row in zip(START_TIME, core, held, supply, idd):
+    lines = ["time core held ctat ctat_held supply idd"]
+    for row in zip(START_TIME, core, held, ctat, ctat_held, supply, idd):
         lines.append(" ".join("%.9e" % value for value in row))
     if edit is not None:
         lines = edit(lines)
@@ -1076,6 +1079,29 @@ folder = startup_record("startup_worst_last", late)
 expect_figures("startup_worst_last", STARTUP, folder,
                {"startup_error_pct": (11.0, 1e-3), "startup_error_at_s": (2.5e-6, 1e-9)})
 
+# The worse core is judged, whichever of the two it is
+folder = startup_record("startup_ctat_worse", settling(8), ctat=settling(9.5))
+expect_figures("startup_ctat_worse", STARTUP, folder, {
+    "startup_ptat_error_pct": (8.0, 1e-3),
+    "startup_ctat_error_pct": (9.5, 1e-3),
+    "startup_error_pct":      (9.5, 1e-3),
+})
+
+folder = startup_record("startup_ptat_worse", settling(9.5), ctat=settling(8))
+expect_figures("startup_ptat_worse", STARTUP, folder, {
+    "startup_ptat_error_pct": (9.5, 1e-3),
+    "startup_ctat_error_pct": (8.0, 1e-3),
+    "startup_error_pct":      (9.5, 1e-3),
+})
+
+folder = startup_record("startup_ctat_past_limit", settling(0), ctat=settling(10.1))
+expect_figures("startup_ctat_just_past_limit", STARTUP, folder,
+               {"startup_error_pct": (10.1, 1e-3), "startup_ok": (0, 0)})
+
+folder = startup_record("startup_ctat_zero_reference", settling(8),
+                        ctat_held=numpy.zeros_like(START_TIME))
+expect_refusal("startup_ctat_zero_reference", STARTUP, folder, "not positive")
+
 # A deviation during the ramp is not judged
 during = settling(0) + (START_TIME == 0.5e-6) * 0.5 * REFERENCE
 folder = startup_record("startup_during_ramp", during)
@@ -1092,7 +1118,7 @@ expect_refusal("startup_garbled_row", STARTUP, folder, "not numeric")
 
 folder = startup_record("startup_short_row", settling(8),
                         edit=lambda lines: lines[:50] + [" ".join(lines[50].split()[:4])] + lines[51:])
-expect_refusal("startup_short_row", STARTUP, folder, "fields for 5 columns")
+expect_refusal("startup_short_row", STARTUP, folder, "fields for 7 columns")
 
 folder = startup_record("startup_not_finite", settling(8),
                         edit=lambda lines: lines[:50] + [lines[50].rsplit(" ", 1)[0] + " nan"] + lines[51:])
@@ -1378,6 +1404,88 @@ for name, quad, expected in (("study_swing_end_on_quad", 1.46, [ENDS_BCS[3], "-3
     changes = [("swing", ENDS_BCS[3], LO_CASES[1], "vce_max_quad_v", quad),
                ("swing", ENDS_BCS[8], LO_CASES[2], "vce_max_lo_v", 1.45)]
     expect_pick(name, study_folder(name, changes), "swing", expected)
+
+# The kept corners are the worst ends of the supply and vce_max columns.
+# A configuration names them as [[corner]] entries.
+def kept_case(name, changes, kept, table_edit=None):
+    folder = study_folder(name, changes)
+    status, stdout, stderr = run(CORNERS, options=["table", folder])
+    lines = stdout.splitlines()
+    if table_edit is not None:
+        lines = table_edit(lines)
+    table_path = os.path.join(folder, "table.txt")
+    with open(table_path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    configuration = os.path.join(folder, "kept.toml")
+    with open(configuration, "w") as stream:
+        stream.write('[[corner]]\nname = "tt"\nprocess = "tt"\n\n')
+        for end in kept:
+            stream.write('[[corner]]\nname    = "%s"\nprocess = "tt"\n\n' % end)
+    return table_path, configuration
+
+
+def expect_kept(name, table_path, configuration, expected):
+    status, stdout, stderr = run(CORNERS, options=["kept", table_path, configuration])
+    picked = [line.split()[-1] for line in stdout.splitlines()]
+    if status != 0:
+        report(name, "status %d, %s" % (status, stderr.strip()))
+    elif picked != expected:
+        report(name, "worst ends '%s', expected '%s'" % (" ".join(picked), " ".join(expected)))
+    else:
+        report(name)
+
+
+SUPPLY_HIGH = [("twotone", ENDS_WCS[2], "twotone:", "idd_ma", 28.5),
+               ("twotone", ENDS_WCS[3], "twotone:", "idd_ma", 28.0)]
+VCE_HIGH = [("swing", ENDS_BCS[4], LO_CASES[0], "vce_max_quad_v", 1.46),
+            ("swing", ENDS_BCS[5], LO_CASES[2], "vce_max_lo_v", 1.45)]
+paths = kept_case("kept_worst", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]])
+expect_kept("kept_worst_ends", *paths, [ENDS_WCS[2], ENDS_BCS[4]])
+
+# The worse supply on the other end, and the worse Vce on the buffer
+swapped = [(group, end, case, figure, {28.5: 28.0, 28.0: 28.5}[value])
+           for group, end, case, figure, value in SUPPLY_HIGH]
+paths = kept_case("kept_supply_swapped", swapped + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]])
+expect_refusal("kept_supply_worst_elsewhere", CORNERS, None, "supply_current is worst at %s"
+               % ENDS_WCS[3], options=["kept", *paths])
+paths = kept_case("kept_supply_swapped_kept", swapped + VCE_HIGH, [ENDS_WCS[3], ENDS_BCS[4]])
+expect_kept("kept_supply_swapped_kept", *paths, [ENDS_WCS[3], ENDS_BCS[4]])
+
+buffer = [VCE_HIGH[0][:4] + (1.44,), VCE_HIGH[1]]
+paths = kept_case("kept_vce_on_buffer", SUPPLY_HIGH + buffer, [ENDS_WCS[2], ENDS_BCS[4]])
+expect_refusal("kept_vce_worst_on_buffer", CORNERS, None, "vce_max is worst at %s"
+               % ENDS_BCS[5], options=["kept", *paths])
+
+paths = kept_case("kept_extra", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4], ENDS_ALL[9]])
+expect_refusal("kept_extra_corner", CORNERS, None, "%s is kept and is the worst end of no row"
+               % ENDS_ALL[9], options=["kept", *paths])
+
+
+def garble(lines):
+    index = next(number for number, line in enumerate(lines) if line.startswith("end ")) + 3
+    fields = lines[index].split()
+    fields[8] = "2x.0"
+    return lines[:index] + [" ".join(fields)] + lines[index + 1:]
+
+
+paths = kept_case("kept_garbled", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]], garble)
+expect_refusal("kept_garbled_table", CORNERS, None, "does not parse", options=["kept", *paths])
+
+paths = kept_case("kept_no_header", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]],
+                  lambda lines: [line for line in lines if not line.startswith("end ")])
+expect_refusal("kept_table_without_header", CORNERS, None, "no header line", options=["kept", *paths])
+
+paths = kept_case("kept_short_table", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]],
+                  lambda lines: [line for line in lines if not line.startswith(ENDS_ALL[40] + " ")])
+expect_refusal("kept_table_lacks_an_end", CORNERS, None, "has no row of", options=["kept", *paths])
+
+expect_refusal("kept_no_table", CORNERS, None, "table",
+               options=["kept", os.path.join(scratch, "none.txt"), paths[1]])
+
+# The committed table and configuration
+expect_kept("kept_committed", os.path.join(ROOT, "doc", "corner_space.txt"),
+            os.path.join(ROOT, "signoff", "mixer.toml"),
+            ["ff_3v465_85c_bcs_bcs", "tt_3v465_0c_bcs_wcs"])
 
 # The rows that signoff sim reported missed, by end and LO level
 misses = [("swing", ENDS_BCS[2], LO_CASES[0], "vce_max"), ("twotone", ENDS_WCS[5], "twotone:", "supply_current"),

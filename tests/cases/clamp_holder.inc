@@ -8,8 +8,8 @@
 .subckt holder vss
 vep  ep     vss  sin({ep_level} {ep_swing} 100meg)
 ven  en     vss  sin({en_level} {en_swing} 100meg)
-vrf  ibase  vss  0.6
-xcl  ep     en   ibase vss clamp
+vrf  vref  vss  0.6
+xcl  ep     en   vref vss clamp
 .ends
 
 xdut 0 holder

@@ -28,8 +28,8 @@ bo   rfp  rfn  i = v(y) * v(c) - v(q) * v(s)
 
 vep  ep     vss  1.7
 ven  en     vss  1.7
-vrf  ibase  vss  1.8
-xcl  ep     en   ibase vss clamp
+vrf  vref  vss  1.8
+xcl  ep     en   vref vss clamp
 .ends
 
 .include ../../cells/clamp.spice

@@ -22,8 +22,8 @@ btp  ep    vss   i = tail_dc + tail_offset / 2 + tail_gm * v(bbp, bbn) / 2
 btn  en    vss   i = tail_dc - tail_offset / 2 - tail_gm * v(bbp, bbn) / 2
 rlo  vdd   rfp   100
 rlq  vdd   rfn   100
-vrf  ibase vss   1.8
-xcl  ep    en    ibase vss  clamp
+vrf  vref vss   1.8
+xcl  ep    en    vref vss  clamp
 .ends
 
 .include ../../cells/quad.spice
