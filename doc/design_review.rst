@@ -770,8 +770,8 @@ specification's ranges that the plan's review made through ``signoff
 sim``, and C1 to C5 from one reviewer who read the plan's change that
 answers them (plan review, section 8). The corner-space study of the
 mixer datasheet, section 14, repeated the runs on the landed schematic
-with ``make study-corners`` at 730de66. The mend itself is the next step
-of the plan, so most findings stay open here with the study's figures.
+with ``make study-corners`` at 730de66, and again after the mend of
+section 9 at 9b0cde8. The state of each finding gives both runs.
 
 .. list-table::
    :header-rows: 1
@@ -793,11 +793,10 @@ of the plan, so most findings stay open here with the study's figures.
        worst end.
      - ``make study-corners``, before and after the mend, with the worst
        end kept as a corner in CI
-     - open. The study gives 34.57 mA in the twotone at sf, 3.465 V, 85
-       C, bcs, bcs and 34.46 mA with npn13G2 wcs, and 20 of 80 ends over
-       29 mA at rest, up to 34.27 mA. The T / R law gives the supply at
-       tt, 3.465 V, 85 C, bcs within 1.1 % (mixer datasheet, section
-       14.3).
+     - closed. Before the mend the study gave 34.57 mA in the twotone at
+       sf, 3.465 V, 85 C, bcs, bcs and 20 of 80 ends over 29 mA at rest.
+       After it the twotone's worst is 28.75 mA at ff, 3.465 V, 85 C,
+       bcs, bcs, a kept corner, and no end is over 29 mA (section 9).
    * - X2
      - vce_max is 1.532 V at -3 dBm of LO and 1.559 V at -6 dBm at the
        same end, and VDD - V_E spans 1.573 to 1.806 V against 1.658 to
@@ -807,9 +806,10 @@ of the plan, so most findings stay open here with the study's figures.
        vce_max at or below 1.47 V at -6 dBm at every end.
      - swing short form at every LO level at the 40 ends with passives
        bcs
-     - open. The short form misses the row at 25 of the 40 ends, at up
-       to 1.571 V on the quad at ss, 3.465 V, 85 C, bcs, wcs and -6 dBm.
-       VDD - V_E spans 1.572 to 1.806 V.
+     - closed. Before the mend the short form missed the row at 25 of
+       the 40 ends, at up to 1.571 V. After it the worst is 1.423 V on
+       the quad at tt, 3.465 V, 0 C, bcs, wcs and -6 dBm, a kept corner,
+       and VDD - V_E spans 1.516 to 1.621 V (section 9).
    * - X3
      - The vce_max row ran at -3 dBm of LO only, where the stated drive
        reaches -6 dBm. At -6 dBm the schematic gives 1.501 V at
@@ -830,8 +830,11 @@ of the plan, so most findings stay open here with the study's figures.
        carry the cut from a current with less spread.
      - match at the hot, high-resistance ends, twotone supply at the worst
        end, gain at slow_hot
-     - open. The study gives S11 of -11.13 dB worst at ss, 3.135 V, 85 C,
-       wcs, bcs before the mend.
+     - closed. N1 and P1 stay on the PTAT core's current, and N2, P3,
+       the level shift and the buffer take mixes of a PTAT and a CTAT
+       current. S11 is -11.07 dB worst after the mend, at ss, 3.135 V,
+       85 C, wcs, bcs, gain 1.06 dB at ss, 3.135 V, 85 C, wcs, wcs, and
+       the twotone supply 28.75 mA at its worst end (section 9).
    * - C2
      - Temperature moves VDD - V_E by only 0.09 to 0.11 V. Passives,
        supply and the npn13G2 corner move it too, and the on device's
@@ -843,8 +846,11 @@ of the plan, so most findings stay open here with the study's figures.
        moves with V_E.
      - twotone printing the quad's least Vce at the 40 ends with passives
        wcs, swing at the 40 ends with passives bcs
-     - in part. twotone_fft.py prints vce_min_quad_v, 0.688 V least at
-       ss, 3.465 V, 85 C, wcs, bcs in the study. The mend is open.
+     - in part. The drop of V_E and R_L's drop are products of rppd and
+       currents of the bias cell, ITAIL's mix cancels V_BE over
+       temperature, and the quad's least Vce is 0.490 V worst after the
+       mend at ff, 3.465 V, 85 C, wcs, bcs. The drop follows VDD at about
+       0.92 V/V, not one for one (B8).
    * - C3
      - With three LO levels and two more corners the schematic CI would
        grow to about 39 twotone-length runs, about 59 minutes on 2 cores.
@@ -853,11 +859,14 @@ of the plan, so most findings stay open here with the study's figures.
        one baseband period, agreeing with the two-tone long form within 10
        mV at tt.
      - 2-core CI time, and the swing forms at tt
-     - met. The short form agrees within 4 mV at tt over the LO range
-       and takes 12,600 steps of 2 ps against 30,100, not the plan's one
+     - in part. Before the mend the short form agreed within 4 mV at tt
+       over the LO range and took 12,600 steps of 2 ps against 30,100, not the plan's one
        eighth, as its window must start 15 ns after the tone (mixer
        datasheet, section 8). At the worst swing end it gives veb_max_v
-       15 mV above the long form. CI times are in section 5.
+       15 mV above the long form. After the mend the forms agree within
+       5.5 mV on vce_max_v at tt, but veb_max_v of the short form is 11.4
+       and 12.1 mV above the long form's at -6 and -3 dBm, over the plan's
+       10 mV and on the side of the goal (B9). CI times are in section 5.
    * - C4
      - The clamp's reference follows VDD but not V_E, and V_E sits up to
        40 mV above it at rest at the hot, low-resistance ends, so a mend
@@ -865,9 +874,10 @@ of the plan, so most findings stay open here with the study's figures.
      - medium
      - The clamp's reference is derived from the same drop as V_E.
      - op and twotone at every end with the clamp's current
-     - open. The study gives V_E up to 0.040 V above VREF at rest, the
-       clamp 0.010 uA at rest and 0.92 uA at -20 dBm, both at hot,
-       low-resistance ends, against its 1 uA.
+     - closed. VREF is a tap of a divider from VDD to the buffer's
+       emitters (section 9, B6). After the mend V_E sits 0.017 V above
+       VREF at most, and the clamp carries 0.0073 uA at rest and 0.18 uA
+       at -20 dBm at most. The faults' patched runs were repeated.
    * - C5
      - The op bench's top of VDD - V_E does not rank vce_max, so a kept
        corner taken from it may not be the swing bench's worst end.
@@ -876,7 +886,136 @@ of the plan, so most findings stay open here with the study's figures.
        bcs and prints the quad's and the buffer's largest Vce apart.
      - the study's table, and a test that each kept corner is the worst
        of its table
-     - in part. swing_check.py prints vce_max_quad_v and vce_max_lo_v,
-       and the quad sets vce_max at every end. No corner is kept before
-       the mend.
+     - closed. The corners kept are the worst ends of the study after
+       the mend, and studies/corner_space.py kept checks them against the
+       committed table in ``make test``.
+9 Findings of the corner-space mend
+===================================
 
+The mend of plan section 1.4 gives the bias cell a CTAT core beside its
+PTAT core, feeds N1 and P1 from the PTAT core alone and every other branch
+from mixes of the two, holds N2's current with a replica loop on a common
+node under R_S, takes the clamp's reference from a divider between VDD
+and the buffer's emitters, and raises R_L from 100 to 124 ohm. B1 to B9
+come from the runs that led to it, single runs of the op, match, twotone,
+swing and startup benches through ``signoff sim`` at chosen ends, and two
+runs of ``make study-corners``, the first stopped after its twotone
+stage. The mixer datasheet, sections 3 and 14, gives the design and the
+study after the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - B1
+     - N2's gate sits at V_X, which the input loop holds at N1's replica,
+       so N2's current followed the PTAT law whatever fed the other
+       branches. Before the mend N2 carried 10.31 mA per half at sf,
+       3.465 V, 85 C, bcs, bcs against 7.66 mA at tt.
+     - high
+     - R_S of both halves returns to a node NB that the triode device M_T
+       holds a few tens of millivolts above VSS. A replica of N2, R_S and
+       M_T at 1/384 with its gate at XREF draws its share of IBN, the
+       mix that is flat in temperature, and drives M_T's gate.
+     - op at the study's 80 ends
+     - closed. N2 carries 6.87 mA per half at tt, 8.19 mA at ff, 3.465
+       V, 85 C, bcs, bcs and 5.68 mA at tt, 3.135 V, 0 C, wcs, wcs.
+   * - B2
+     - The replica's drain sits at M_T's gate, 1.0 to 2.4 V over the
+       ends, while N2's drains sit at V_E, so channel-length modulation
+       moves N2 off the ratio of 384. The study's op runs give 406 at ff,
+       3.465 V, 85 C, bcs, bcs and 351 at tt, 3.135 V, 0 C, wcs, wcs. The
+       error adds to the supply at the hot end and takes from the tails
+       at the cold end.
+     - medium
+     - A cascode on the replica's drain with its gate an rppd drop below
+       VDD was tried with R_S at 11 ohm and M_T at 1536 um. M_T's gate
+       then rose to 2.80 V at tt, 3.135 V, 0 C, wcs, wcs, where the
+       replica drew 33.7 uA against its share of 37.6 uA, and the cascode
+       was taken out. The budget carries the error.
+     - op at tt, 3.135 V, 0 C, wcs, wcs and sf, 3.465 V, 85 C, bcs, bcs
+     - open, carried in the budget
+   * - B3
+     - R_S was first lowered from 14.7 to 11 ohm, so that the loop had
+       room at the cold, high-resistance ends. S11 then reached -10.57 dB
+       at ss, 3.135 V, 85 C, wcs, wcs, against the plan's -11 dB, as the
+       bootstrap of N2's gate capacitance fell with gm2 R_S.
+     - high
+     - Three values of R_S were run at that end, 11, 14.7 and 16 ohm, for
+       -10.57, -11.02 and -11.14 dB. R_S is 16 ohm, and M_T is 3072 um so
+       that the loop keeps its room.
+     - match at the 80 ends
+     - closed. -11.07 dB worst, at ss, 3.135 V, 85 C, wcs, bcs.
+   * - B4
+     - With R_S at 16 ohm and P3 at its former share of IBN, the first
+       study after the change gave OIP3 of 7.23 dBm at tt, 3.135 V, 0 C,
+       wcs, wcs, under the row's 8 dBm. The tails of 3.35 mA emptied on
+       the tone peaks.
+     - high
+     - P3's replica current is 15 % lower, which moves 0.4 mA per side
+       from P3 to the tails at the same supply.
+     - twotone at the 40 ends with passives wcs
+     - closed. 9.95 dBm at that end, 9.27 dBm worst, at ff, 3.135 V, 85
+       C, wcs, wcs.
+   * - B5
+     - The cut currents lowered the gain at slow_hot to 0.73 dB in the
+       first study after the change and 0.79 dB with P3's cut, against
+       the plan's 1 dB at slow_hot for the layout.
+     - medium
+     - R_L is 124 ohm in place of 100 ohm. A run at 130 ohm gave 1.15 dB
+       but a quad least Vce of 0.473 V at ff, 3.465 V, 85 C, bcs, bcs,
+       and 124 ohm keeps more of the 0.45 V floor.
+     - twotone at the 40 ends with passives wcs and the extremes
+     - closed. Gain 1.06 dB worst at ss, 3.135 V, 85 C, wcs, wcs, and
+       the quad's least Vce 0.490 V worst.
+   * - B6
+     - VREF was first a tap between the buffer's bases and emitters. The
+       tap carried a fraction of V_BE, and V_E less VREF moved from
+       -0.052 V at tt, 3.135 V, 0 C, wcs, wcs to +0.001 V at ss, 3.135 V,
+       85 C, wcs, wcs. The base-bias drop also took the divider's current.
+     - high
+     - The divider runs from VDD to the buffer's emitters, which sit the
+       bases' drop and one V_BE below VDD as the quad's emitters do.
+     - op and twotone at every end with the clamp's current
+     - closed. V_E less VREF spans -0.057 to +0.017 V over the 80 ends,
+       and the clamp carries 0.18 uA at most at -20 dBm.
+   * - B7
+     - The CTAT core's start-up first sensed the NMOS diode's node, which
+       rises before the loop conducts, and the core stayed off until 0.1
+       us after the ramp, 99.9 % off at its end at five ends. An injector
+       into VSS then pulled the PMOS diode low and held it, 430 % over
+       the operating point at tt.
+     - high
+     - The sense device watches R_c's top, which rises only with the
+       loop's current, and the injector drives from the PMOS diode into
+       the NMOS diode, as in the PTAT core.
+     - startup at the five kept and signed-off corners and at the study's
+       extremes, checking both cores
+     - closed. The CTAT core settles within 0.46 % at five ends, and the
+       worst of both cores is 4.81 % at fs, 3.135 V, 0 C, wcs, wcs.
+   * - B8
+     - VDD - V_E follows VDD at about 0.92 V/V, not one for one. It rises
+       27 mV from 3.135 to 3.465 V at tt, 85 C, bcs, bcs, as ITAIL rises 3
+       % through the output conductance of the cores and mirrors.
+     - medium
+     - A PTAT core with 2 um channels cut the rise to 20 mV but put its
+       start-up deviation at 10.6 % at fs, 3.135 V, 0 C, wcs, wcs, over
+       the 10 % limit, and was taken out. Cascoded outputs are left for
+       the bias cell's layout.
+     - op at both supplies
+     - open. vce_max keeps 47 mV below the plan's 1.47 V at its worst end.
+   * - B9
+     - After the mend the short swing form gives veb_max_v 11.4 and 12.1 mV
+       above the long form at tt at -6 and -3 dBm of LO, over the plan's
+       10 mV. vce_max_v agrees within 5.5 mV.
+     - low
+     - None taken. The short form is the higher, on the side of the goal,
+       and the goal keeps 0.27 V.
+     - the study's forms at tt
+     - open
