@@ -26,7 +26,7 @@ parser.add_argument("--window",     type=float, default=50e-9)
 parser.add_argument("--design",     type=float, default=-20)
 parser.add_argument("--slope-from", type=float, default=-40)
 parser.add_argument("--slope-to",   type=float, default=-20)
-parser.add_argument("--load",       type=float, default=100)
+parser.add_argument("--load",       type=float, default=124)
 arguments = parser.parse_args()
 
 for option in ("f1", "f2", "window", "design", "slope_from", "slope_to", "load"):

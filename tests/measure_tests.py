@@ -178,7 +178,7 @@ fundamental, im3 = closed_form(DESIGN)
 im3_dbc = 20 * math.log10(im3 / fundamental)
 iip3 = DESIGN - im3_dbc / 2
 gm = fundamental / amplitude(DESIGN)
-oip3 = iip3 + 20 * math.log10(2 / math.pi * gm * (100 * 50 / 150) * 0.953)
+oip3 = iip3 + 20 * math.log10(2 / math.pi * gm * (124 * 50 / 174) * 0.953)
 
 folder = folder_for("polynomial")
 sweep(folder)
