@@ -3,6 +3,7 @@
 # ==============================================================================
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -1481,6 +1482,18 @@ expect_refusal("kept_table_lacks_an_end", CORNERS, None, "has no row of", option
 
 expect_refusal("kept_no_table", CORNERS, None, "table",
                options=["kept", os.path.join(scratch, "none.txt"), paths[1]])
+
+# The study's configuration holds each end once, the kept ones included
+path = os.path.join(folder_for("study_configuration"), "ends.toml")
+status, stdout, stderr = run(CORNERS, options=["configuration", path])
+with open(path) as stream:
+    names = re.findall(r'^name\s*=\s*"([^"]*)"', stream.read(), re.M)
+counts = [names.count(end) for end in ENDS_ALL]
+if status == 0 and counts == [1] * len(ENDS_ALL):
+    report("study_configuration_each_end_once")
+else:
+    report("study_configuration_each_end_once", "status %d, counts from %d to %d"
+           % (status, min(counts), max(counts)))
 
 # The committed table and configuration
 expect_kept("kept_committed", os.path.join(ROOT, "doc", "corner_space.txt"),
