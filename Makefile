@@ -199,7 +199,8 @@ mixer:
 # ------------------------------------------------------------------------------
 # Two-tone forms outside CI
 # ------------------------------------------------------------------------------
-# The long form runs at every corner, the short form at both ends of the LO
+# The long form runs at every corner, the kept ends of the corner space
+# among them, the short form at both ends of the LO
 # range at every corner, at both ends of the baseband common-mode range at
 # tt and slow_hot, and over a level sweep at slow_hot, where the swing
 # bench's long form runs beside it for node Y and the tails. The swing
@@ -227,8 +228,8 @@ define twotone_study
 endef
 
 mixer-twotone: | $(STUDIES)
-	$(call twotone_study,long,3,$(TWOTONE_LONG))
-	$(call twotone_study,lo,6,$(TWOTONE_LO))
+	$(call twotone_study,long,5,$(TWOTONE_LONG))
+	$(call twotone_study,lo,10,$(TWOTONE_LO))
 	$(call twotone_study,ends,4,$(TWOTONE_ENDS))
 	$(call twotone_study,sweep,7,$(TWOTONE_SWEEP))
 	$(call twotone_study,swing_sweep,7,$(SWING_SWEEP))
