@@ -200,9 +200,9 @@ mixer:
 # Two-tone forms outside CI
 # ------------------------------------------------------------------------------
 # The long form runs at every corner, the kept ends of the corner space
-# among them, the short form at both ends of the LO
-# range at every corner, at both ends of the baseband common-mode range at
-# tt and slow_hot, and over a level sweep at slow_hot, where the swing
+# among them, the short form at both ends of the LO range at every corner,
+# at both ends of the baseband common-mode range at tt and slow_hot, and
+# over a level sweep at slow_hot, where the swing
 # bench's long form runs beside it for node Y and the tails. The swing
 # bench's long form also runs at both ends of the baseband common-mode
 # range at tt and slow_hot. The swing runs name the LO level, because the
