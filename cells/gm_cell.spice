@@ -30,11 +30,13 @@ xhn   XN YN LSN LSP EN IBP CAS SHIFT SINK NB VDD VSS gm_half
 * 384 times, with its gate at XREF, where the input loop holds the mean of
 * XP and XN. Its drain drives both gates, so M_T sets NB where the replica
 * carries its share of IBN, and N2 of both halves carries about 384 times
-* that share whatever R_S and temperature do. The replica's drain sits at
-* the gate level rather than at the emitters' level, so channel-length
-* modulation puts N2 up to a tenth under that ratio at 0 C. The capacitor
-* on TG sets the loop's dominant pole. Signal currents of the two halves
-* cancel at NB.
+* that share. The replica's drain sits at the gate level rather than at
+* the emitters' level, so channel-length modulation puts N2 from a tenth
+* under that ratio at 0 C to 7 % over it at 85 C. Where NB sits only a few
+* millivolts up, at the cold, high-resistance ends, M_T's gate has little
+* hold on the current, which then follows R_S and V_X. The capacitor on TG
+* sets the loop's dominant pole. Signal currents of the two halves cancel
+* at NB.
 xnq   PQ    IBN   VSS   VSS   sg13_hv_nmos w=3.42u l=2u   ng=1
 xpq   PQ    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1
 xpqr  TG    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1

@@ -47,10 +47,10 @@ xnd2  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u   l=1u  ng=1
 * Clamp reference
 * ------------------------------------------------------------------------------
 * VREF is a tap of a divider from VDD to the pair's emitters, which sit the
-* bases' drop and one V_BE below VDD as the quad's emitters do. VREF then
-* keeps a nearly fixed distance below V_E over temperature, passives and
-* supply. The capacitor takes the emitters' ripple at twice the LO
-* frequency off it.
+* bases' drop and one V_BE below VDD as the quad's emitters do. V_E less
+* VREF then stays within -0.06 to +0.02 V over the corner space, rising
+* with temperature as the tap carries only part of V_BE. The capacitor
+* takes the emitters' ripple at twice the LO frequency off it.
 * The kit's mismatch draws each device in netlist order, so these follow
 * the devices above, whose samples then stay those of the buffer before.
 xrrf  VDD   VREF  VSS   rppd w=0.5u l=68.8u b=0

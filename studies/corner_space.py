@@ -78,19 +78,19 @@ TWOTONE = ("twotone", "extremes")
 SWING   = ("swing",)
 
 COLUMNS = [
-    Column("idd_op",   OP,      "op:",      ("idd_ma",),                      "max", 29.0, "%.2f"),
+    Column("idd_op",   OP,      "op:",      ("idd_ma",),                      "max", 29.0, "%.3f"),
     Column("drop",     OP,      "op:",      ("v_e_below_vdd",),               "max"),
     Column("ve_vref",  OP,      "op:",      ("v_clamp_sg",),                  "max"),
     Column("clamp_op", OP,      "op:",      ("i_clamp_p_ua", "i_clamp_n_ua"), "max", 1.0, "%.2g"),
     Column("s11",      OP,      "match:",   ("s11_db",),                      "max", None, "%.2f"),
     Column("gain",     TWOTONE, "twotone:", ("gain_db",),                     "min", None, "%.2f"),
     Column("oip3",     TWOTONE, "twotone:", ("oip3_dbm",),                    "min", None, "%.2f"),
-    Column("idd_2t",   TWOTONE, "twotone:", ("idd_ma",),                      "max", 29.0, "%.2f"),
+    Column("idd_2t",   TWOTONE, "twotone:", ("idd_ma",),                      "max", 29.0, "%.3f"),
     Column("vce_on",   TWOTONE, "twotone:", ("vce_min_quad_v",),              "min", 0.45),
     Column("clamp_2t", TWOTONE, "twotone:", ("clamp_peak_ua",),               "max", 1.0, "%.2g"),
-] + [Column("quad%+d" % level, SWING, swing_case(level), ("vce_max_quad_v",), "max", 1.47)
+] + [Column("quad%+d" % level, SWING, swing_case(level), ("vce_max_quad_v",), "max", 1.47, "%.4f")
      for level in LO_LEVELS
-] + [Column("buffer%+d" % level, SWING, swing_case(level), ("vce_max_lo_v",), "max", 1.47)
+] + [Column("buffer%+d" % level, SWING, swing_case(level), ("vce_max_lo_v",), "max", 1.47, "%.4f")
      for level in LO_LEVELS
 ] + [Column("veb%+d" % level, SWING, swing_case(level), ("veb_max_v",), "max")
      for level in LO_LEVELS
@@ -411,24 +411,74 @@ def read_table(path):
     return cells
 
 
+CORNER_KEYS = {"process": "process", "vdd": "vdd", "temp": "temp", "res": "passives",
+               "cap": "passives", "hbt": "hbt"}
+
+
+def corner_blocks(text):
+    # Each [[corner]] entry of a configuration as a dict of its keys
+    blocks = []
+    for block in re.split(r"^\[\[", text, flags=re.M)[1:]:
+        if not block.startswith("corner]]"):
+            continue
+        entry = {}
+        for key, value in re.findall(r'^(\w+)\s*=\s*("[^"]*"|[-0-9.]+)', block, re.M):
+            entry[key] = value.strip('"')
+        blocks.append(entry)
+    return blocks
+
+
+def check_corner(entry):
+    # A kept corner's keys must be those of the end its name gives
+    end = next(end for end in ENDS if end["name"] == entry["name"])
+    for key, field in CORNER_KEYS.items():
+        if key not in entry:
+            return "%s has no %s" % (entry["name"], key)
+        wanted = end[field]
+        given = entry[key]
+        if isinstance(wanted, str):
+            same = given == wanted
+        else:
+            try:
+                same = abs(float(given) - wanted) < 1e-9
+            except ValueError:
+                same = False
+        if not same:
+            return "%s has %s %s, not %s" % (entry["name"], key, given, wanted)
+    return None
+
+
 def kept_corners(table_path, configuration):
     cells = read_table(table_path)
     try:
         with open(configuration) as stream:
-            kept = [name for name in corner_names(stream.read()) if name in ends_with()]
+            entries = [entry for entry in corner_blocks(stream.read())
+                       if entry.get("name") in ends_with()]
     except OSError as error:
         fail("configuration %s: %s" % (configuration, error.strerror))
+    kept = [entry["name"] for entry in entries]
 
     lines, wanted, faults = [], [], []
+    faults += [fault for fault in map(check_corner, entries) if fault]
     for row, titles in KEPT_ROWS:
         worst = None
         for title in titles:
-            value, end = worst_of(cells, column_named(title))
+            column = column_named(title)
+            value, end = worst_of(cells, column)
             if worst is None or value > worst[0]:
                 worst = (value, end, title)
+        column = column_named(worst[2])
+        tied = [end for end in ends_with() if end != worst[1]
+                and any(cells[end].get(title) == worst[0] for title in titles)]
         wanted.append(worst[1])
         if worst[1] not in kept:
             faults.append("%s is worst at %s, which is not kept" % (row, worst[1]))
+        if tied:
+            faults.append("%s is worst at %s and, at the table's precision, at %s"
+                          % (row, worst[1], ", ".join(tied)))
+        if column.past_plan(worst[0]):
+            faults.append("%s is past the plan's %g at its worst end %s"
+                          % (row, column.plan, worst[1]))
         lines.append("%-16s %-10s %8.4f  %s" % (row, worst[2], worst[0], worst[1]))
     faults += ["%s is kept and is the worst end of no row" % end for end in kept if end not in wanted]
     if faults:

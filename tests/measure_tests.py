@@ -1103,6 +1103,15 @@ folder = startup_record("startup_ctat_zero_reference", settling(8),
                         ctat_held=numpy.zeros_like(START_TIME))
 expect_refusal("startup_ctat_zero_reference", STARTUP, folder, "not positive")
 
+folder = startup_record("startup_ctat_worse_at", settling(0), ctat=settling(9.5, at=1.5e-6))
+expect_figures("startup_ctat_worse_time", STARTUP, folder,
+               {"startup_error_pct": (9.5, 1e-3), "startup_error_at_s": (1.5e-6, 1e-9)})
+
+varying = numpy.full_like(START_TIME, REFERENCE)
+varying[-1] = 26.0
+folder = startup_record("startup_two_ctat_references", settling(8), ctat_held=varying)
+expect_refusal("startup_two_ctat_references", STARTUP, folder, "more than one")
+
 # A deviation during the ramp is not judged
 during = settling(0) + (START_TIME == 0.5e-6) * 0.5 * REFERENCE
 folder = startup_record("startup_during_ramp", during)
@@ -1287,27 +1296,27 @@ def expect_study(name, folder, cells=(), worst=(), lines=()):
 
 folder = study_folder("study_at_rest")
 expect_study("study_at_rest", folder,
-             cells=[(ENDS_ALL[0], "idd_op", "26.00"), (ENDS_WCS[0], "oip3", "10.00"),
-                    (ENDS_BCS[0], "quad-6", "1.400"), (ENDS_WCS[0], "quad-6", "-"),
+             cells=[(ENDS_ALL[0], "idd_op", "26.000"), (ENDS_WCS[0], "oip3", "10.00"),
+                    (ENDS_BCS[0], "quad-6", "1.4000"), (ENDS_WCS[0], "quad-6", "-"),
                     (ENDS_BCS[5], "gain", "-"), (ENDS_ALL[0], "gain", "2.00"),
                     (ENDS_ALL[2], "start_pct", "-"), (ENDS_ALL[1], "start_pct", "1.00"),
                     (ENDS_ALL[0], "missed", "-")],
-             lines=["worst idd_op max 26.00 %s 0 of 80 past 29" % ENDS_ALL[0],
+             lines=["worst idd_op max 26.000 %s 0 of 80 past 29" % ENDS_ALL[0],
                     "worst vce_on min 0.700 %s 0 of 42 past 0.45" % ENDS_ALL[0],
                     "missed none",
                     "tt -6 vce_max_v 1.4000 1.4000 +0.0000",
                     "%s -6 veb_max_v 0.6000 0.6000 +0.0000" % ENDS_BCS[0]])
 
 # Just past and just within each of the plan's limits, on two ends
-PAST = [("op_match", "op:", "idd_ma", "idd_op", 29.01, 28.99, "29.01", "28.99", ENDS_ALL),
+PAST = [("op_match", "op:", "idd_ma", "idd_op", 29.01, 28.99, "29.010", "28.990", ENDS_ALL),
         ("op_match", "op:", "i_clamp_n_ua", "clamp_op", 1.01, 0.99, "1", "0.99", ENDS_ALL),
-        ("twotone", "twotone:", "idd_ma", "idd_2t", 29.01, 28.99, "29.01", "28.99", ENDS_WCS),
+        ("twotone", "twotone:", "idd_ma", "idd_2t", 29.01, 28.99, "29.010", "28.990", ENDS_WCS),
         ("twotone", "twotone:", "vce_min_quad_v", "vce_on", 0.4499, 0.4501, "0.450", "0.450",
          ENDS_WCS),
         ("twotone", "twotone:", "clamp_peak_ua", "clamp_2t", 1.01, 0.99, "1", "0.99", ENDS_WCS),
-        ("swing", LO_CASES[0], "vce_max_quad_v", "quad-6", 1.4701, 1.4699, "1.470", "1.470",
+        ("swing", LO_CASES[0], "vce_max_quad_v", "quad-6", 1.4701, 1.4699, "1.4701", "1.4699",
          ENDS_BCS),
-        ("swing", LO_CASES[2], "vce_max_lo_v", "buffer+0", 1.4701, 1.4699, "1.470", "1.470",
+        ("swing", LO_CASES[2], "vce_max_lo_v", "buffer+0", 1.4701, 1.4699, "1.4701", "1.4699",
          ENDS_BCS)]
 changes = []
 cells = []
@@ -1315,14 +1324,14 @@ for group, case, figure, title, past, within, past_text, within_text, ends in PA
     changes += [(group, ends[3], case, figure, past), (group, ends[4], case, figure, within)]
     cells += [(ends[3], title, past_text + "*"), (ends[4], title, within_text)]
 expect_study("study_plan_limits", study_folder("study_plan_limits", changes), cells=cells,
-             lines=["worst idd_op max 29.01 %s 1 of 80 past 29" % ENDS_ALL[3],
+             lines=["worst idd_op max 29.010 %s 1 of 80 past 29" % ENDS_ALL[3],
                     "worst vce_on min 0.450 %s 1 of 42 past 0.45" % ENDS_WCS[3]])
 
 # A twotone run at an extreme end with passives bcs counts like the others
 changes = [("extremes", EXTREME_ENDS[1], "twotone:", "idd_ma", 34.5)]
 expect_study("study_twotone_at_extreme", study_folder("study_twotone_at_extreme", changes),
-             cells=[(EXTREME_ENDS[1], "idd_2t", "34.50*")],
-             lines=["worst idd_2t max 34.50 %s 1 of 42 past 29" % EXTREME_ENDS[1]])
+             cells=[(EXTREME_ENDS[1], "idd_2t", "34.500*")],
+             lines=["worst idd_2t max 34.500 %s 1 of 42 past 29" % EXTREME_ENDS[1]])
 
 # Each column's worst end, with the worse value on one end and then on the
 # other. Values move by a tenth of a unit, away from the plan's limits.
@@ -1408,7 +1417,7 @@ for name, quad, expected in (("study_swing_end_on_quad", 1.46, [ENDS_BCS[3], "-3
 
 # The kept corners are the worst ends of the supply and vce_max columns.
 # A configuration names them as [[corner]] entries.
-def kept_case(name, changes, kept, table_edit=None):
+def kept_case(name, changes, kept, table_edit=None, relabel=None):
     folder = study_folder(name, changes)
     status, stdout, stderr = run(CORNERS, options=["table", folder])
     lines = stdout.splitlines()
@@ -1421,8 +1430,20 @@ def kept_case(name, changes, kept, table_edit=None):
     with open(configuration, "w") as stream:
         stream.write('[[corner]]\nname = "tt"\nprocess = "tt"\n\n')
         for end in kept:
-            stream.write('[[corner]]\nname    = "%s"\nprocess = "tt"\n\n' % end)
+            stream.write(corner_entry(end, relabel))
     return table_path, configuration
+
+
+def corner_entry(end, relabel=None):
+    # The [[corner]] entry of an end as the study names it, with one key
+    # changed where relabel gives (end, key, value)
+    process, vdd, temp, passives, hbt = end.split("_")
+    keys = {"process": '"%s"' % process, "vdd": vdd[0] + "." + vdd[2:], "temp": temp[:-1],
+            "res": '"%s"' % passives, "cap": '"%s"' % passives, "hbt": '"%s"' % hbt}
+    if relabel is not None and relabel[0] == end:
+        keys[relabel[1]] = relabel[2]
+    return '[[corner]]\nname    = "%s"\n' % end + "".join(
+        "%-7s = %s\n" % item for item in keys.items()) + "\n"
 
 
 def expect_kept(name, table_path, configuration, expected):
@@ -1456,6 +1477,31 @@ buffer = [VCE_HIGH[0][:4] + (1.44,), VCE_HIGH[1]]
 paths = kept_case("kept_vce_on_buffer", SUPPLY_HIGH + buffer, [ENDS_WCS[2], ENDS_BCS[4]])
 expect_refusal("kept_vce_worst_on_buffer", CORNERS, None, "vce_max is worst at %s"
                % ENDS_BCS[5], options=["kept", *paths])
+
+# A kept corner must carry the keys of the end that it names
+paths = kept_case("kept_relabelled", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]],
+                  relabel=(ENDS_WCS[2], "process", '"nokit"'))
+expect_refusal("kept_relabelled_process", CORNERS, None, "has process nokit",
+               options=["kept", *paths])
+paths = kept_case("kept_relabelled_vdd", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]],
+                  relabel=(ENDS_BCS[4], "vdd", "3.3"))
+expect_refusal("kept_relabelled_vdd", CORNERS, None, "has vdd 3.3", options=["kept", *paths])
+
+# A worst end past the plan's limit is refused even when it is kept
+past = [SUPPLY_HIGH[0][:4] + (29.01,), SUPPLY_HIGH[1]]
+paths = kept_case("kept_past_plan", past + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]])
+expect_refusal("kept_worst_past_plan", CORNERS, None, "past the plan's 29",
+               options=["kept", *paths])
+within = [SUPPLY_HIGH[0][:4] + (28.99,), SUPPLY_HIGH[1]]
+paths = kept_case("kept_within_plan", within + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4]])
+expect_kept("kept_worst_within_plan", *paths, [ENDS_WCS[2], ENDS_BCS[4]])
+
+# Two ends equal at the table's precision are refused as a tie
+tie = [VCE_HIGH[0], VCE_HIGH[0][:1] + (ENDS_BCS[6],) + VCE_HIGH[0][2:4] + (1.46002,)]
+paths = kept_case("kept_tie", SUPPLY_HIGH + tie, [ENDS_WCS[2], ENDS_BCS[4]])
+expect_refusal("kept_tied_worst", CORNERS, None, "at the table's precision",
+               options=["kept", *paths])
+
 
 paths = kept_case("kept_extra", SUPPLY_HIGH + VCE_HIGH, [ENDS_WCS[2], ENDS_BCS[4], ENDS_ALL[9]])
 expect_refusal("kept_extra_corner", CORNERS, None, "%s is kept and is the worst end of no row"
