@@ -900,8 +900,11 @@ and the buffer's emitters, and raises R_L from 100 to 124 ohm. B1 to B9
 come from the runs that led to it, single runs of the op, match, twotone,
 swing and startup benches through ``signoff sim`` at chosen ends, and two
 runs of ``make study-corners``, the first stopped after its twotone
-stage. The mixer datasheet, sections 3 and 14, gives the design and the
-study after the mend.
+stage. P1 to P11 come from one reviewer who read the change with only the
+specification, the plan and the change before it landed, and ran the
+cases named on a copy of the design with the change applied, at most two
+simulations at once. The mixer datasheet, sections 3 and 14, gives the
+design and the study after the mend.
 
 .. list-table::
    :header-rows: 1
@@ -958,8 +961,9 @@ study after the mend.
        wcs, wcs, under the row's 8 dBm. The tails of 3.35 mA emptied on
        the tone peaks.
      - high
-     - P3's replica current is 15 % lower, which moves 0.4 mA per side
-       from P3 to the tails at the same supply.
+     - P3's replica mirror is 19.6 um in place of 23.1 um, 15 % less, and
+       26 % less than before the mend. It moves current from P3 to the
+       tails at the same supply.
      - twotone at the 40 ends with passives wcs
      - closed. 9.95 dBm at that end, 9.27 dBm worst, at ff, 3.135 V, 85
        C, wcs, wcs.
@@ -1001,8 +1005,9 @@ study after the mend.
        worst of both cores is 4.81 % at fs, 3.135 V, 0 C, wcs, wcs.
    * - B8
      - VDD - V_E follows VDD at about 0.92 V/V, not one for one. It rises
-       27 mV from 3.135 to 3.465 V at tt, 85 C, bcs, bcs, as ITAIL rises 3
-       % through the output conductance of the cores and mirrors.
+       24 to 27 mV from 3.135 to 3.465 V over the study's ends, 25.1 mV at
+       tt, 85 C, bcs, bcs, where the buffer's tail rises 2.9 % through the
+       output conductance of the cores and mirrors.
      - medium
      - A PTAT core with 2 um channels cut the rise to 20 mV but put its
        start-up deviation at 10.6 % at fs, 3.135 V, 0 C, wcs, wcs, over
@@ -1019,3 +1024,131 @@ study after the mend.
        and the goal keeps 0.27 V.
      - the study's forms at tt
      - open
+   * - P1
+     - studies/corner_space.py kept compared names only. A table with the
+       supply at 31.20 mA and the quad at 1.520 V at the kept ends passed,
+       as did a kept corner named ff_3v465_85c_bcs_bcs with process tt, and
+       the study's configuration then dropped that end.
+     - high
+     - kept checks each kept corner's process, supply, temperature and
+       corners against its name, refuses a worst end past the plan's
+       limit, and refuses two ends equal at the table's precision. The
+       table prints the supply to 1 uA and Vce to 0.1 mV.
+     - tests of a relabelled process and supply, a worst end just past
+       and just within 29 mA, and a tie, in ``make test``
+     - closed
+   * - P2
+     - The N2 tail loop has little gain where NB sits a few millivolts up.
+       Its DC loop gain is +12 dB at ff, 3.465 V, 85 C, bcs, bcs, -7 dB at
+       tt and -17.9 dB at ss, 3.135 V, 0 C, wcs, wcs, where a 10 mV offset
+       on the replica's gate takes TG from 2.35 to 2.64 V and from 20 mV
+       on the loop is at its limit with N2 at 5.70 mA. N2 runs from 0.911
+       to 1.068 of its ratio.
+     - medium
+     - Not taken here. A cascode that holds the replica's drain at V_E and
+       an amplifier on M_T's gate would hold the ratio and the gain. The
+       change belongs with the gm_cell's arrays (plan step 7), which draw
+       N2, R_S and M_T.
+     - loop gain over 20 dB and the ratio within 2 % at the 80 ends, and
+       an offset sweep of 15 mV at ss, 3.135 V, 0 C, wcs, wcs
+     - open
+   * - P3
+     - The quad tails run from 3.77 to 5.82 mA over the ends, 1.54 times,
+       close to the PTAT core's 1.63, against IBN's 1.30. In the -20 dBm
+       two-tone at ff, 3.135 V, 0 C, wcs, wcs the tail's least current is
+       0.07 mA on a 3.82 mA mean, so a tail nearly empties on a tone peak.
+       OIP3 still holds at 9.87 dBm there.
+     - medium
+     - With P2. The twotone bench should print the tails' least current
+       and the study should carry it against the plan's rule.
+     - twotone with the tails' least current at the 80 ends
+     - open
+   * - P4
+     - VDD - V_E rises 26 to 27 mV over the supply range, differs by 44 to
+       47 mV between passives bcs and wcs and by 25 mV between the npn13G2
+       corners. Only temperature is cancelled. R_L's current comes from
+       IBN, R_CM's from ITAIL and R_bias's from the base diode, three
+       mixes, and the short, wide rppd carry a contact term that does not
+       follow the sheet.
+     - medium
+     - Not taken here (B8). Matched drains on the tail, base and core
+       mirrors, one rppd width for the drops, and one mix for R_L and
+       R_CM.
+     - op at the 80 ends with the supply term under 5 mV and the passives
+       term under 15 mV
+     - open. vce_max keeps 47 mV and the quad's least Vce 40 mV.
+   * - P5
+     - V_E less VREF spans -57 to +17 mV over the ends and moves 49 mV with
+       temperature alone, so VREF is not taken from the same drop as V_E.
+       The clamp stays within its limit, 0.23 uA in the two-tone and 0.42
+       uA at the -14 dBm feedthrough tone, both at ff, 3.465 V, 85 C, bcs,
+       wcs. The comments of the LO buffer and the clamp gave a fixed
+       distance and 1 uA at 0.4 V, which do not hold.
+     - medium
+     - The comments now give the measured spread and the threshold's
+       spread. A VREF referred to the quad's bases through a matched
+       V_BE is not taken.
+     - op at the 80 ends, twotone and feedthrough at ff, 3.465 V, 85 C,
+       bcs, wcs
+     - in part
+   * - P6
+     - The study runs the twotone at the 40 ends with passives wcs and the
+       extremes only. The clamp reads 0.225 and 0.231 uA in the two-tone at
+       ff, 85 C, bcs, wcs at both supplies, neither in the study, OIP3 is
+       9.36 dBm at ff, 3.465 V, 0 C, bcs, wcs, and the feedthrough's clamp
+       is not in the study at all, though plan section 1.4 asks for it at
+       every end.
+     - medium
+     - Not taken here. The twotone and a feedthrough run without mismatch
+       at all 80 ends, with a clamp column each.
+     - the study's table with clamp_2t, a feedthrough clamp and oip3 at
+       the 80 ends
+     - open
+   * - P7
+     - The start-up check judges the two cores only. At ss, 3.135 V, 0 C,
+       wcs, wcs the tail loop's gate TG is at 1.99 V at the bench's end of
+       3 us against 2.35 V at rest, and reaches 2.33 V at 8 us. The tests
+       had no case of a CTAT operating point with two values, nor of the
+       time of a CTAT deviation.
+     - medium
+     - The two test cases are added. Judging TG and the supply after a
+       longer run is not taken.
+     - tests in ``make test``, and a start-up run to 10 us
+     - in part
+   * - P8
+     - No CI time was recorded with the two kept corners. One feedthrough
+       of 30 samples at one end took 7 min 14 s with two runs at once.
+     - medium
+     - The CI times with the kept corners are in section 5.
+     - ``.ci/run`` on 8 cores and on 2 by taskset
+     - closed
+   * - P9
+     - NB carries both halves' N2 current, 13.7 mA at tt, into M_T of
+       about 0.8 ohm, while each R_S is 16 ohm. 0.3 ohm more in one half's
+       return gave 0.083 mA of DC tail difference at tt, and 0.1 ohm 0.028
+       mA, against the 0.09 mA split of plan section 1.2. The "c"
+       extraction does not see it.
+     - medium
+     - NB is routed alike from both R_S arrays, and its and N2S's
+       resistance join the balance targets of plan section 4.1, with the
+       gm_cell's layout.
+     - feedthrough on an "rc" extraction, and the balance study
+     - open
+   * - P10
+     - The LO buffer's tail runs 2.15 to 3.07 mA, under the plan's 3 to 4
+       mA, and the gain was shown at -3 dBm of LO only.
+     - low
+     - make mixer's lo_drive gives 0.231 V per side at slow_hot and -6
+       dBm, and the twotone at 0 dBm of LO gives 0.99 dB of gain at
+       slow_hot (mixer datasheet, sections 5 and 7.2).
+     - lo_drive and twotone over the LO range
+     - in part. The gain at 0 dBm sits 0.01 dB under the plan's 1 dB.
+   * - P11
+     - kept read the table's rounded cells and broke ties by the order of
+       the ends. The supply's two worst ends lie 45 uA apart, under the
+       table's 0.01 mA.
+     - low
+     - The supply prints to 1 uA and Vce to 0.1 mV, and kept refuses a
+       tie (P1).
+     - a tie case in ``make test``
+     - closed

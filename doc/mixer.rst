@@ -14,30 +14,52 @@ gm_cell turns the baseband voltage into the differential current of the
 quad's emitters EP and EN, the npn13G2 quad switches it at the LO
 frequency, and two resistors R_L carry it to the RF pins. An
 emitter-coupled LO buffer drives the quad's bases, and the bias cell feeds
-every current source from one supply-independent reference.
+every current source from two references that share one resistor type.
 
-The quad's emitter level V_E is not held by a source. It sits one Vbe
+The quad's emitter level V_E is not held by a source. It sits one V_BE
 below the higher quad base, and the higher base sits at the buffer's
-common node CM, which R_CM sets a constant drop below VDD. V_E therefore
-follows VDD one for one. The buffer's bases sit a second constant drop
-below VDD, fed by R_bias and a reference-derived current, so the buffer's
-emitters follow VDD too and stay about 0.3 V under V_E at every corner.
+common node CM, which R_CM holds a drop below VDD. The buffer's bases sit
+a second drop below VDD, set by R_bias and the base-bias current, and its
+emitters one V_BE below them. Every resistor that sets these drops is
+rppd, the resistor of both reference cores, so each drop is a ratio of
+rppd resistances times a core voltage and does not move with the
+passives corner. The buffer's tail rises with temperature just enough
+that R_CM's drop cancels the quad's V_BE, which holds V_E over
+temperature. V_E follows VDD at about 0.92 V/V (section 14.2).
 
-All resistors that set these drops are rppd, and the reference is a
-constant-gm core with an rppd resistor, so each drop is a reference
-current times an rppd resistance. The core's pair runs near weak
-inversion, where its current approaches a PTAT voltage over R. rppd's small
-temperature coefficient then holds the current within 9 % of its tt value
-at the two extreme corners. Those corners pair heat with high resistance
-and cold with low resistance. Inside the specification's ranges the
-current goes as T / R and reaches 1.33 times its tt value at the hot,
-low-resistance ends, where the supply and vce_max rows miss (section 14).
+The bias cell has two cores. The PTAT core is a constant-gm core whose
+pair runs near weak inversion, so its current approaches a PTAT voltage
+over R. The CTAT core copies the emitter-base voltage of a pnpMPA onto
+an rppd resistor R_c, so its current is V_EB over R and falls with
+temperature. Each output is a mirror of one core or a sum of mirrors of
+both, chosen by what its branch needs.
+
+- IBP comes from the PTAT core alone. It feeds P1, N1's replica and
+  N1C's gate in the gm_cell, which set the input resistance through gm1.
+- IBN is the mix that is flat in temperature, 0.8 of the PTAT current
+  and 1.2 of the CTAT current. It feeds P3's replica and the tail loop
+  that holds N2 at about 384 times its replica's share, so the quad's
+  tails and P3 carry a current that follows only 1/R of rppd.
+- ITAIL, the LO buffer's tail reference, is the mix that rises with
+  temperature just enough to cancel the quad's V_BE in V_E, 1.01 of the
+  PTAT current and 0.43 of the CTAT current.
+- IBASE, the buffer's base bias, is four times a mix of 0.7 of the PTAT
+  current and 0.3 of the CTAT current.
+
+Before the mend of plan section 1.4 every branch came from the PTAT
+core, so the supply went as T / R and reached 34.57 mA at the hot,
+low-resistance ends of the specification's ranges, and vce_max missed
+there (section 14). After it the supply is 28.75 mA at its worst end and
+vce_max 1.423 V at its worst end, and both ends are kept as corners of
+the sign-off.
 
 At full swing the side of the transconductor whose N2 turns off still
 drives P3's current into its emitter node. A clamp on each emitter node
 takes that current to VSS once the node rises well above its normal
 level, so that no quad junction sees more reverse bias than the process
-allows (section 3.4).
+allows (section 3.4). Its reference VREF is a tap of a divider from VDD
+to the buffer's emitters, which keeps it a nearly fixed distance below
+V_E.
 
 The top cell holds only the seven sub-cells below, with no ideal element
 and no m= on any subcircuit.
@@ -50,19 +72,21 @@ and no m= on any subcircuit.
      - Function
    * - xgm
      - gm_cell
-     - noise-cancelling transconductor (gm_cell datasheet)
+     - noise-cancelling transconductor with its N2 tail loop (gm_cell
+       datasheet)
    * - xqd
      - quad
      - npn13G2 Nx 4 switching quad (primitives, section 5)
    * - xld
      - load
-     - R_L of 100 ohm from VDD to each RF pin
+     - R_L of 124 ohm from VDD to each RF pin
    * - xlo
      - lo_buffer
-     - LO termination, coupling and emitter-coupled pair
+     - LO termination, coupling, emitter-coupled pair and the clamp's
+       reference divider
    * - xbs
      - bias
-     - reference, start-up and output mirrors
+     - PTAT and CTAT cores, their start-ups and the output mirrors
    * - xdc
      - decap
      - 9.6 pF of cap_cmim from VDD to VSS
@@ -73,7 +97,7 @@ and no m= on any subcircuit.
 2 Pins
 ======
 
-The top cell has the eight pins below.
+The top cell has the eight pins below. The mend changed none of them.
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +125,34 @@ The top cell has the eight pins below.
 3 Cells
 =======
 
+The resistances of this section are those of the kit's rppd model at tt
+and 27 C, the sheet resistance of 260 ohm times the length over the
+width widened by 12 nm, plus 35 ohm um over the width at each end.
+
 3.1 LO buffer
 -------------
 
-Each LO pin reaches its buffer base through a 1.95 pF cap_cmim. Two 50 ohm
+The cell's pins are LOP, LON, QP, QN, ITAIL, BB, VREF, VDD and VSS. Each
+LO pin reaches its buffer base through a 1.95 pF cap_cmim. Two 50 ohm
 rppd resistors from the bases to the node BB terminate the LO in 100 ohm
-differential, and BB carries the base bias. The bias cell's base-bias
-current flows from VDD through R_bias to BB and on through R_ref to the
-pin IBASE, which is the clamp's reference VREF (section 3.4). The pair's collector
-loads R_B join at CM, which R_CM feeds from VDD. The tail is a 1:66 NMOS
-mirror of the bias cell's 50 uA. The plan lists rsil for the buffer, but R_B
-and R_CM are rppd, because rsil's sheet spread and its temperature
-coefficient of 3100 ppm/K would move R_CM's drop from about 0.45 V at
-fast_cold to 0.77 V at slow_hot, by hand, and V_E with it.
+differential, and BB carries the base bias. The bias cell draws its
+base-bias current IBASE from BB, so it flows from VDD through R_bias and
+the bases sit R_bias times that current and the pair's base currents
+below VDD, 0.98 V at tt. The pair's collector loads R_B join at CM, which
+R_CM feeds from VDD. The tail is a 1:66 NMOS mirror of ITAIL, 2.52 mA at
+tt. The plan lists rsil for the buffer, but R_B and R_CM are rppd, the
+resistor of the bias cell's cores, so that their drops do not move with
+the passives.
+
+VREF is the tap of a divider from VDD to the pair's emitters EB. The
+emitters sit the bases' drop and one V_BE below VDD, as the quad's
+emitters do, so VREF keeps a nearly fixed distance below V_E over
+temperature, passives and supply (section 3.4). The divider's 43.5 uA at
+tt flows into the emitters and through the tail. xcrf takes the
+emitters' ripple at twice the LO off VREF. The divider and its capacitor
+stand at the end of the netlist, because the kit's mismatch draws each
+device in netlist order and the buffer's devices then keep the samples
+they had before.
 
 .. list-table::
    :header-rows: 1
@@ -132,20 +171,12 @@ fast_cold to 0.77 V at slow_hot, by hand, and V_E with it.
      - termination
    * - xrbs
      - rppd
-     - 1 / 18.4 um, 4.80 kohm
-     - R_bias, base drop of about 1.0 V
+     - 1 / 34.6 um, 8.96 kohm
+     - R_bias, base drop of about 0.98 V
    * - xcbs
      - cap_cmim
      - 20 x 20 um, 0.60 pF
      - BB to VDD
-   * - xrrf
-     - rppd
-     - 1 / 9.1 um, 2.41 kohm
-     - R_ref, clamp reference drop of about 0.5 V
-   * - xcrf
-     - cap_cmim
-     - 40 x 40 um, 2.41 pF
-     - VREF to VDD
    * - xq1, xq2
      - npn13G2
      - Nx 3
@@ -156,11 +187,11 @@ fast_cold to 0.77 V at slow_hot, by hand, and V_E with it.
      - end dummies
    * - xrbp, xrbn
      - rppd
-     - 4 / 1.85 um, 137.4 ohm
+     - 4 / 2.56 um, 183.4 ohm
      - R_B
    * - xrcm
      - rppd
-     - 8 / 4.93 um, 168.7 ohm
+     - 8 / 5.73 um, 194.7 ohm
      - R_CM
    * - xnr, xnt
      - sg13_hv_nmos
@@ -170,29 +201,47 @@ fast_cold to 0.77 V at slow_hot, by hand, and V_E with it.
      - sg13_hv_nmos
      - 5 / 1 um
      - mirror end dummies
+   * - xrrf
+     - rppd
+     - 0.5 / 68.8 um, 35.08 kohm
+     - divider from VDD to VREF
+   * - xrrx
+     - rppd
+     - 0.5 / 13 um, 6.74 kohm
+     - divider from VREF to the emitters EB
+   * - xcrf
+     - cap_cmim
+     - 40 x 40 um, 2.41 pF
+     - VREF to VDD
 
 3.2 Load and decap
 ------------------
 
-Each R_L is one rppd of 20 / 7.42 um, 99.9 ohm at tt, which keeps the
-quad's 5 mA at 0.25 mA per um of width. The decap is four cap_cmim of 40 x
-40 um, 2.41 pF each.
+Each R_L is one rppd of 20 / 9.27 um, 123.9 ohm at tt. It was 100 ohm
+before the mend, and it rose to hold the gain at slow_hot once the tails
+were cut (design review, section 9, B5). Its 20 um width keeps the
+quad's tail current under 0.3 mA per um at every end of the corner
+space, 5.81 mA at the largest (section 4). The decap is four cap_cmim of
+40 x 40 um, 2.41 pF each.
 
 3.3 Bias
 --------
 
-The core is a constant-gm loop. xna is the diode and xnb is eight times
-its width over R of 3.69 kohm, and the PMOS pair xpa and xpb mirrors the
-two branches. The start-up holds ST high through a long PMOS while the
-core is off, so xsi drives current from VP into VN. Once VN rises, xss
-pulls ST low and xsi turns off. The outputs are PMOS mirrors of VP and an
-NMOS mirror from the diode xno0, each group with an end dummy on both
-sides.
+The PTAT core is a constant-gm loop. xna is the diode and xnb is eight
+times its width over R of 3.69 kohm, and the PMOS pair xpa and xpb
+mirrors the two branches. The CTAT core has a matched NMOS pair, xca as
+the diode on the pnpMPA's emitter QE and xcb over R_c, and the PMOS
+pair xcp and xcq forces equal currents into both, so R_c's top CR sits at
+V_EB and the core's current is V_EB over R_c. The pnpMPA's base and
+collector are on VSS.
 
-The core's current depends on VDD only through the output conductance of
-its devices. Runs of the op bench's circuit at tt models with VDD set to
-3.135, 3.3 and 3.465 V gave 24.89, 25.20 and 25.50 uA. Those runs are not
-part of ``make mixer``.
+Each core has its own start-up. A long PMOS holds its start node high
+while the core is off, so the injector drives current from the core's
+PMOS diode into its NMOS diode. Once the core conducts, the sense device
+pulls the start node low and the injector turns off. The PTAT core's
+sense device watches its NMOS diode VN, and the CTAT core's watches R_c's
+top CR, which rises only with the loop's current (design review, section
+9, B7).
 
 .. list-table::
    :header-rows: 1
@@ -204,35 +253,125 @@ part of ``make mixer``.
    * - xpa, xpb
      - sg13_hv_pmos
      - 10 / 4 um
-     - core mirror
+     - PTAT core mirror
    * - xna, xnb
      - sg13_hv_nmos
      - 40 / 1 um in 4 fingers, 320 / 1 um in 32 fingers
-     - core pair, ratio 8
+     - PTAT core pair, ratio 8
    * - xrr
      - rppd
      - 1 / 14.1 um, 3.69 kohm
-     - core R
+     - PTAT core R
+   * - xcp, xcq
+     - sg13_hv_pmos
+     - 10 / 4 um
+     - CTAT core mirror
+   * - xca, xcb
+     - sg13_hv_nmos
+     - 20 / 2 um in 2 fingers
+     - CTAT core pair, matched
+   * - xqe
+     - pnpMPA
+     - a 2 um2, p 6 um
+     - V_EB of the CTAT core
+   * - xrc
+     - rppd
+     - 1 / 120 um, 30.90 kohm
+     - R_c
    * - xsu, xss, xsi
      - sg13_hv_pmos, sg13_hv_nmos
      - 1 / 50 um, 40 / 1 um, 2 / 1 um
-     - start-up
-   * - xpo1, xpo2
-     - sg13_hv_pmos
-     - 20 / 4 um in 2 fingers
-     - IBN and ITAIL, 50 uA each
-   * - xpo3, xno0
+     - PTAT start-up
+   * - xtu, xts, xti
      - sg13_hv_pmos, sg13_hv_nmos
-     - 10 / 4 um, and 5 / 2 um
-     - 25 uA into the NMOS diode
-   * - xno1, xno2
+     - 1 / 50 um, 40 / 1 um, 2 / 1 um
+     - CTAT start-up
+   * - xpn1, xpn2
+     - sg13_hv_pmos
+     - 8 / 4 um, 12 / 4 um
+     - IBN
+   * - xpt1, xpt2
+     - sg13_hv_pmos
+     - 10.1 / 4 um, 4.3 / 4 um
+     - ITAIL
+   * - xpd1, xpd2, xne0
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 7 / 4 um, 3 / 4 um, 5 / 2 um
+     - NMOS diode NE of the base bias
+   * - xne1
      - sg13_hv_nmos
-     - 10 / 2 um in 2 fingers, 40 / 2 um in 8 fingers
-     - IBP of 50 uA, and IBASE of 200 uA
-   * - xpd1, xpd2, xnd1, xnd2
+     - 20 / 2 um in 4 fingers
+     - IBASE
+   * - xpg, xno0
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 10 / 4 um, 5 / 2 um
+     - NMOS diode ND of IBP
+   * - xno1
+     - sg13_hv_nmos
+     - 10 / 2 um in 2 fingers
+     - IBP
+   * - xpx1, xpx2, xnx1, xnx2
      - sg13_hv_pmos, sg13_hv_nmos
      - unit size of their group
      - end dummies
+
+The table below gives each output with its mix of the two cores and its
+current in the op bench of ``make mixer``. IBN falls at slow_hot and
+rises at fast_cold by the passives corner alone, as 1/R of rppd, while
+the PTAT core's current holds there, as T / R of a corner that pairs
+heat with high resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Mix
+     - tt (uA)
+     - slow_hot (uA)
+     - fast_cold (uA)
+     - Feeds
+   * - PTAT core
+     -
+     - 25.20
+     - 25.30
+     - 27.34
+     -
+   * - CTAT core
+     -
+     - 26.78
+     - 21.59
+     - 31.35
+     -
+   * - IBN
+     - 0.8 PTAT + 1.2 CTAT
+     - 52.32
+     - 46.16
+     - 59.52
+     - gm_cell, P3's replica, the N2 tail loop, the level-shift loop
+   * - IBP
+     - 2 PTAT
+     - 51.22
+     - 51.03
+     - 55.92
+     - gm_cell, P1, N1's replica, N1C's gate, the input loop
+   * - ITAIL
+     - 1.01 PTAT + 0.43 CTAT
+     - 37.12
+     - 34.94
+     - 41.30
+     - LO buffer tail, 66 times
+   * - IBASE
+     - 4 (0.7 PTAT + 0.3 CTAT)
+     - 106.4
+     - 99.3
+     - 119.1
+     - LO buffer base bias through R_bias
+
+The cores' currents depend on VDD through the output conductance of
+their devices. Over the corner-space study's 40 pairs of ends that differ
+only in supply, the PTAT core rises 2.1 to 2.7 % and the CTAT core 0.3 to
+0.4 % from 3.135 to 3.465 V, ITAIL 1.6 to 1.9 % and the buffer's tail 2.9
+to 3.5 % (``make study-corners`` at 9b0cde8).
 
 3.4 Clamp
 ---------
@@ -241,17 +380,23 @@ The clamp cell holds one sg13_hv_pmos on each quad emitter node, with its
 source and NWell on the node, its drain on VSS and its gate on VREF. Each
 device sits in an NWell of its own, so its body follows its node. It
 passes 1 uA once its node rises 0.37 to 0.42 V over VREF, by DC runs of
-the device alone at the three corners that are not kept. At full swing
+the device alone at the three corners, which were not kept. At full swing
 it takes most of the current that P3 drives into a side whose N2 has
 turned off, and the quad still carries the rest in reverse (section 8).
 
-VREF is the node IBASE of section 3.1, R_ref times the base-bias current
-below the buffer's base bias, so it sits a constant drop below VDD and
-follows it as the quad's bases do. It lies 0.66 to 0.81 V below the quad
-base common mode at rest (section 4), against the plan's 0.3 V at least.
-A limit on P3's current could not hold the node, and a junction referred
-to the bases would leave about 1.1 V of reverse bias (design review, H1
-and D3).
+VREF divides the drop from VDD to the buffer's emitters in the ratio of
+xrrf to both divider resistors, 0.839, and the emitters sit a base drop
+and one V_BE below VDD as the quad's emitters do. V_E less VREF is -0.036,
++0.017 and -0.057 V at rest at tt, slow_hot and fast_cold (section 4), and
+-0.057 to +0.017 V over the 80 ends of the corner space (section 14),
+where the clamp carries at most 0.0073 uA at rest and 0.18 uA at -20 dBm
+per tone. VREF sits 0.76 to 0.85 V below the quad bases at rest over those
+ends, against the plan's 0.3 V at least. A first tap between the buffer's
+bases and emitters carried a fraction of V_BE, and V_E less VREF moved
+from -0.052 V at one end to +0.001 V at another (design review, section 9,
+B6). A limit on P3's current could not hold the node, and a junction
+referred to the bases would leave about 1.1 V of reverse bias (design
+review, H1 and D3).
 
 .. list-table::
    :header-rows: 1
@@ -266,13 +411,13 @@ and D3).
      - clamp of EP and of EN
 
 The devices are 600 um wide so that P3's peak of about 5.2 mA would leave
-the reverse bias at 0.81 V at slow_hot (section 12). xcrf holds VREF
-against the gate charge of a conducting device. Copies of the slow_hot
-swing run saw VREF move between 1.30 and 1.56 V with 0.60 pF there, a
-clamp of half this width and -3 dBm of LO, and between 1.39 and 1.54 V
-with 2.41 pF, this width and 0 dBm, against 1.44 V at rest. The
-base-bias mirror's drain now sits at VREF, 1.44 V at slow_hot, which
-lowers its current by 0.9 % and raises the buffer's bases by about 10 mV.
+the reverse bias at 0.81 V at slow_hot, by the hand sum of section 12,
+made before the mend. xcrf holds VREF against the gate charge of a
+conducting device. Before the mend, with VREF on R_ref below the
+buffer's bases, copies of the slow_hot swing run saw VREF move between
+1.30 and 1.56 V with 0.60 pF there, a clamp of half this width and -3 dBm
+of LO, and between 1.39 and 1.54 V with 2.41 pF, this width and 0 dBm,
+against 1.44 V at rest. Those runs were not repeated on the divider.
 
 The two devices are equal, so the clamp loads EP and EN alike in the
 schematic. Its NWell capacitance to the substrate is not in the models
@@ -282,10 +427,13 @@ layout.
 4 Operating point
 =================
 
-The figures below come from the op bench of ``make mixer`` on the
-schematic with the clamp of section 3.4, with the baseband port floating,
-the LO pins resting on their 50 ohm source resistors and no LO applied. Currents are those of the BBP
-half unless a row says otherwise.
+4.1 Currents and levels
+-----------------------
+
+The figures below come from the op bench of ``make mixer`` with the
+baseband port floating, the LO pins resting on their 50 ohm source
+resistors and no LO applied. Currents are those of the BBP half unless a
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -296,100 +444,183 @@ half unless a row says otherwise.
      - fast_cold
      - Target
    * - supply current (mA)
-     - 25.70
-     - 25.37
-     - 28.29
-     - near 25 at tt, at most 28.5 at fast_cold
-   * - reference (uA)
-     - 25.20
-     - 25.30
-     - 27.34
+     - 23.26
+     - 21.64
+     - 25.91
+     - at most 29 at every end, plan section 1.4
+   * - PTAT and CTAT cores (uA)
+     - 25.20, 26.78
+     - 25.30, 21.59
+     - 27.34, 31.35
      -
    * - N1, R_F, P1 (mA)
-     - 2.58, 0.457, 2.88
-     - 2.65, 0.316, 2.86
-     - 2.80, 0.567, 3.14
+     - 2.58, 0.477, 2.88
+     - 2.65, 0.343, 2.86
+     - 2.80, 0.585, 3.14
      - R_F at most 1 at fast_cold
    * - N2, P3 (mA)
-     - 7.67, 2.746
-     - 7.60, 2.730
-     - 8.42, 3.005
+     - 6.87, 2.108
+     - 6.25, 1.846
+     - 7.65, 2.418
+     -
+   * - N2 replica (uA), N2 of both halves over it
+     - 36.10, 380.5
+     - 31.67, 394.7
+     - 41.26, 370.9
+     - 384 by sizes
+   * - NB, M_T's gate TG (V)
+     - 0.011, 1.737
+     - 0.028, 1.188
+     - 0.008, 2.104
      -
    * - quad tail, each side (mA)
-     - 4.92
-     - 4.87
-     - 5.42
+     - 4.76
+     - 4.40
+     - 5.23
      -
    * - LO buffer tail (mA)
-     - 3.39
-     - 3.35
-     - 3.72
-     - 3 to 4
+     - 2.52
+     - 2.34
+     - 2.83
+     -
    * - bias overhead (mA)
-     - 0.434
-     - 0.433
-     - 0.473
+     - 0.406
+     - 0.377
+     - 0.454
      - at most 0.7
    * - V_E, VDD - V_E (V)
-     - 1.643, 1.657
-     - 1.440, 1.695
-     - 1.799, 1.666
+     - 1.738, 1.562
+     - 1.591, 1.544
+     - 1.878, 1.587
      -
    * - CM, VDD - CM (V)
-     - 2.727, 0.573
-     - 2.507, 0.628
-     - 2.898, 0.567
+     - 2.817, 0.483
+     - 2.636, 0.499
+     - 2.976, 0.489
      -
    * - buffer emitter, VDD - level (V)
-     - 1.446, 1.854
-     - 1.174, 1.961
-     - 1.628, 1.837
+     - 1.481, 1.819
+     - 1.275, 1.860
+     - 1.641, 1.824
      -
    * - VREF, below the quad bases (V)
-     - 1.800, 0.693
-     - 1.443, 0.812
-     - 2.006, 0.658
+     - 1.774, 0.815
+     - 1.574, 0.829
+     - 1.936, 0.808
      - at least 0.3 below
    * - V_E less VREF (V)
-     - -0.158
-     - -0.004
-     - -0.207
+     - -0.036
+     - +0.017
+     - -0.057
      -
    * - clamp current, each side (uA)
-     - 6.2e-7
-     - 4.8e-4
-     - 4.6e-8
+     - 1.1e-5
+     - 7.3e-4
+     - 2.5e-6
      - at most 1
    * - quad Vce, Vbc (V)
-     - 1.167, -0.316
-     - 1.160, -0.344
-     - 1.179, -0.313
+     - 0.972, -0.122
+     - 0.941, -0.130
+     - 1.003, -0.138
      - Vbc at most 0
    * - buffer Vce, Vbc (V)
-     - 1.048, -0.199
-     - 1.081, -0.269
-     - 1.036, -0.173
+     - 1.108, -0.273
+     - 1.128, -0.334
+     - 1.103, -0.250
      - Vbc at most 0
    * - Ic / Nx, largest (mA)
-     - 0.614
-     - 0.606
-     - 0.676
+     - 0.594
+     - 0.548
+     - 0.654
      - at most 3
 
-The bias overhead counts the core, the start-up, every output of the bias
-cell and the base-bias current, which all flow from VDD. The four quad
-devices share one Vce and one Vbc at rest, as do the two buffer devices.
-The quad's bases rest half an R_B drop below CM, so V_E lies about 0.25 V
-lower at rest than with the LO applied (section 5).
+The bias overhead counts both cores, both start-ups, every output of the
+bias cell and the base-bias current, which all flow from VDD. The four
+quad devices share one Vce and one Vbc at rest, as do the two buffer
+devices. The quad's bases rest half an R_B drop below CM, so V_E lies
+about 0.14 V lower at rest than with the LO applied (section 5). Before
+the mend the same bench gave 25.70, 25.37 and 28.29 mA of supply and
+VDD - V_E of 1.657, 1.695 and 1.666 V.
+
+4.2 Branch budget
+-----------------
+
+The table splits the supply at rest branch by branch, at tt from the op
+bench of ``make mixer`` and at the supply's worst end, ff MOS, 3.465 V,
+85 C, passives bcs, npn13G2 bcs, from the op bench of ``make
+study-corners`` at 9b0cde8. N2 of both halves, 13.74 and 16.38 mA, is
+split into the quad's tails and P3, since P3's current flows into the
+emitter nodes and N2 sinks both. The row of other replicas and loops is
+the supply less every row above it, and holds the N2 replica's PMOS feed PQ, N1's
+replica, the input loop's tail and N1C's gate diode, whose currents the
+op bench does not print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Source
+     - tt (mA)
+     - ff, 3.465 V, 85 C, bcs, bcs (mA)
+   * - P1, both halves
+     - IBP, PTAT
+     - 5.752
+     - 7.537
+   * - quad tails, both halves
+     - IBN, through the N2 tail loop
+     - 9.521
+     - 11.629
+   * - P3, both halves
+     - IBN, through P3's replica
+     - 4.217
+     - 4.746
+   * - level shift, both halves
+     - level-shift loop
+     - 0.359
+     - 0.513
+   * - LO buffer tail, with the divider's current
+     - ITAIL
+     - 2.516
+     - 3.058
+   * - base bias
+     - IBASE
+     - 0.106
+     - 0.128
+   * - rest of the bias cell
+     - both cores, start-ups and outputs
+     - 0.299
+     - 0.358
+   * - level-shift loop tail, P3's replica, N2's replica
+     - IBN
+     - 0.296
+     - 0.330
+   * - other replicas and loops, by difference
+     - IBN and IBP
+     - 0.190
+     - 0.242
+   * - supply at rest
+     -
+     - 23.255
+     - 28.541
+   * - supply in the twotone, signoff run at 8b8929b
+     -
+     - 23.42
+     - 28.75
+
+At the worst end P1 carries 7.54 mA, as the PTAT core rises with T / R,
+and the tails and P3 16.38 mA, of which about 1 mA comes from N2 running
+6.7 % over its ratio at tt (section 14.3). The twotone's 28.75 mA keeps
+1.25 mA under the specification's 30 mA and 0.25 mA under the plan's 29
+mA of section 1.4.
 
 5 LO drive
 ==========
 
 The lo_drive bench applies the LO at 5 GHz and reads ten cycles after 4 ns
-of settling, with no baseband signal. The figures come from ``make mixer``
-with the clamp of section 3.4. The drive is the peak per side of the
-difference of the quad's bases. The table gives the figures at -3 dBm
-available and, in brackets, the least and greatest over -6, -3 and 0 dBm.
+of settling, with no baseband signal. The figures come from ``make
+mixer``. The drive is the peak per side of the difference of the quad's
+bases. The table gives the figures at -3 dBm available and, in brackets,
+the least and greatest over -6, -3 and 0 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -400,57 +631,59 @@ available and, in brackets, the least and greatest over -6, -3 and 0 dBm.
      - fast_cold
      - Target
    * - drive per side (V)
-     - 0.250 (0.240, 0.261)
-     - 0.263 (0.251, 0.276)
-     - 0.250 (0.242, 0.260)
+     - 0.246 (0.235, 0.260)
+     - 0.244 (0.231, 0.259)
+     - 0.252 (0.242, 0.265)
      - about 0.25
    * - VDD - V_E, mean (V)
-     - 1.514 (1.511, 1.522)
-     - 1.555 (1.551, 1.566)
-     - 1.512 (1.509, 1.520)
-     - 1.25 to 1.6
+     - 1.425 (1.424, 1.430)
+     - 1.420 (1.418, 1.427)
+     - 1.435 (1.434, 1.440)
+     -
    * - V_E less buffer emitter, mean (V)
-     - 0.269 (0.233, 0.288)
-     - 0.339 (0.303, 0.355)
-     - 0.251 (0.216, 0.270)
+     - 0.328 (0.289, 0.349)
+     - 0.374 (0.335, 0.395)
+     - 0.324 (0.288, 0.345)
      - about 0.3
    * - quad Vce, least and greatest (V)
-     - 0.886, 1.248
-     - 0.888, 1.243
-     - 0.875, 1.272
+     - 0.697, 1.046
+     - 0.693, 1.008
+     - 0.698, 1.088
      - greatest at most 1.4 at fast_cold
    * - quad Vce over the range (V)
-     - 0.859 to 1.286
-     - 0.868 to 1.272
-     - 0.842 to 1.317
+     - 0.676 to 1.081
+     - 0.678 to 1.036
+     - 0.671 to 1.130
      -
    * - buffer Vce, least and greatest (V)
-     - 0.614, 1.244
-     - 0.629, 1.282
-     - 0.607, 1.238
+     - 0.676, 1.304
+     - 0.692, 1.315
+     - 0.672, 1.312
      - least at least 0.5 at slow_hot, greatest at most 1.4 at fast_cold
    * - buffer Vce over the range (V)
-     - 0.530 to 1.252
-     - 0.540 to 1.290
-     - 0.528 to 1.246
+     - 0.585 to 1.309
+     - 0.595 to 1.319
+     - 0.588 to 1.317
      -
    * - Vbc, greatest (V)
-     - 0.278
-     - 0.235
-     - 0.296
+     - 0.208
+     - 0.180
+     - 0.217
      -
    * - supply current, mean (mA)
-     - 25.98 (25.95, 26.01)
-     - 25.62 (25.58, 25.65)
-     - 28.62 (28.59, 28.65)
+     - 23.48 (23.46, 23.51)
+     - 21.81 (21.79, 21.84)
+     - 26.19 (26.16, 26.22)
      - at most 28.5 at fast_cold
 
-The supply with the LO applied is 0.09 to 0.15 mA over the plan's 28.5
-mA at fast_cold since the change of section 9.2, which moved N2 by 1.7 %
-at the extreme corners. The specification's row allows 30 mA.
+Before the mend the supply with the LO applied reached 28.65 mA at
+fast_cold, over the plan's 28.5 mA of section 1.2. It is 26.22 mA now.
+The plan's window for VDD - V_E of 1.25 to 1.6 V holds for R_L of 100
+ohm and 1.55 to 1.8 V for 150 ohm. With 124 ohm the swing runs of
+section 8 judge it.
 
 The buffer's on device has its least Vce at the top of the LO range, where
-its emitter follows the larger base swing up. The Vbc of up to 0.38 V at 0
+its emitter follows the larger base swing up. The Vbc of up to 0.30 V at 0
 dBm is that of an on quad device whose base peaks while its collector is
 low, within the model's range and without the signal swing, which the
 swing bench adds.
@@ -460,8 +693,11 @@ swing bench adds.
 
 The match bench drives the baseband pins from the 100 ohm port of the
 gm_cell benches with 0.25 pF per pin for wiring, and the LO and RF pins
-rest on their ports. signoff runs it with the port floating, and ``make
-mixer`` also with its centre tied at both ends of the common-mode range.
+rest on their ports. signoff runs it with the port floating at the five
+corners, and ``make mixer`` with its centre tied at both ends of the
+common-mode range at the three corners of the specification. The kept
+ends are named ff_3v465_85c and tt_3v465_0c in this section's tables,
+for ff, 3.465 V, 85 C, bcs, bcs and tt, 3.465 V, 0 C, bcs, wcs.
 
 .. list-table::
    :header-rows: 1
@@ -470,31 +706,39 @@ mixer`` also with its centre tied at both ends of the common-mode range.
      - tt
      - slow_hot
      - fast_cold
+     - ff_3v465_85c
+     - tt_3v465_0c
      - Target
    * - S11 worst to 500 MHz, floating (dB)
-     - -14.0
+     - -14.1
      - -11.1
-     - -17.5
+     - -17.8
+     - -15.4
+     - -16.9
      - at most -10
    * - S11 worst at 0.92 V and 1.00 V (dB)
-     - -14.2, -14.4
-     - -11.2, -11.3
-     - -17.8, -17.9
+     - -14.3, -14.5
+     - -11.1, -11.3
+     - -18.1, -18.3
+     -
+     -
      - at most -10
    * - R_in at 0 Hz, floating (ohm)
-     - 48.1
-     - 54.7
+     - 48.0
+     - 54.6
      - 42.2
+     - 44.4
+     - 43.6
      - 42.5 to 57.5
 
-The S11 figures come from signoff run and ``make mixer`` with the clamp,
-which moved none of them by more than 0.1 dB. The change of section 9.2
-had lowered them from -25.5, -19.2 and -21.5 dB with the port floating
-(section 9.2 gives why). R_in at fast_cold lies 0.3 ohm under the 15 % band of plan
-section 1.2. The reference gives the gm_cell 9 % more current there than
-the ideal 50 uA of its own benches, which raised gm1 and took R_in from
-45.3 to 42.2 ohm. The worst S11 at 500 MHz holds the row with 1.1 dB to
-spare at slow_hot.
+The floating figures come from signoff run at 8b8929b, and the tied ones
+from ``make mixer``. Before the mend they were -14.0, -11.1 and -17.5 dB
+with the port floating. R_in at fast_cold lies 0.3 ohm under the 15 %
+band of plan section 1.2, as before the mend. IBP is 55.9 uA there, 12 %
+over the ideal 50 uA of the gm_cell's own benches, which raises gm1 and
+takes R_in from 45.3 to 42.2 ohm. The worst S11 at 500 MHz holds the row
+with 1.09 dB to spare at slow_hot, and the corner-space study's worst,
+-11.07 dB, keeps 0.07 dB to the plan's -11 dB (section 14).
 
 7 Two-tone
 ==========
@@ -514,12 +758,10 @@ intercept is printed beside it as oip3_usb_dbm.
 7.1 Short form
 --------------
 
-The table below gives the short form at the three corners, from signoff
-run on the schematic with the clamp of section 3.4. Before the clamp the
-same run gave OIP3 of 10.43, 9.89 and 11.05 dBm and 14.20, 14.31 and 14.33
-dBm on the upper sideband, with gains and supply currents within 0.01 dB
-and 0.01 mA of the table. Before the change of section 9.2 it gave gains
-of 2.43, 1.63 and 3.12 dB and OIP3 of 9.18, 9.00 and 9.75 dBm.
+The table below gives the short form at the three corners of the
+specification and the two kept ends, named as in section 6, from signoff
+run at 8b8929b. The tone level is -20 dBm available per tone at every
+corner, and the bench prints it as tone_level_dbm.
 
 .. list-table::
    :header-rows: 1
@@ -528,67 +770,87 @@ of 2.43, 1.63 and 3.12 dB and OIP3 of 9.18, 9.00 and 9.75 dBm.
      - tt
      - slow_hot
      - fast_cold
+     - ff_3v465_85c
+     - tt_3v465_0c
      - Limit
    * - gain_db (dB)
-     - 2.37
-     - 1.49
-     - 3.15
+     - 2.22
+     - 1.06
+     - 3.11
+     - 2.35
+     - 2.76
      - at least 0
    * - oip3_dbm, lowest of both sidebands (dBm)
-     - 10.62
-     - 9.97
-     - 11.41
+     - 10.69
+     - 9.81
+     - 11.51
+     - 12.28
+     - 9.48
      - at least 8
    * - oip3_usb_dbm, upper sideband (dBm)
-     - 15.24
-     - 15.44
-     - 15.27
+     - 15.46
+     - 16.28
+     - 16.02
+     - 16.45
+     - 11.61
      -
    * - im3_dbc, worst product (dBc)
-     - -56.5
-     - -55.9
-     - -57.7
+     - -56.9
+     - -56.4
+     - -58.0
+     - -60.5
+     - -54.3
      -
    * - rf_tone_dbm, output per tone (dBm)
-     - -17.63
-     - -17.95
-     - -17.45
+     - -17.78
+     - -18.37
+     - -17.49
+     - -17.99
+     - -17.69
      -
    * - idd_ma, mean supply current (mA)
-     - 25.90
-     - 25.56
-     - 28.54
+     - 23.42
+     - 21.77
+     - 26.13
+     - 28.75
+     - 25.99
      - at most 30
    * - clamp_peak_ua, clamp current (uA)
-     - 1.2e-4
-     - 0.042
-     - 1.8e-5
+     - 5.4e-4
+     - 0.016
+     - 2.5e-4
+     - 0.13
+     - 6.9e-5
      - at most 1
    * - clamp_sg_max_v, emitter over VREF (V)
-     - 0.047
-     - 0.204
-     - 0.002
+     - 0.109
+     - 0.156
+     - 0.097
+     - 0.131
+     - 0.113
      -
    * - vce_min_quad_v, the quad's least Vce (V)
-     - 0.764
-     - 0.761
-     - 0.759
+     - 0.584
+     - 0.577
+     - 0.588
+     - 0.511
+     - 0.644
      - at least 0.45, plan
 
-The tone level is -20 dBm available per tone at every corner, and the
-bench prints it as tone_level_dbm. vce_min_quad_v comes from signoff run
-at 867f2e6, the first run that printed it, and the other figures of the
-table are those of that run too. The upper sideband's intercept rose by
-about 1 dB with the clamp. The clamp adds its drain junctions'
-capacitance to each emitter node, as the capacitors tried in section 7.4
-did, and no run has separated that from its other effects.
+Before the mend the same run gave gains of 2.37, 1.49 and 3.15 dB, OIP3
+of 10.62, 9.97 and 11.41 dBm and supplies of 25.90, 25.56 and 28.54 mA at
+tt, slow_hot and fast_cold. The gain at slow_hot keeps 0.06 dB over the
+plan's 1 dB for the layout (design review, section 9, B5). The lowest
+OIP3 is that of the cold kept end, whose upper sideband also gives only
+11.61 dBm.
 
 7.2 Long form, LO range and common-mode range
 ---------------------------------------------
 
 ``make mixer-twotone`` runs the long form, 100 and 105 MHz with a 200 ns
-window, at the three corners, and the short form at both ends of the LO
-range. The figures below are those with the clamp of section 3.4.
+window, and the short form at both ends of the LO range, both at the five
+corners, and the short form at both ends of the baseband common-mode
+range at tt and slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -598,42 +860,55 @@ range. The figures below are those with the clamp of section 3.4.
      - tt
      - slow_hot
      - fast_cold
+     - ff_3v465_85c
+     - tt_3v465_0c
    * - long form
      - gain_db, oip3_dbm, idd_ma
-     - 2.39, 11.19, 25.92
-     - 1.52, 10.63, 25.57
-     - 3.17, 12.15, 28.57
+     - 2.25, 11.14, 23.44
+     - 1.09, 10.46, 21.78
+     - 3.14, 12.20, 26.15
+     - 2.37, 13.18, 28.76
+     - 2.79, 9.99, 26.02
    * - long form
      - oip3_usb_dbm
-     - 15.66
-     - 15.97
-     - 16.01
+     - 15.55
+     - 17.77
+     - 16.57
+     - 20.39
+     - 12.00
    * - LO -6 dBm
      - gain_db, oip3_dbm, idd_ma
-     - 2.45, 8.72, 25.88
-     - 1.52, 8.55, 25.53
-     - 3.25, 9.26, 28.52
+     - 2.27, 9.09, 23.41
+     - 1.09, 8.58, 21.75
+     - 3.18, 9.70, 26.11
+     - 2.39, 11.14, 28.73
+     - 2.78, 8.10, 25.98
    * - LO 0 dBm
      - gain_db, oip3_dbm, idd_ma
-     - 2.26, 12.66, 25.92
-     - 1.40, 11.23, 25.57
-     - 3.03, 14.03, 28.56
+     - 2.14, 11.72, 23.43
+     - 0.99, 10.36, 21.78
+     - 3.03, 13.35, 26.14
+     - 2.28, 13.24, 28.77
+     - 2.71, 11.13, 26.01
 
 At tt the two forms give gains 0.03 dB apart, supply currents 0.02 mA
-apart and OIP3 0.58 dB apart, over the 0.5 dB of plan section 3.1, and
-the upper sideband's intercepts lie 0.42 dB apart. The short form gives
-the lower OIP3. Before the clamp the OIP3 lay 0.49 dB apart, and before
-the change of section 9.2 0.61 dB apart. IM3 depends on the tone spacing,
-20 MHz in the short form and 5 MHz in the long. Two runs of the gm_cell
-alone at tt, before that change, with its emitters held at VDD - 1.45 V
-and 200 ns of settling, gave the worst IM3 at -58.9 dBc with the short
-form's tones and -58.3 dBc with the long form's. The spacing thus also
-acts through the rest of the mixer, and that part has not been traced.
+apart and OIP3 0.46 dB apart, within the 0.5 dB of plan section 3.1, and
+the upper sideband's intercepts lie 0.09 dB apart. Before the mend the
+OIP3 lay 0.58 dB apart (design review, M7). The short form gives the
+lower OIP3 at every corner, by 0.52 to 0.90 dB away from tt. IM3 depends
+on the tone spacing, 20 MHz in the short form and 5 MHz in the long. Two
+runs of the gm_cell alone at tt, before the change of section 9.2, with
+its emitters held at VDD - 1.45 V and 200 ns of settling, gave the worst
+IM3 at -58.9 dBc with the short form's tones and -58.3 dBc with the long
+form's. The spacing thus also acts through the rest of the mixer, and
+that part has not been traced.
 
 The rows hold at both ends of the LO range at every corner. At -6 dBm of
-LO the oip3 row keeps 0.55 dB at slow_hot, against 0.45 dB before the
-clamp. Before the change of section 9.2 it missed there, at 7.82 dBm at
-tt and 7.98 dBm at slow_hot.
+LO the oip3 row keeps only 0.10 dB at the cold kept end and 0.58 dB at
+slow_hot. signoff and the corner-space study run the twotone at -3 dBm
+of LO only, so neither sees this margin. At 0 dBm the gain at slow_hot is
+0.99 dB, 0.01 dB under the plan's 1 dB for the layout, and the quad's
+least Vce at ff_3v465_85c is 0.488 V.
 
 With the port's centre tied at both ends of the baseband common-mode
 range, the rows hold at tt and slow_hot.
@@ -645,21 +920,21 @@ range, the rows hold at tt and slow_hot.
      - tt: gain_db, oip3_dbm, idd_ma
      - slow_hot: gain_db, oip3_dbm, idd_ma
    * - 0.92 V
-     - 2.43, 10.41, 26.07
-     - 1.52, 9.86, 25.64
+     - 2.29, 10.55, 23.57
+     - 1.10, 9.67, 21.83
    * - 1.00 V
-     - 2.45, 10.44, 26.16
-     - 1.54, 9.90, 25.77
+     - 2.31, 10.58, 23.65
+     - 1.13, 9.69, 21.93
 
 7.3 Level sweep
 ---------------
 
 ``make mixer-twotone`` runs the short form at slow_hot with tones from
--40 to -10 dBm available, with the swing bench beside it at each level.
-The table gives the output per tone, the worst IM3 product against its
-tone, the intercept and gain, and from the swing bench the half
-peak-to-peak swing at Y, the least instantaneous tail and the least quad
-Vce.
+-40 to -10 dBm available, with the swing bench's long form beside it at
+each level. The table gives the output per tone, the worst IM3 product
+against its tone, the intercept and gain, and from the swing bench the
+half peak-to-peak swing at Y, the least instantaneous tail and the least
+quad Vce.
 
 .. list-table::
    :header-rows: 1
@@ -673,99 +948,100 @@ Vce.
      - tail_min_ma (mA)
      - vce_min_quad_v (V)
    * - -40
-     - -37.96
-     - -87.47
-     - 5.78
-     - 1.54
-     - 0.032
-     - 2.34
-     - 0.872
+     - -38.37
+     - -85.24
+     - 4.25
+     - 1.12
+     - 0.031
+     - 2.47
+     - 0.678
    * - -35
-     - -32.96
-     - -82.81
-     - 8.44
-     - 1.53
-     - 0.053
-     - 2.15
-     - 0.861
+     - -33.37
+     - -84.34
+     - 8.80
+     - 1.12
+     - 0.052
+     - 2.29
+     - 0.668
    * - -30
-     - -27.96
-     - -74.33
-     - 9.21
-     - 1.53
-     - 0.090
-     - 1.81
-     - 0.844
+     - -28.37
+     - -75.42
+     - 9.34
+     - 1.12
+     - 0.089
+     - 1.97
+     - 0.652
    * - -25
-     - -22.96
-     - -65.26
-     - 9.67
-     - 1.52
-     - 0.156
-     - 1.26
-     - 0.814
+     - -23.37
+     - -65.90
+     - 9.58
+     - 1.10
+     - 0.155
+     - 1.42
+     - 0.624
    * - -20
-     - -17.95
-     - -55.86
-     - 9.97
-     - 1.49
-     - 0.270
-     - 0.47
-     - 0.761
+     - -18.38
+     - -56.38
+     - 9.81
+     - 1.06
+     - 0.269
+     - 0.60
+     - 0.577
    * - -15
-     - -12.93
-     - -45.59
-     - 9.86
-     - 1.37
+     - -13.38
+     - -45.12
+     - 9.19
+     - 0.93
      - 0.451
      - -0.10
-     - 0.641
+     - 0.463
    * - -10
-     - -8.71
-     - -24.58
-     - 3.62
-     - 0.18
+     - -9.27
+     - -23.41
+     - 2.48
+     - -0.36
      - 0.637
-     - -0.17
-     - -0.172
+     - -0.18
+     - -0.369
 
-The table comes from the run with the clamp of section 3.4. Around the
-stated level, from -25 to -15 dBm, the worst IM3 product rises 2.97 dB
-for each dB of tone, against 2.80 dB before the clamp. Below -30 dBm the
-products fall under -100 dBm and the slope flattens, to 1.9 between -40
-and -35 dBm. There ngspice's default tolerances may set them rather than
-the circuit, and no run with tighter tolerances was made. At -10 dBm the
-gain has fallen by 1.35 dB and IM3 rises 5.0 dB for each dB. The clamp
-carries at most 0.16 uA up to -15 dBm and 0.86 mA at -10 dBm, where the
-tails empty over part of the cycle.
+Around the stated level, from -25 to -15 dBm, the worst IM3 product rises
+3.08 dB for each dB of tone, against 2.97 dB before the mend. Below -30
+dBm the products fall under -100 dBm and the slope flattens, to 1.2
+between -40 and -35 dBm, where the intercept of 4.25 dBm is that of a
+floor rather than of the circuit. ngspice's default tolerances may set
+that floor, and no run with tighter tolerances was made. The gain falls
+by 0.13 dB at -15 dBm and by 1.42 dB at -10 dBm, where IM3 rises 5.2 dB
+for each dB and the clamp carries 0.79 mA as the tails empty over part of
+the cycle. Up to -15 dBm the clamp carries at most 0.06 uA.
 
-At -20 dBm Y swings by 0.270 V, against 6.13 x 44.7 mV = 0.274 V from the
+At -20 dBm Y swings by 0.269 V, against 6.13 x 44.7 mV = 0.274 V from the
 gain to Y that gm_op gives at slow_hot and the two tones' peak of 44.7 mV
-per pin. The least quad Vce there is 0.761 V, above the plan's 0.45 V.
+per pin. The least quad Vce there is 0.577 V, above the plan's 0.45 V.
 The tail is the quad's emitter current of one side, which carries the
 emitter node's charging current at twice the LO. Its least value falls
-from 4.87 mA at rest to 2.34 mA at -40 dBm for that reason, and to 0.47
+from 4.40 mA at rest to 2.47 mA at -40 dBm for that reason, and to 0.60
 mA at -20 dBm, so the tails do not empty at the stated level. They do
-from -15 dBm on.
+from -15 dBm on, 5 dB above it, as before the mend.
 
 7.4 Sidebands
 -------------
 
 The runs of this section and the next were made before the change of
-section 9.2 and were not repeated after it. The IM3 products of the two
-sidebands differed by about 10 dB, while their tones agreed within 0.05
-dB. After the change the two sidebands' intercepts lay 3.8 dB apart at tt,
-and with the clamp 4.6 dB (section 7.1). A copy of the short form at tt that also
-recorded the quad's emitter currents and voltages shows why. The tail
-current's difference carries IM3 at -55.8 dBc at baseband, 3 dB worse than
-the gm_cell alone with held emitters (-58.9 dBc). The quad's emitters also
-ripple at twice the LO, 16.3 mV in common mode, and the tail current
-carries components at twice the LO plus and minus the IM3 frequencies of
-4.06 uA, as large as the baseband IM3 of 3.83 and 4.44 uA. The quad
-shifts these onto the IM3 frequencies of both sidebands, where they add
-to the baseband IM3 on the lower sideband and take from it on the upper.
-With 0 dBm of LO the switching is faster, those components fall to 1.9
-uA, and the lower sideband's IM3 falls from -53.7 to -56.8 dBc.
+section 9.2 and were not repeated after it or after the mend. The IM3
+products of the two sidebands differed by about 10 dB, while their tones
+agreed within 0.05 dB. After the mend the two sidebands' intercepts lie
+4.8 dB apart at tt in signoff run (section 7.1). A copy of the short form
+at tt that also recorded the quad's emitter currents and voltages shows
+why. The tail current's difference carries IM3 at -55.8 dBc at baseband,
+3 dB worse than the gm_cell alone with held emitters (-58.9 dBc). The
+quad's emitters also ripple at twice the LO, 16.3 mV in common mode, and
+the tail current carries components at twice the LO plus and minus the
+IM3 frequencies of 4.06 uA, as large as the baseband IM3 of 3.83 and 4.44
+uA. The quad shifts these onto the IM3 frequencies of both sidebands,
+where they add to the baseband IM3 on the lower sideband and take from
+it on the upper. With 0 dBm of LO the switching is faster, those
+components fall to 1.9 uA, and the lower sideband's IM3 falls from -53.7
+to -56.8 dBc.
 
 Capacitors from each emitter to VSS damp the ripple. In copies of the
 run with 1, 2 and 4 pF on each emitter the ripple fell to 8.8, 5.6 and
@@ -778,18 +1054,17 @@ than the 2.4 fF that leaked at -39 dBc there.
 7.5 Start of the tones
 ----------------------
 
-A copy of the short form at tt with the tones starting at zero gave an
-LO line of -51.4 dBc at the RF pins, 8.92 dBm of OIP3 and 12.96 dBm on the
-upper sideband, against 9.18 and 14.67 dBm with the tones starting at
-their peaks. A tone that starts at zero charges the level-shift
-capacitors with its first half cycle, and the differential offset that
-this leaves in the tails decays over tens of ns and leaks LO into the
-window. A copy with the peak start and 200 ns of settling gave 9.22 and
-14.70 dBm, within 0.04 dB of the short form, and an LO line of -100.9 dBc.
-The repeat check of twotone_fft.py, at 1 % of the peak, passed the record
-that starts at zero. It finds a tone off its bin or a record cut short,
-not an offset that leaks at -51 dBc.
-
+A copy of the short form at tt with the tones starting at zero, before
+the change of section 9.2, gave an LO line of -51.4 dBc at the RF pins,
+8.92 dBm of OIP3 and 12.96 dBm on the upper sideband, against 9.18 and
+14.67 dBm with the tones starting at their peaks. A tone that starts at
+zero charges the level-shift capacitors with its first half cycle, and
+the differential offset that this leaves in the tails decays over tens of
+ns and leaks LO into the window. A copy with the peak start and 200 ns of
+settling gave 9.22 and 14.70 dBm, within 0.04 dB of the short form, and
+an LO line of -100.9 dBc. The repeat check of twotone_fft.py, at 1 % of
+the peak, passed the record that starts at zero. It finds a tone off its
+bin or a record cut short, not an offset that leaks at -51 dBc.
 
 7.6 Measurement check
 ---------------------
@@ -836,10 +1111,9 @@ of the quad and of the buffer apart, the smallest of the quad and of the
 buffer, the largest reverse base-emitter voltage V_E - V_B of any of
 them, the larger half peak-to-peak swing of the two Y nodes, the
 smallest instantaneous tail current, the emitter current of a quad side,
-and the larger clamp current. The table gives the three corners at -3
-dBm of LO from the short form in signoff run on the schematic with the
-clamp, and in brackets the long form's figures, which signoff ran before
-the short form was taken.
+and the larger clamp current. The table gives the five corners at -3
+dBm of LO from the short form in signoff run at 8b8929b, and in brackets
+at tt the long form from ``make study-corners`` at 9b0cde8.
 
 .. list-table::
    :header-rows: 1
@@ -848,69 +1122,88 @@ the short form was taken.
      - tt
      - slow_hot
      - fast_cold
+     - ff_3v465_85c
+     - tt_3v465_0c
      - Bound
-   * - vce_max_v, the quad's (V)
-     - 1.460 (1.463)
-     - 1.473 (1.471)
-     - 1.473 (1.474)
-     - at most 1.5
+   * - vce_max_quad_v, the quad's (V)
+     - 1.336 (1.342)
+     - 1.300
+     - 1.364
+     - 1.272
+     - 1.400
+     - at most 1.5 for either device
    * - vce_max_lo_v, the buffer's (V)
-     - 1.222
-     - 1.269
-     - 1.222
+     - 1.321 (1.322)
+     - 1.333
+     - 1.327
+     - 1.301
+     - 1.369
      -
    * - veb_max_v (V)
-     - 0.700 (0.699)
-     - 0.658 (0.657)
-     - 0.697 (0.697)
+     - 0.598 (0.585)
+     - 0.584
+     - 0.584
+     - 0.519
+     - 0.597
      - at most 1.0, project goal
    * - vce_min_quad_v (V)
-     - -0.981 (-0.971)
-     - -0.913 (-0.896)
-     - -0.986 (-0.980)
+     - -1.008 (-1.005)
+     - -1.010
+     - -0.987
+     - -1.013
+     - -0.960
      -
    * - vce_min_lo_v (V)
-     - 0.572 (0.572)
-     - 0.581 (0.591)
-     - 0.564 (0.560)
+     - 0.666 (0.667)
+     - 0.686
+     - 0.667
+     - 0.620
+     - 0.728
      -
    * - y_swing_v (V)
-     - 0.693 (0.697)
-     - 0.742 (0.742)
-     - 0.679 (0.683)
+     - 0.695 (0.699)
+     - 0.745
+     - 0.680
+     - 0.740
+     - 0.690
      -
    * - tail_min_ma (mA)
-     - -0.501 (-0.505)
-     - -0.425 (-0.424)
-     - -0.609 (-0.617)
+     - -0.404 (-0.405)
+     - -0.319
+     - -0.498
+     - -0.475
+     - -0.417
      -
    * - clamp_max_ma (mA)
-     - 3.25 (3.34)
-     - 3.68 (3.74)
-     - 3.56 (3.67)
+     - 3.16 (3.20)
+     - 2.92
+     - 3.70
+     - 3.71
+     - 3.55
      -
 
-Before the clamp the long form gave vce_max_v of 1.466, 1.477 and 1.474 V
-and veb_max_v of 1.121, 1.227 and 1.108 V, on the quad alone, as that
-record held no buffer bases. The buffer's emitter-base junctions stay
-forward biased at full swing, with V_E - V_B at -0.41 V or less over the
-LO range in the clamp's runs of the long form.
+At -3 dBm of LO the buffer sets vce_max at slow_hot and at the hot kept
+end, and the quad at the other three. The buffer's emitter-base
+junctions stay forward biased at full swing. The long form at both ends
+of the baseband common-mode range, from ``make mixer-twotone`` at -3 dBm
+of LO, gives vce_max_v of 1.325 and 1.323 V at tt and 1.335 V at both
+ends at slow_hot, and veb_max_v of 0.551, 0.547, 0.577 and 0.574 V.
 
 At this level each N2 turns off over part of the cycle, while P3 still
 drives its current into the emitter node of its side. Without the clamp
-that node charged towards VDD, to 3.14 V at slow_hot, and put 1.23 V of
-reverse bias on the quad's emitter-base junctions against the 1.0 V
-BVEBO minimum of the SG13G2 process specification. The clamp now holds
-the node at or below 2.57 V there and takes up to 3.74 mA in the long
-form. The quad still runs in reverse over part of the cycle, with Vce down
-to -0.99 V and a tail down to -0.62 mA, as its collector on the other side falls with the RF
-swing and its base-collector junction comes into forward bias.
+that node charged towards VDD, to 3.14 V at slow_hot before the mend, and
+put 1.23 V of reverse bias on the quad's emitter-base junctions against
+the 1.0 V BVEBO minimum of the SG13G2 process specification. The clamp
+takes up to 3.78 mA in the short form, at fast_cold and -6 dBm of LO. The
+quad still runs in reverse over part of the cycle, with Vce down to -1.03
+V and a tail down to -0.53 mA, as its collector on the other side falls
+with the RF swing and its base-collector junction comes into forward
+bias.
 
 The vce_max row and the project's stretch row veb_max run the swing bench
 at -6, -3 and 0 dBm of LO and share those runs, and a goal holds the
 largest veb_max_v at or below 1.0 V. The table gives both ends of the LO
-range from signoff run, with the long form in brackets from signoff sim
-(section 14.4 for tt).
+range from signoff run at 8b8929b.
 
 .. list-table::
    :header-rows: 1
@@ -920,49 +1213,57 @@ range from signoff run, with the long form in brackets from signoff sim
      - tt
      - slow_hot
      - fast_cold
+     - ff_3v465_85c
+     - tt_3v465_0c
    * - -6 dBm
      - veb_max_v, vce_max_v (V)
-     - 0.684, 1.483 (1.486)
-     - 0.642, 1.500 (1.499)
-     - 0.685, 1.498 (1.501)
+     - 0.569, 1.362
+     - 0.553, 1.324
+     - 0.558, 1.396
+     - 0.504, 1.309
+     - 0.569, 1.423
    * - 0 dBm
      - veb_max_v, vce_max_v (V)
-     - 0.720, 1.425 (1.428)
-     - 0.682, 1.439 (1.435)
-     - 0.714, 1.436 (1.436)
+     - 0.637, 1.330
+     - 0.627, 1.344
+     - 0.621, 1.337
+     - 0.535, 1.310
+     - 0.635, 1.378
 
-At -6 dBm of LO the short form gives 1.50001 V at slow_hot, over the
-vce_max row's 1.5 V by 0.01 mV, and 1.4977 V at fast_cold. The long form
-gives 1.4989 V at slow_hot and 1.5011 V at fast_cold (design review, M6),
-so the row misses at -6 dBm in either form, at one corner or the other.
-It stands as an open item until the mend of the corner space (section
-14), which misses it by more.
+The vce_max row's worst is 1.423 V on the quad at the cold kept end and
+-6 dBm, 77 mV under the row's 1.5 V and 47 mV under the plan's 1.47 V of
+section 1.4. Before the mend it missed at -6 dBm, at 1.50001 V at
+slow_hot in the short form and 1.5011 V at fast_cold in the long form
+(design review, M6). At 0 dBm the buffer sets vce_max at every corner.
+The goal's worst is 0.637 V at tt and 0 dBm.
 
 The short form settles for 15 ns because its figures fall as the settling
-grows. At tt and -3 dBm of LO, 5, 10, 20, 30 and 40 ns of settling at a 4
-ps step gave veb_max_v of 0.735, 0.713, 0.692, 0.681 and 0.672 V against
-0.699 V from the long form, and 15 ns at 2 ps gave 0.700 V. A 4 ps step
-at 15 ns put vce_max_v 12 mV under the long form at 0 dBm of LO, and 2.5
-ps put it 6 mV under at -3 dBm. Those runs are not kept. The short form
-takes 12,600 steps against the long form's 30,100, and its runs took 21 s
-against 48 s each, eight at once on the 8-core machine.
+grows. Before the mend, at tt and -3 dBm of LO, 5, 10, 20, 30 and 40 ns
+of settling at a 4 ps step gave veb_max_v of 0.735, 0.713, 0.692, 0.681
+and 0.672 V against 0.699 V from the long form, and 15 ns at 2 ps gave
+0.700 V. A 4 ps step at 15 ns put vce_max_v 12 mV under the long form at
+0 dBm of LO, and 2.5 ps put it 6 mV under at -3 dBm. Those runs are not
+kept. The short form takes 12,600 steps against the long form's 30,100,
+and its runs took 21 s against 48 s each, eight at once on the 8-core
+machine, in those runs.
 
 9 LO feedthrough
 ================
 
 The feedthrough bench drives one tone of -14 dBm available at 100 MHz, the
 peak envelope of the twotone's two tones, with -3 dBm of LO, and records
-10 ns at a 4 ps step after 30 ns of settling (section 9.3). feedthrough_fft.py gives lo_ft_dbc, the LO line at
-the RF pins over the upper sideband, and tail_diff_ma, the mean
-difference of the two quad tails over the window. The row takes 30 fixed
-seeds of the kit's mismatch models at tt.
+10 ns at a 4 ps step after 30 ns of settling (section 9.3).
+feedthrough_fft.py gives lo_ft_dbc, the LO line at the RF pins over the
+upper sideband, and tail_diff_ma, the mean difference of the two quad
+tails over the window. The row takes 30 fixed seeds of the kit's mismatch
+models at tt.
 
 9.1 Thirty samples
 ------------------
 
-signoff run gives the figures below over the 30 seeds, at -14 dBm per
-tone, with the clamp of section 3.4. The tail budget of plan section 1.2
-is 0.09 mA and the quad's own share -36 dBc, both as the worst of 30.
+signoff run at 8b8929b gives the figures below over the 30 seeds, at -14
+dBm per tone. The tail budget of plan section 1.2 is 0.09 mA and the
+quad's own share -36 dBc, both as the worst of 30.
 
 .. list-table::
    :header-rows: 1
@@ -971,45 +1272,45 @@ is 0.09 mA and the quad's own share -36 dBc, both as the worst of 30.
      - Value
      - Limit or budget
    * - worst lo_ft_dbc (dBc)
-     - -31.04, sample 27, tails -0.062 mA apart
+     - -31.88, sample 7, tails -0.029 mA apart
      - at most -25
    * - median lo_ft_dbc (dBc)
-     - -43.7
+     - -40.6
      -
    * - largest tail difference (mA)
-     - 0.063, sample 23, at -33.15 dBc
+     - 0.058, sample 23, at -34.96 dBc
      - at most 0.09
    * - sigma of the tail difference (mA)
-     - 0.027
+     - 0.026
      -
    * - quad alone, worst of 30 (dBc)
      - -43.14, seed 19
      - at most -36
    * - largest clamp current (uA)
-     - 3.9e-4
+     - 1.1e-3
      - at most 1
 
-Before the clamp the same seeds gave -31.26 dBc worst (sample 27, tails
-0.061 mA apart) and a median of -44.6 dBc. Sample by sample the clamp
-moved lo_ft_dbc by -0.25 to +2.69 dB, the most on samples whose tails lie
-within 0.02 mA, where the quad's and the buffer's own leak sets the
-figure. R_ref and its capacitor stand at the end of the LO buffer's
-netlist for this comparison. Inserted ahead of the buffer's pair, an
-unconnected rppd alone moved the samples by -6.1 to +7.9 dB in a copy of the
-design before the clamp, because the kit then draws the later devices
-anew.
+Before the mend the same seeds gave -31.04 dBc worst (sample 27, tails
+0.062 mA apart), a median of -43.7 dBc and a tail sigma of 0.027 mA. The
+mend adds devices to the gm_cell and the bias cell and resizes R_S, so a
+seed no longer draws the samples it drew before, and the two runs compare
+as distributions only. The worst sample now has tails only 0.029 mA
+apart, so the quad's and the buffer's own leak sets it rather than the
+tails.
 
-Without mismatch the figure is -81.2, -82.0 and -81.5 dBc at tt, slow_hot
-and fast_cold, with the tails 0.21 to 0.25 uA apart (``make mixer``). The
-quad alone is ``make study-quad-mismatch``: the landed quad on ideal and
-equal 5 mA tails with a 2.7 mA peak signal, over seeds 1 to 30. Those
-seeds draw only the quad's own devices, not the samples of the mixer.
+Without mismatch the figure is -80.7, -81.4 and -81.0 dBc at tt, slow_hot
+and fast_cold, with the tails 0.20 to 0.24 uA apart (``make mixer``). The
+quad alone is ``make study-quad-mismatch``, the landed quad on ideal and
+equal 5 mA tails with a 2.7 mA peak signal, over seeds 1 to 30. The mend
+did not change the quad, and those seeds draw only the quad's own
+devices, not the samples of the mixer.
 
 ``make study-feedthrough`` runs the bench over seeds 1 to 300, whose first
 30 give the row's figures again. doc/feedthrough_samples.txt, which
 studies/feedthrough_spread.py writes from that run, lists each seed's
-figure and tail difference. The table gives the distribution of
-lo_ft_dbc with the clamp.
+figure and tail difference. It has not run since the mend. The table gives
+the distribution of lo_ft_dbc from its run with the clamp, recorded at
+6005d80, before the mend.
 
 .. list-table::
    :header-rows: 1
@@ -1033,22 +1334,23 @@ lo_ft_dbc with the clamp.
    * - above -25
      - 0
 
-The worst of the 300 lies at -26.65 dBc (seed 96, tails 0.105 mA apart),
-the median at -40.9 dBc and the 99th percentile at -28.7 dBc, against
--26.76, -41.3 and -28.9 dBc before the clamp. The tail difference has a
-sigma of 0.032 mA, and three of the 300 exceed the 0.09 mA budget, the
-largest by 0.111 mA (seed 52). Across the samples the magnitude of the
-tail difference and lo_ft_dbc correlate with a coefficient of 0.70.
+In that run the worst of the 300 lay at -26.65 dBc (seed 96, tails 0.105
+mA apart), the median at -40.9 dBc and the 99th percentile at -28.7 dBc.
+The tail difference had a sigma of 0.032 mA, and three of the 300
+exceeded the 0.09 mA budget, the largest by 0.111 mA (seed 52). Across
+the samples the magnitude of the tail difference and lo_ft_dbc correlated
+with a coefficient of 0.70.
 
 9.2 Tail mismatch and the change to the transconductor
 ------------------------------------------------------
 
-The first 30 samples of the mixer put the tails up to 0.23 mA apart and
-the worst sample near -25 dBc. An operating-point study over the same 30
-seeds, with the kit's mismatch switched off on every device but one group
-at a time, gave the sigma of the tail difference from each group, before
-and after the change below. Each sigma comes from 30 seeds and is good to
-about 13 %.
+The study of this section was made before the mend and has not been
+repeated on the N2 tail loop. The first 30 samples of the mixer put the
+tails up to 0.23 mA apart and the worst sample near -25 dBc. An
+operating-point study over the same 30 seeds, with the kit's mismatch
+switched off on every device but one group at a time, gave the sigma of
+the tail difference from each group, before and after the change below.
+Each sigma comes from 30 seeds and is good to about 13 %.
 
 .. list-table::
    :header-rows: 1
@@ -1095,26 +1397,29 @@ units of the replica's size. R_S, R_S3 and the replica's units, R_F and
 R_ls are four to sixteen times larger in area at the same resistance, and
 xish is 80 um by 4 um. N1's mismatch moves Y by 13.3 mV of sigma but the
 tails by only 6.9 uA, because N2 and P3 see the offset in opposite sense,
-as they see N1's noise.
+as they see N1's noise. The N2 tail loop holds the sum of both halves'
+N2 through their common node NB, so it leaves their difference, which
+this study measured, to the devices of each half.
 
 The change lowered S11. A test of one device at tt gave an input
 conductance at 500 MHz of 0.576 mS for one instance of 384 fingers and
 0.298 mS for two of 192, with the capacitance 2.1 % apart, and that
 conductance had damped the input. With 1, 2, 4, 8, 16 and 32 units the
 mixer's S11 at slow_hot was -18.4, -15.3, -13.0, -11.7, -11.1 and -10.8
-dB. Sixteen units keep the row with 1.1 dB to spare. The layout will
-split N2 into strips in any case (design review, C5).
+dB. Sixteen units keep the row. The layout will split N2 into strips in
+any case (design review, C5).
 
 9.3 Settling
 ------------
 
 The plan's 5 ns of settling left a third of the first 30 samples still
-moving, and 10 ns left one sample of the changed design refused by
-feedthrough_fft.py's repeat check (1.07 % of the peak against 1 %). A
-mismatched transconductor shifts the mean of Y differentially when the
-tone starts, and the level shift carries the last part of that shift to
-P3 with a time constant near 15 ns. That sample gave -50.17 dBc after 30
-ns and -49.96 dBc after 100 ns, so the bench settles for 30 ns.
+moving before the mend, and 10 ns left one sample of the changed design
+refused by feedthrough_fft.py's repeat check (1.07 % of the peak against
+1 %). A mismatched transconductor shifts the mean of Y differentially
+when the tone starts, and the level shift carries the last part of that
+shift to P3 with a time constant near 15 ns. That sample gave -50.17 dBc
+after 30 ns and -49.96 dBc after 100 ns, so the bench settles for 30 ns.
+Every sample of signoff run at 8b8929b passed the repeat check.
 
 9.4 Measurement check
 ---------------------
@@ -1131,8 +1436,8 @@ dBc with either tail the larger, and tail differences of 0.0900 and
 
 The two faults of the specification are patches in tests/faults/ that
 signoff applies to a copy of the project. A run of each patched copy with
-``signoff sim`` of the twotone, match and swing benches at the three
-corners gave the rows below.
+``signoff sim`` of the twotone, match and swing benches at the five
+corners gave the rows below. The corners are named as in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -1142,32 +1447,48 @@ corners gave the rows below.
      - Rows failed
      - Figures of that run
    * - halved_degeneration
-     - R_S of N2 halved in both halves
-     - supply_current at every corner
-     - supply 33.93, 33.32 and 37.52 mA; oip3 13.77, 10.66 and 15.26 dBm;
-       S11 -10.12 dB at slow_hot
+     - R_S of N2 halved in both halves, the replica's R_S kept
+     - oip3 at four corners, supply_current at three
+     - oip3 3.78, 8.73, 2.58, 2.51 and 3.39 dBm, supply 29.93, 26.63,
+       33.74, 34.96 and 33.40 mA, gain 4.57, 3.36, 5.53, 4.53 and 5.02
+       dB, quad least Vce at -20 dBm 0.27 to 0.36 V, at tt, slow_hot,
+       fast_cold, ff_3v465_85c and tt_3v465_0c, and S11 -10.12 dB at
+       slow_hot
    * - doubled_load
      - R_L doubled on both sides
-     - none
-     - gain 3.81, 2.72 and 4.72 dB; oip3 10.11, 10.47 and 11.23 dBm;
-       vce_max 1.416 V at fast_cold
+     - oip3 at tt_3v465_0c, the twotone refused elsewhere
+     - twotone record refused as unsettled at tt, slow_hot, fast_cold
+       and ff_3v465_85c (1.05 to 1.55 % of its peak against 1 %),
+       OIP3 1.37 dBm and gain 3.43 dB at tt_3v465_0c with the quad's
+       least Vce at 0.17 V, vce_max 1.25 to 1.38 V
 
-halved_degeneration is a [[fault]] on supply_current, which signoff run
-catches. The plan expected oip3, which held: the larger N2 current raises
-Gm and IIP3 together. doubled_load stands as two [[fault]] entries on oip3
-and conversion_gain, as the plan names them, and both are listed misses.
-With 5 mA tails the collectors fall by a further 0.5 V, but at -20 dBm
-per tone the quad stays out of saturation and the gain rises by 1.2 dB.
+With R_S halved and the replica's kept, the tail loop no longer holds N2
+at its ratio. N2 and the tails grow, the collectors fall on R_L, and the
+quad's least Vce at -20 dBm falls under 0.36 V, so the oip3 row misses at
+every corner but slow_hot. Before the mend the same patch failed only
+supply_current and held oip3. signoff run at 8b8929b catches both
+entries, halved_degeneration on supply_current at 34.96 mA and
+halved_degeneration_oip3 on oip3 at 2.51 dBm, both at ff_3v465_85c.
+
+doubled_load stands as two [[fault]] entries on oip3 and conversion_gain,
+as the plan names them. With R_L doubled the quad saturates at -20 dBm,
+and at four corners the patched twotone record does not repeat after its
+window, which twotone_fft.py refuses. signoff then reports both entries
+in error rather than caught. At 8b8929b, before signoff/pending listed
+them, the verdict was SIGNOFF FAIL on those two entries alone, and with
+the two listed misses it is SIGNOFF OPEN. At the
+one corner with figures the oip3 row fails and the gain rises, so no item
+of conversion_gain goes from pass to fail.
 
 11 Start-up
 ===========
 
 The startup bench ramps VDD from 0 V to the corner's supply in 1 us and
-runs to 3 us. startup_check.py compares the reference current with its
-operating-point value from the end of the ramp on and reports the worst
-deviation, which must stay within 10 %. The figures come from ``make
-mixer`` with the clamp of section 3.4, and the deviations are those of the
-run before it.
+runs to 3 us. startup_check.py compares the current of each core with its
+operating-point value from the end of the ramp on, and reports the worst
+deviation of each and the worse of the two, which must stay within 10 %.
+The figures come from ``make mixer``, which fails if a corner exceeds
+that limit.
 
 .. list-table::
    :header-rows: 1
@@ -1176,58 +1497,89 @@ run before it.
      - tt
      - slow_hot
      - fast_cold
-   * - worst deviation after the ramp (%)
-     - 3.84
-     - 1.75
-     - 3.75
+   * - worst deviation of the PTAT core after the ramp (%)
+     - 4.09
+     - 3.60
+     - 3.85
+   * - worst deviation of the CTAT core after the ramp (%)
+     - 0.38
+     - 0.46
+     - 0.34
    * - supply current peak during the ramp (mA)
-     - 52.1
-     - 49.3
-     - 54.8
+     - 24.4
+     - 22.6
+     - 27.4
 
 The worst deviation falls at the end of the ramp in each case and decays
-within the run. The supply peak comes from a burst near 0.87 us, seen at
-tt in a copy of the startup deck that also saved the pins, N2's current
-and the quad's Vbc. For about 25 ns the baseband pins rise from 0.82 to
-1.26 V, N2 draws up to 23.8 mA, three times its current at rest, and the
-quad saturates with Vbc up to 0.80 V. Its cause has not been traced.
+within the run. At the four ends of the op bench's extremes the study of
+section 14 gives 3.21 to 4.81 % for the PTAT core and 0.39 to 0.46 % for
+the CTAT core, the worst at fs, 3.135 V, 0 C, wcs, wcs. A first start-up
+of the CTAT core, whose sense device watched the NMOS diode, left the
+core off until after the ramp (design review, section 9, B7).
 
-A run at tt with the start-up injector xsi removed also started, because
-leakage and ngspice's gmin lift the core out of its zero-current state.
-The start-up check thus shows that the reference settles after the ramp
-at each corner, not that the start-up path is needed in simulation.
+The supply peak now lies 1.2 mA over the supply at rest at tt. Before the
+mend it reached 52.1 mA at tt through a burst near 0.87 us, in which N2
+drew up to 23.8 mA for about 25 ns and the quad saturated. The burst no
+longer shows. N2 is now held by the tail loop, but no run has traced the
+burst's cause, before or after the mend.
+
+A run at tt with the PTAT core's injector xsi removed, before the mend,
+also started, because leakage and ngspice's gmin lift the core out of its
+zero-current state. The start-up check thus shows that both references
+settle after the ramp at each corner, not that the PTAT core's start-up
+path is needed in simulation.
 
 12 Levels by hand
 =================
 
-The levels of section 4 follow from the op bench's currents and the
-resistances of section 3.1 at tt. CM lies R_CM times the buffer tail below
-VDD, 3.3 - 168.7 ohm x 3.387 mA = 2.728 V against 2.727 V simulated. The
-quad's bases rest at CM less half the tail through R_B, 2.727 - 137.4 ohm
-x 1.694 mA = 2.494 V against 2.494 V. V_E lies a Vbe below them. The kit
-notes give 0.867 V at 3.5 mA for Nx 4 at tt, and 2.46 mA lowers it by
-V_T ln(3.5 / 2.46) = 9 mV, so V_E = 2.494 - 0.858 = 1.636 V against 1.643 V
-simulated. The buffer's bases sit R_bias times the base-bias current and
-both base currents below VDD, 3.3 - 4.797 kohm x (0.2049 + 2 x 1.694 /
-633) mA = 2.291 V against 2.294 V, with the kit notes' beta of 633. A
-fully switched pair gives a drive of R_B times half the tail per side,
-0.233 V, against 0.240 V at -6 dBm.
+The levels of section 4 follow from the op bench's currents at tt and the
+resistances of section 3.1. CM lies R_CM times the buffer's collector
+currents and the quad's base currents below VDD, 3.3 - 194.7 ohm x (2 x
+1.2344 + 0.0136) mA = 2.817 V against 2.817 V simulated. The quad's
+bases rest at CM less one side's current through R_B, 2.817 - 183.4 ohm
+x 1.2412 mA = 2.589 V against 2.589 V. V_E lies a V_BE below them. The
+kit notes give 0.867 V at 3.5 mA for Nx 4 at tt, and 2.38 mA lowers it by
+V_T ln(3.5 / 2.38) = 10 mV, so V_E = 2.589 - 0.857 = 1.732 V against
+1.738 V simulated. The buffer's bases sit R_bias times the base-bias
+current and both base currents below VDD, 3.3 - 8.959 kohm x (0.1064 + 2
+x 1.2344 / 633) mA = 2.311 V against 2.316 V, with the kit notes' beta
+of 633. A fully switched pair gives a drive of R_B times the collector
+current of one device per side, 183.4 ohm x 1.2344 mA = 0.226 V, against
+0.235 V at -6 dBm. The collectors rest at 3.3 - 123.9 ohm x 4.754 mA =
+2.711 V against 2.711 V.
 
-R_ref is 9.1 um of the 1 um rppd of R_bias, 4.797 kohm x 9.1 / 18.4 =
-2.372 kohm by length, against 2.408 kohm from the op bench's drop and
-current, the rest being the kit's end resistance. VREF then lies 2.291 -
-2.372 kohm x 0.2049 mA = 1.805 V by hand against 1.800 V simulated.
+The divider carries (3.3 - 1.4808) V / (35.08 + 6.74) kohm = 43.5 uA from
+VDD to the buffer's emitters, so VREF = 3.3 - 35.08 kohm x 43.5 uA = 1.774
+V by hand against 1.774 V simulated.
+
+The CTAT core's current follows from the pnpMPA and R_c. The pnpMPA
+carries I_C of 13.83 uA and I_B of 12.95 uA of the core's 26.78 uA at
+tt. Its Is is 1.66e-19 A times its area of 2, nf is 1.015 and V_T is
+25.865 mV at 300.15 K, so V_EB = 1.015 x 25.865 mV x ln(13.83e-6 /
+3.32e-19) = 0.8233 V. The knee current ikf of 0.3 mA adds 1.1 mV, the
+base resistance rbm of 630 ohm 8.2 mV at 12.95 uA and re of 20 ohm 0.5
+mV, for 0.8332 V against 0.8284 V in the op run, 0.6 % high. R_c by the
+kit's formula, with the subcircuit's 6 nm and the model card's further
+6 nm of widening, is 260 ohm/sq x 120 / 1.012 + 2 x 35 ohm = 30.90 kohm,
+against 30.91 kohm from the op run's voltage and current. The hand
+current, 0.8332 V / 30.90 kohm = 26.96 uA, lies 0.7 % above the op run's
+26.78 uA, with V_EB's 0.6 % as nearly all of the error. The outputs
+follow by their mirror ratios, IBN = 0.8 x 25.195 + 1.2 x
+26.778 = 52.29 uA against 52.32 uA, and ITAIL = 1.01 x 25.195 + 0.43 x
+26.778 = 36.96 uA against 37.12 uA.
 
 The clamp's current was checked against DC runs of one clamp device, in
-the kit's slow models at 85 C, that are not kept. At the peak of the
-clamp's current in a copy of the slow_hot swing run at 0 dBm of LO, which
-also recorded VREF, the record gives 3.741 mA with the node at 2.5516 V
-and VREF at 1.4966 V, and the DC run 3.733 mA at that bias. The same DC
-runs give P3's peak of 5.2 mA at a source-gate voltage of 1.140 V. With
-VREF at its highest in that run, 1.5435 V, the node would sit at 2.684 V,
-and the lowest quad base, 1.873 V, leaves 0.81 V of reverse bias, under
-the 1.0 V of the process specification. With the 300 um clamp first drawn
-the same sum came to 1.00 V, which is why the clamp is 600 um wide.
+the kit's slow models at 85 C, that are not kept, before the mend. At the
+peak of the clamp's current in a copy of the slow_hot swing run at 0 dBm
+of LO, which also recorded VREF, the record gave 3.741 mA with the node
+at 2.5516 V and VREF at 1.4966 V, and the DC run 3.733 mA at that bias.
+The same DC runs give P3's peak of 5.2 mA at a source-gate voltage of
+1.140 V. With VREF at its highest in that run, 1.5435 V, the node would
+sit at 2.684 V, and the lowest quad base, 1.873 V, left 0.81 V of reverse
+bias, under the 1.0 V of the process specification. With the 300 um
+clamp first drawn the same sum came to 1.00 V, which is why the clamp is
+600 um wide. P3 now carries 2.11 mA at tt against 2.75 mA then, and the
+largest reverse bias in the swing runs of section 8 is 0.637 V.
 
 13 Benches
 ==========
@@ -1247,9 +1599,10 @@ The benches below run on the mixer schematic. Each feeds the cell from
      - s11_db (the s11 row), S11 at 0 Hz and 500 MHz, R_in
    * - op
      - .op
-     - every branch current, the supply current, the levels of section 4,
-       the clamp's current and VREF, and Vce, Vbc and Ic / Nx of every
-       npn13G2 but the dummies
+     - every branch current, both cores and the bias cell's outputs, the
+       N2 tail loop's replica current, NB and TG, the supply current, the
+       levels of section 4, the clamp's current and VREF, and Vce, Vbc
+       and Ic / Nx of every npn13G2 but the dummies
    * - lo_drive
      - .tran of the LO at 5 GHz, 1 ps step, 4 ns settling and a 2 ns window
      - the drive per side, mean levels and supply, and the extremes of
@@ -1257,7 +1610,8 @@ The benches below run on the mixer schematic. Each feeds the cell from
    * - startup
      - .op, then .tran of a 1 us supply ramp to 3 us with a 0.5 ns step
        limit
-     - startup_check.py's deviation, ramp end and supply current peak
+     - startup_check.py's deviation of each core and the worse of the
+       two, the ramp end and the supply current peak
    * - twotone
      - .tran of two baseband tones and the LO, 2 ps step, 10 ns settling
        and a 50 ns window
@@ -1280,41 +1634,46 @@ The benches below run on the mixer schematic. Each feeds the cell from
        tail_diff_ma, and the deck's clamp_peak_ua, clamp_sg_max_v and tone
        level
 
-``make mixer`` runs op, startup, match at both ends of the common-mode
-range and lo_drive at -6, -3 and 0 dBm at the three corners, and fails if
-a corner's start-up deviation exceeds its limit. CI runs it after the
-sign-off. It also runs the feedthrough bench without mismatch at the three
-corners. Its 24 runs go side by side, as many at once as the machine has
-cores, each with one ngspice thread, and their figures print in a fixed
-order. ``make mixer-twotone`` runs the twotone runs of section 7.2 and
-7.3 outside CI, ``make study-feedthrough`` the feedthrough over 300 seeds
-and ``make study-quad-mismatch`` the quad alone over 30. The post-scripts
-and feedthrough_spread.py have their own tests in tests/measure_tests.py.
-The twotone, swing and feedthrough decks share their ports, sources and
-analysis through benches/mixer_ports.inc, and the twotone and feedthrough
-decks measure the clamp through benches/clamp_measure.inc. tests/run.sh
-checks that file on the clamp cell with forced emitter nodes, where the
-higher node peaks 1.25 V over VREF. Both orders give 9,043 uA against
-9,037.6 uA from a DC run of one device at that bias, and 1.250 V.
+signoff runs the twotone, swing and match benches at the three corners of
+the specification and at the two kept ends of the corner space, and the
+feedthrough bench over its 30 seeds at tt. ``make mixer`` runs op,
+startup, match at both ends of the common-mode range and lo_drive at -6,
+-3 and 0 dBm at the three corners, and fails if a corner's start-up
+deviation of either core exceeds its limit. CI runs it after the
+sign-off. It also runs the feedthrough bench without mismatch at the
+three corners. Its 24 runs go side by side, as many at once as the
+machine has cores, each with one ngspice thread, and their figures print
+in a fixed order. ``make mixer-twotone`` runs the twotone and swing runs
+of sections 7.2, 7.3 and 8 outside CI, ``make study-feedthrough`` the
+feedthrough over 300 seeds and ``make study-quad-mismatch`` the quad
+alone over 30. The post-scripts and feedthrough_spread.py have their own
+tests in tests/measure_tests.py. The twotone, swing and feedthrough decks
+share their ports, sources and analysis through benches/mixer_ports.inc,
+and the twotone and feedthrough decks measure the clamp through
+benches/clamp_measure.inc. tests/run.sh checks that file on the clamp
+cell with forced emitter nodes, where the higher node peaks 1.25 V over
+VREF. Both orders give 9,043 uA against 9,037.6 uA from a DC run of one
+device at that bias, and 1.250 V.
 
 14 Corner space
 ===============
 
 The specification's ranges allow every MOS corner (tt, ss, ff, sf and fs),
 VDD from 3.135 to 3.465 V, 0 to 85 C, passives from bcs to wcs and
-npn13G2 from bcs to wcs, each on its own. The three signed-off corners are
-three points of that space. ``make study-corners`` runs the schematic at
-its 80 ends, outside CI, and writes doc/corner_space.txt.
+npn13G2 from bcs to wcs, each on its own. The three corners of the
+specification are three points of that space. ``make study-corners`` runs
+the schematic at its 80 ends, outside CI, and writes doc/corner_space.txt.
 
 14.1 Study
 ----------
 
 studies/corner_space.py writes a configuration under build/ that is
-signoff/mixer.toml with one corner for each end, res and cap taken
-together as the passives. scripts/run_cases.sh then runs each bench case
-at each of its ends through ``signoff sim``, as many runs at once as the
-machine has cores, each in a run folder of its own with one ngspice
-thread. The benches run at the ends below.
+signoff/mixer.toml with one corner for each end that the configuration
+does not already hold as a kept corner, res and cap taken together as the
+passives. scripts/run_cases.sh then runs each bench case at each of its
+ends through ``signoff sim``, as many runs at once as the machine has
+cores, each in a run folder of its own with one ngspice thread. The
+benches run at the ends below.
 
 .. list-table::
    :header-rows: 1
@@ -1327,7 +1686,7 @@ thread. The benches run at the ends below.
      - supply at rest, VDD - V_E, V_E less VREF, clamp current at rest, S11
    * - twotone
      - the 40 with passives wcs, where the on device has least room, and
-       the ends of the op bench's extremes
+       the ends of the op bench's extremes, 42 in all
      - gain, OIP3 of both sidebands, supply, the quad's least Vce, the
        clamp's peak
    * - swing, short form
@@ -1337,7 +1696,7 @@ thread. The benches run at the ends below.
        base-emitter voltage
    * - startup
      - the ends of the op bench's greatest and least supply and VDD - V_E
-     - worst deviation of the reference after the ramp
+     - worst deviation of either core after the ramp
    * - swing, long form
      - tt at each LO level, and the worst swing end
      - vce_max_v and veb_max_v beside the short form's
@@ -1346,18 +1705,19 @@ The table script picks the worst end of each figure and stars each value
 past the plan's own limits of section 1.4 of the plan, 29 mA of supply,
 1.47 V of Vce at any LO level, 0.45 V of least quad Vce at -20 dBm per
 tone and 1 uA of clamp current. Which row a figure misses is taken from
-``signoff sim``'s own verdict at that end. The table's code has its own
-tests in tests/measure_tests.py.
+``signoff sim``'s own verdict at that end. Its kept command checks that
+each kept corner of signoff/mixer.toml is the worst end of its row in the
+table, supply_current by the twotone's supply and vce_max by the largest
+Vce of the quad and of the buffer at any LO level. The table's code has
+its own tests in tests/measure_tests.py, which also check both kept
+corners against doc/corner_space.txt.
 
 14.2 Results
 ------------
 
-The figures below come from ``make study-corners`` at 730de66 on the
-schematic with the clamp of section 3.4, run on six of the eight cores
-in 16 min 39 s. An earlier run of the same benches and table script,
-whose last steps were run by hand, gave the same table. The table gives the worst end of
-each figure. An end is written MOS, VDD, temperature, passives and
-npn13G2.
+The figures below come from ``make study-corners`` at 9b0cde8, whose
+circuit is that of this datasheet. The table gives the worst end of each
+figure. An end is written MOS, VDD, temperature, passives and npn13G2.
 
 .. list-table::
    :header-rows: 1
@@ -1368,109 +1728,212 @@ npn13G2.
      - Limit
      - Ends past it
    * - supply at rest, op (mA)
-     - 34.27
-     - sf, 3.465 V, 85 C, bcs, bcs
+     - 28.54
+     - ff, 3.465 V, 85 C, bcs, bcs
      - 29 (plan)
-     - 20 of 80
+     - 0 of 80
    * - supply, twotone (mA)
-     - 34.57
-     - sf, 3.465 V, 85 C, bcs, bcs
+     - 28.75
+     - ff, 3.465 V, 85 C, bcs, bcs
      - 30 (row), 29 (plan)
-     - 2 of 42
+     - 0 of 42
    * - VDD - V_E, greatest and least (V)
-     - 1.806, 1.572
-     - sf, 3.465 V, 85 C, bcs, wcs and fs, 3.135 V, 0 C, wcs, bcs
+     - 1.621, 1.516
+     - sf, 3.465 V, 85 C, bcs, wcs and fs, 3.135 V, 85 C, wcs, bcs
      -
      -
-   * - V_E less VREF at rest (V)
-     - +0.040
-     - sf, 3.465 V, 85 C, bcs, wcs
+   * - V_E less VREF at rest, greatest and least (V)
+     - +0.017, -0.057
+     - sf, 3.135 V, 85 C, bcs, wcs and ff, 3.465 V, 0 C, bcs, bcs
      -
      -
    * - clamp current at rest, -20 dBm (uA)
-     - 0.010, 0.92
-     - ff, 3.465 V, 85 C, bcs, wcs and sf, 3.465 V, 85 C, bcs, wcs
+     - 0.0073, 0.18
+     - ff, 3.135 V, 85 C, wcs, wcs and ff, 3.465 V, 85 C, wcs, wcs
      - 1 (plan)
      - 0
    * - S11 to 500 MHz (dB)
-     - -11.13
+     - -11.07
      - ss, 3.135 V, 85 C, wcs, bcs
-     - -10 (row)
+     - -10 (row), -11 (plan)
      - 0
    * - gain (dB)
-     - 1.49
+     - 1.06
      - ss, 3.135 V, 85 C, wcs, wcs
      - 0 (row)
      - 0
    * - OIP3, both sidebands (dBm)
      - 9.27
-     - ff, 3.135 V, 0 C, wcs, bcs
+     - ff, 3.135 V, 85 C, wcs, wcs
      - 8 (row)
      - 0
    * - quad's least Vce at -20 dBm (V)
-     - 0.688
-     - ss, 3.465 V, 85 C, wcs, bcs
+     - 0.490
+     - ff, 3.465 V, 85 C, wcs, bcs
      - 0.45 (plan)
      - 0
    * - quad's largest Vce at -6, -3 and 0 dBm of LO (V)
-     - 1.571, 1.544, 1.505
-     - ss, 3.465 V, 85 C, bcs, wcs
+     - 1.423, 1.400, 1.365
+     - tt, 3.465 V, 0 C, bcs, wcs
      - 1.5 (row), 1.47 (plan)
-     - 25 of 40 (row), 36 of 40 (plan)
+     - 0 of 40
    * - buffer's largest Vce at -6, -3 and 0 dBm of LO (V)
-     - 1.304, 1.321, 1.335
+     - 1.363, 1.376, 1.388
      - sf, 3.465 V, 85 C, bcs, wcs
      - 1.47 (plan)
      - 0
    * - reverse base-emitter voltage (V)
-     - 0.815
+     - 0.728
      - ss, 3.465 V, 0 C, bcs, bcs, 0 dBm of LO
      - 1.0 (goal)
      - 0
    * - start-up deviation (%)
-     - 4.34
-     - fs, 3.135 V, 0 C, wcs, bcs
+     - 4.81
+     - fs, 3.135 V, 0 C, wcs, wcs
      - 10
      - 0
 
-Two rows miss inside the ranges, both at hot, low-resistance ends.
-supply_current misses at both ends of the op bench's largest supply at
-which the twotone runs, and vce_max at 25 of the 40 ends with passives
-bcs, at 25 ends at -6 dBm of LO, 14 at -3 dBm and 1 at 0 dBm. The quad
-sets vce_max at every end, with the buffer 0.11 V or more below it.
-Every other row that the study runs and the veb_max goal hold at every
-end at which they run, and lo_feedthrough is not run at the ends. The
-twotone runs at the ends with passives wcs as the plan asks, so the ends
-with passives bcs and a cold, fast MOS corner are not run for OIP3.
+No row misses at any end at which the study runs it, and the veb_max goal
+holds at every end. lo_feedthrough is not run at the ends. The twotone
+runs at the ends with passives wcs as the plan asks, so the ends with
+passives bcs and a cold, fast MOS corner are not run for OIP3, and it
+runs at -3 dBm of LO only. The two kept corners of signoff/mixer.toml are
+the supply's worst end, ff, 3.465 V, 85 C, bcs, bcs, and vce_max's worst,
+tt, 3.465 V, 0 C, bcs, wcs. At 0 dBm of LO the buffer's largest Vce
+passes the quad's at every end with passives bcs, 1.388 V at its worst
+against the quad's 1.365 V.
 
-VDD - V_E spans 1.572 to 1.806 V over the 80 ends, against 1.657 to 1.695
-V at the three corners (section 4). The largest Vce follows it at well
-under one for one. At ss, 3.465 V, 85 C with passives bcs it is 1.571 V
-at -6 dBm with npn13G2 wcs and 1.551 V with npn13G2 bcs, where the drop is
-32 mV smaller.
+VDD - V_E spans 1.516 to 1.621 V over the 80 ends, against 1.544 to 1.587
+V at the three corners (section 4). From 0 to 85 C it moves by -3 to +10
+mV over the 40 pairs of ends that differ only in temperature, against
++0.09 to +0.11 V before the mend (plan section 1.4). V_E follows VDD at
+0.917 to 0.926 V/V over the 40 pairs of ends that differ only in supply,
+so VDD - V_E rises 24 to 27 mV from 3.135 to 3.465 V, as ITAIL and the
+buffer's tail rise through the output conductance of the cores and mirrors
+(section 3.3, and design review, section 9, B8).
+
+The table below sets the study before the mend, ``make study-corners`` at
+730de66, beside the study after it at 9b0cde8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, 730de66
+     - After, 9b0cde8
+   * - supply at rest, worst (mA), ends over 29 mA
+     - 34.27, 20 of 80
+     - 28.54, 0 of 80
+   * - supply in the twotone, worst (mA)
+     - 34.57
+     - 28.75
+   * - VDD - V_E (V)
+     - 1.572 to 1.806
+     - 1.516 to 1.621
+   * - V_E less VREF at rest, greatest (V)
+     - +0.040
+     - +0.017
+   * - clamp current at -20 dBm, worst (uA)
+     - 0.92
+     - 0.18
+   * - S11 to 500 MHz, worst (dB)
+     - -11.13
+     - -11.07
+   * - gain, worst (dB)
+     - 1.49
+     - 1.06
+   * - OIP3, worst (dBm)
+     - 9.27
+     - 9.27
+   * - quad's least Vce at -20 dBm, worst (V)
+     - 0.688
+     - 0.490
+   * - quad's largest Vce at -6 dBm, worst (V), ends over 1.5 V
+     - 1.571, 25 of 40
+     - 1.423, 0 of 40
+   * - reverse base-emitter voltage, worst (V)
+     - 0.815
+     - 0.728
+   * - start-up deviation, worst (%)
+     - 4.34
+     - 4.81
+   * - rows missed
+     - supply_current at 2 ends, vce_max at 25
+     - none
+
+The mend holds the supply and vce_max at the cost of gain and of the
+quad's floor at -20 dBm, which keep 0.06 dB over the plan's 1 dB at
+slow_hot and 40 mV over its 0.45 V.
 
 14.3 Supply current by hand
 ---------------------------
 
-The reference of a constant-gm core in weak inversion goes as V_T / R,
-and every branch is a mirror of it, so the supply scales as T / R. At tt
-the op bench gives 25.70 mA (section 4). From 27 to 85 C the temperature
-ratio is 358.15 / 300.15 = 1.1932. The core's rppd falls to 234 / 260 =
-0.900 of its sheet resistance at bcs and rises by 1 + 170e-6 x 58 + 0.4e-6
-x 58^2 = 1.0112 with the kit's temperature coefficients, a ratio of 0.910,
-with its end resistance, 2 % of the resistor, left out. The law gives
-25.70 x 1.1932 / 0.910 = 33.69 mA at tt MOS, 85 C and passives bcs. The op
-bench gives 34.05 mA there at 3.465 V and npn13G2 bcs, 1.1 % above the
-law, and 32.72 mA at 3.135 V, 2.9 % below it. The law has no supply term,
-and the reference itself moves from 32.54 to 33.22 uA between the two
-supplies there, so the law holds within 2 % at the upper supply only.
+Each branch is now a mirror of a PTAT current, which goes as T / R, of a
+CTAT current, which goes as V_EB / R, or of a mix of the two, with R the
+rppd of both cores. From tt to the supply's worst end, ff, 3.465 V, 85 C,
+bcs, bcs, the temperature ratio is 358.15 / 300.15 = 1.1932. rppd falls to
+234 / 260 = 0.900 of its sheet resistance at bcs and rises by 1 + 170e-6
+x 58 + 0.4e-6 x 58^2 = 1.0112 with the kit's temperature coefficients, a
+ratio of 0.910 with its end resistance left out. The PTAT law gives 25.195
+uA x 1.1932 / 0.910 = 33.03 uA against 33.04 uA from the study's op run
+there. V_EB falls with temperature, and the op run gives the CTAT core
+26.63 uA there, 0.7489 V over R_c against 0.8277 V at tt. IBN is then 0.8
+x 33.03 + 1.2 x 26.63 = 58.38 uA, 1.117 times its tt value, and ITAIL
+1.01 x 33.03 + 0.43 x 26.63 = 44.81 uA, 1.213 times.
+
+The table scales each branch of section 4.2 by the ratio of its source.
+N2's ratio to its replica rises from 380.5 at tt to 406.0 there, by the
+op runs, as channel-length modulation moves N2 off the replica (design
+review, section 9, B2), and that factor of 1.067 is taken from the runs.
+The smaller branches are scaled by the PTAT law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - tt (mA)
+     - Factor
+     - By hand (mA)
+     - op run (mA)
+   * - P1, both halves
+     - 5.752
+     - 1.311, PTAT
+     - 7.542
+     - 7.537
+   * - N2, both halves
+     - 13.738
+     - 1.117 x 1.067, IBN and N2's ratio
+     - 16.366
+     - 16.375
+   * - LO buffer tail
+     - 2.516
+     - 1.213, ITAIL
+     - 3.051
+     - 3.058
+   * - level shift, bias cell, loops and replicas
+     - 1.249
+     - 1.311, PTAT
+     - 1.638
+     - 1.571
+   * - supply at rest
+     - 23.255
+     -
+     - 28.597
+     - 28.541
+
+The law holds within 0.2 % at that end. Had every branch stayed on the
+PTAT core it would give 23.255 x 1.311 = 30.49 mA, and N2's ratio error
+alone adds about 1.0 mA. The law has no supply term. From 3.135 to 3.465
+V the supply rises 3.9 to 5.0 % over the study's pairs of ends, mostly
+in N2, whose drains follow VDD while its replica's drain does not.
 
 14.4 Short and long swing forms
 -------------------------------
 
 The short form of section 8 and its long form, the twotone's short form at
 -3 dBm per tone, ran side by side at tt over the LO range and at the
-study's worst swing end. The table gives the long form less the short.
+study's worst swing end in ``make study-corners`` at 9b0cde8. The table
+gives the long form less the short.
 
 .. list-table::
    :header-rows: 1
@@ -1481,35 +1944,40 @@ study's worst swing end. The table gives the long form less the short.
      - veb_max_v, short and long (V)
    * - tt
      - -6
-     - 1.4831, 1.4858 (+2.7 mV)
-     - 0.6841, 0.6814 (-2.7 mV)
+     - 1.3625, 1.3677 (+5.2 mV)
+     - 0.5688, 0.5574 (-11.4 mV)
    * - tt
      - -3
-     - 1.4595, 1.4626 (+3.1 mV)
-     - 0.7004, 0.6991 (-1.3 mV)
+     - 1.3363, 1.3418 (+5.5 mV)
+     - 0.5976, 0.5855 (-12.1 mV)
    * - tt
      - 0
-     - 1.4254, 1.4282 (+2.8 mV)
-     - 0.7200, 0.7237 (+3.7 mV)
-   * - ss, 3.465 V, 85 C, bcs, wcs
+     - 1.3297, 1.3313 (+1.6 mV)
+     - 0.6370, 0.6280 (-9.0 mV)
+   * - tt, 3.465 V, 0 C, bcs, wcs
      - -6
-     - 1.5710, 1.5737 (+2.8 mV)
-     - 0.6926, 0.6776 (-15.0 mV)
+     - 1.4230, 1.4239 (+0.9 mV)
+     - 0.5688, 0.5645 (-4.3 mV)
 
-The two forms agree within 4 mV at tt, against the plan's 10 mV. At the
-worst swing end the short form gives veb_max_v 15 mV above the long form,
-on the side of the goal.
+The two forms agree within 5.5 mV on vce_max_v at tt, against the plan's
+10 mV. On veb_max_v they lie 11.4 and 12.1 mV apart at -6 and -3 dBm of
+LO at tt, over the plan's 10 mV (design review, section 9, B9), with the
+short form the higher, on the side of the goal. Before the mend the forms
+agreed within 4 mV at tt, and lay 15 mV apart on veb_max_v at the worst
+swing end of then.
 
 14.5 Table of the ends
 ----------------------
 
 The table below is doc/corner_space.txt, which studies/corner_space.py
-wrote from the run of section 14.2. Its columns are the supply at rest
-and in the twotone (mA), VDD - V_E and V_E less VREF at rest (V), the
-clamp's current at rest and its peak at -20 dBm per tone (uA), S11 (dB),
-gain (dB), OIP3 (dBm), the quad's least Vce at -20 dBm (V), and at each
+wrote from the run of section 14.2 at 9b0cde8. Its columns are the supply
+at rest and in the twotone (mA), VDD - V_E and V_E less VREF at rest (V),
+the clamp's current at rest (uA), S11 (dB), gain (dB), OIP3 (dBm), the
+quad's least Vce at -20 dBm (V) and the clamp's peak there (uA), at each
 LO level the largest Vce of the quad and of the buffer and the largest
-reverse base-emitter voltage (V), and the start-up deviation (%).
+reverse base-emitter voltage (V), and the start-up deviation of the worse
+core (%). Its last lines give the worst end of each column, the rows
+missed and the two swing forms.
 
 .. literalinclude:: corner_space.txt
    :language: none
@@ -1523,35 +1991,58 @@ The open items of the block are listed below.
   so every row holds on the schematic only, and the veb_max goal names
   the schematic's figure.
 - The quad still runs in reverse over part of the cycle at full swing,
-  with its reverse base-emitter bias held at 0.72 V at most (section 8).
-- The vce_max row, now judged over -6, -3 and 0 dBm of LO, misses at
-  -6 dBm, at 1.50001 V at slow_hot in the short form and 1.5011 V at
-  fast_cold in the long form (section 8).
-- Inside the specification's ranges supply_current misses at up to 34.57
-  mA and vce_max at up to 1.571 V, both at hot, low-resistance ends, and
-  20 of 80 ends draw over the plan's 29 mA at rest (section 14). The
-  corner-space mend of plan section 1.4 is to hold both.
-- At the worst swing end the short swing form gives veb_max_v 15 mV above
-  the long form, against the plan's 10 mV, which the forms meet at tt
-  (section 14.4).
-- The supply current follows the T / R law within 2 % only at the upper
-  supply, as the reference moves by 2 % between the two supplies (section
-  14.3).
-- doubled_load fails no row, and halved_degeneration fails supply_current
-  but not the oip3 row that the plan expects (section 10).
-- The oip3 row keeps only 0.55 dB at -6 dBm of LO and slow_hot, and the
-  short and long two-tone forms give OIP3 0.58 dB apart at tt since the
-  clamp, over the plan's 0.5 dB, with the short form the lower (section
-  7.2).
+  with its reverse base-emitter bias at 0.637 V at most at the five
+  corners and 0.728 V over the corner space (sections 8 and 14).
+- N2 runs off its replica ratio of 384 by channel-length modulation,
+  from 350 to 410 over the corner space, which adds about 1 mA to the
+  supply at its worst end and takes from the tails at the cold ends
+  (section 14.3, and design review, section 9, B2).
+- V_E follows VDD at about 0.92 V/V, not one for one, so VDD - V_E rises
+  24 to 27 mV over the supply range. vce_max keeps 47 mV under the plan's
+  1.47 V at its worst end (section 14.2, and design review, section 9,
+  B8).
+- The short and long swing forms lie 11.4 and 12.1 mV apart on veb_max_v
+  at tt at -6 and -3 dBm of LO, over the plan's 10 mV (section 14.4, and
+  design review, section 9, B9).
+- doubled_load's two entries are listed misses. Its patched twotone is
+  refused as unsettled at four corners, signoff reports both entries in
+  error, and both stand as listed misses in signoff/pending (section
+  10).
+- The quad's least Vce at -20 dBm per tone is 0.490 V at its worst end,
+  40 mV over the plan's 0.45 V, and the gain at slow_hot 1.06 dB, 0.06 dB
+  over the plan's 1 dB (sections 7.1 and 14).
+- S11 keeps 0.07 dB to the plan's -11 dB at its worst end, -11.07 dB
+  (section 14).
+- At -6 dBm of LO the oip3 row keeps only 0.10 dB at tt, 3.465 V, 0 C,
+  bcs, wcs, and at 0 dBm the gain at slow_hot is 0.99 dB, under the
+  plan's 1 dB. signoff and the corner-space study run the twotone at -3
+  dBm only (section 7.2).
+- R_in at fast_cold is 42.2 ohm, 0.3 ohm under the 15 % band of plan
+  section 1.2, as IBP from the PTAT core is 12 % over the gm_cell's ideal
+  50 uA there (section 6).
+- The N2 tail loop has little gain where NB sits a few millivolts up, -18
+  dB at ss, 3.135 V, 0 C, wcs, wcs, so N2 there follows R_S and V_X more
+  than its replica, and the tails spread 1.54 times over the corner space.
+  In the -20 dBm two-tone at ff, 3.135 V, 0 C, wcs, wcs a tail falls to
+  0.07 mA on a tone peak (design review, section 9, P2 and P3).
+- V_E less VREF spans -57 to +17 mV over the corner space, and the clamp
+  reaches 0.42 uA at the -14 dBm feedthrough tone at ff, 3.465 V, 85 C,
+  bcs, wcs, an end that the study does not run (design review, section 9,
+  P5 and P6).
+- The study runs the twotone at the ends with passives wcs and its
+  extremes only, and the feedthrough nowhere (design review, section 9,
+  P6).
+- The start-up check judges the two cores only. The tail loop's gate is
+  still 0.36 V from rest at the bench's end at ss, 3.135 V, 0 C, wcs, wcs
+  (design review, section 9, P7).
+- NB carries both halves' N2 current, so 0.1 ohm more in one half's
+  return moves the tails 0.028 mA apart at tt. Its routing joins the
+  gm_cell's layout (design review, section 9, P9).
 - The IM3 of the two sidebands differs through the tail components at
-  twice the LO (section 7.4). No fix has been taken.
-- The supply with 0 dBm of LO is 28.65 mA at fast_cold, over the plan's
-  28.5 mA, within the row's 30 mA (section 5).
-- The reference rises 8.5 % at fast_cold. A deeper weak-inversion core (W
-  / L of 100 at 2 um) rose 6 % in a run of the core alone, at ten times
-  the gate area, and was not taken.
-- Mismatch is simulated at tt only. The bias mirrors, the buffer tail
-  and the buffer pair move the tails by 3.9 uA of sigma together with
-  the quad, load and decap (section 9.2).
-- The burst of section 11 during the supply ramp has not been traced to
-  its source.
+  twice the LO, by runs before the mend (section 7.4). No fix has been
+  taken.
+- Mismatch is simulated at tt only. The study of the tail difference by
+  device group (section 9.2) and the 300-seed feedthrough study (section
+  9.1) predate the mend and have not been repeated.
+- The supply burst of section 11 no longer shows after the mend, but its
+  cause was never traced.

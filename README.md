@@ -24,19 +24,24 @@ make test
 
 CI runs both through `bash .ci/run` on a clean clone, and between them
 `make mixer`, which runs the mixer schematic's operating-point, start-up,
-match and LO drive benches at the three corners and fails if the
-reference does not return after the supply ramp, and the feedthrough
-bench without mismatch, as many runs at once as the machine has cores.
-The sign-off itself runs the mixer's twotone bench at the three corners,
-the swing bench's short form there over the LO drive range for the
-vce_max row and the project's reverse-bias goal, the feedthrough bench
-over 30 mismatch seeds, and the planted faults. Outside CI, `make
-gm-cell` runs the transconductor's benches on its schematic, `make
-mixer-twotone` the twotone bench's long form, its LO and common-mode
-ranges and a level sweep, `make study-feedthrough` the feedthrough over
-300 seeds, `make study-quad-mismatch` the quad alone over 30 and `make
-study-corners` the mixer at the 80 ends of the specification's ranges,
-each printing the figures of its datasheet.
+match and LO drive benches at the specification's three corners and
+fails if either of the bias cell's two references, the PTAT and the CTAT
+core, does not return after the supply ramp, and the feedthrough bench
+without mismatch, as many runs at once as the machine has cores. The
+sign-off itself runs the mixer's rows at five corners, the
+specification's three and the two ends of the corner space that
+signoff/mixer.toml keeps as corners, the supply's worst and vce_max's
+worst. There it runs the twotone and match benches, and the swing
+bench's short form over the LO drive range for the vce_max row and the
+project's reverse-bias goal. It also runs the feedthrough bench over 30
+mismatch seeds at tt and the planted faults. Outside CI, `make gm-cell`
+runs the transconductor's benches on its schematic, `make mixer-twotone`
+the twotone bench's long form and its LO range at the five corners, its
+common-mode range, a level sweep and the swing bench's long form beside
+it, `make study-feedthrough` the feedthrough over 300 seeds, `make
+study-quad-mismatch` the quad alone over 30 and `make study-corners` the
+mixer at the 80 ends of the specification's ranges, each printing the
+figures of its datasheet.
 
 ## 2 Tools
 
