@@ -437,6 +437,9 @@ three corners.
        (issue 28)
      - 238
      - 350
+   * - corner-space mend and two kept ends (issue 29)
+     - 420
+     - 557
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
@@ -465,6 +468,22 @@ which the rows took 127 s and the faults 104 s. A run at 730de66, with
 the same code, held to two cores by taskset while the corner-space study
 used the remaining six, took 752 s to the end of the sign-off, 93 s for
 ``make mixer`` and 919 s in all, against 1286 s at issue 19.
+
+From issue 29 every row runs at five corners, the three of the
+specification and the two ends that the corner-space study after the mend
+gives as the worst of supply_current and vce_max, and halved_degeneration
+has a second entry on oip3. signoff run ran 75 ngspice runs: 5 twotone,
+15 swing, 5 match and 30 feedthrough runs for the rows, and 20 twotone
+runs for the four fault entries. ``make mixer`` still runs its 24 cases at
+the three corners of the specification, and ``make test`` the same
+ngspice cases as at issue 28. The eight-core times of the table come from
+a run at ce6e994, in which the rows took 196 s and the faults 215 s, with
+no other work on the machine. The same commit held to two cores by
+taskset, again alone on the machine, took 1362 s to the end of the
+sign-off, 110 s for ``make mixer`` and 1555 s in all, against the 60
+minutes that CI allows. A run at 05f4a46, with the same circuits and
+configuration, held to two cores while make mixer-twotone used the other
+six, took 1829 s to the end of the sign-off and 2084 s in all.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the

@@ -551,8 +551,8 @@ bench of ``make mixer`` and at the supply's worst end, ff MOS, 3.465 V,
 study-corners`` at 9b0cde8. N2 of both halves, 13.74 and 16.38 mA, is
 split into the quad's tails and P3, since P3's current flows into the
 emitter nodes and N2 sinks both. The row of other replicas and loops is
-the supply less every row above it, and holds the N2 replica's PMOS feed PQ, N1's
-replica, the input loop's tail and N1C's gate diode, whose currents the
+the supply less every row above it, and holds the N2 replica's PMOS
+feed PQ, N1's replica, the input loop's tail and N1C's gate diode, whose currents the
 op bench does not print.
 
 .. list-table::
@@ -609,7 +609,7 @@ op bench does not print.
 
 At the worst end P1 carries 7.54 mA, as the PTAT core rises with T / R,
 and the tails and P3 16.38 mA, of which about 1 mA comes from N2 running
-6.7 % over its ratio at tt (section 14.3). The twotone's 28.75 mA keeps
+6.7 % further over its replica ratio than at tt (section 14.3). The twotone's 28.75 mA keeps
 1.25 mA under the specification's 30 mA and 0.25 mA under the plan's 29
 mA of section 1.4.
 
