@@ -219,19 +219,19 @@ def worst_of(cells, column, sense=None):
 # ------------------------------------------------------------------------------
 # Configuration and picks
 # ------------------------------------------------------------------------------
-CORNER_NAME = re.compile(r'^name\s*=\s*"([^"]*)"', re.M)
-
-
-def corner_names(text):
-    # The names of the [[corner]] entries of a configuration's text
-    names = []
+def corner_blocks(text):
+    # Each [[corner]] entry of a configuration as a dict of its keys
+    blocks = []
     for block in re.split(r"^\[\[", text, flags=re.M)[1:]:
-        if block.startswith("corner]]"):
-            match = CORNER_NAME.search(block)
-            if match is None:
-                fail("a [[corner]] entry has no name")
-            names.append(match.group(1))
-    return names
+        if not block.startswith("corner]]"):
+            continue
+        entry = {}
+        for key, value in re.findall(r'^(\w+)\s*=\s*("[^"]*"|[-0-9.]+)', block, re.M):
+            entry[key] = value.strip('"')
+        if "name" not in entry:
+            fail("a [[corner]] entry has no name")
+        blocks.append(entry)
+    return blocks
 
 
 def write_configuration(path):
@@ -240,7 +240,7 @@ def write_configuration(path):
     # from the project's root wherever it lies.
     with open(os.path.join(ROOT, "signoff", "mixer.toml")) as stream:
         text = stream.read()
-    kept = corner_names(text)
+    kept = [entry["name"] for entry in corner_blocks(text)]
     lines = [text.rstrip("\n"), "",
              "# " + "-" * 78,
              "# Ends of the corner space, written by studies/corner_space.py",
@@ -415,19 +415,6 @@ CORNER_KEYS = {"process": "process", "vdd": "vdd", "temp": "temp", "res": "passi
                "cap": "passives", "hbt": "hbt"}
 
 
-def corner_blocks(text):
-    # Each [[corner]] entry of a configuration as a dict of its keys
-    blocks = []
-    for block in re.split(r"^\[\[", text, flags=re.M)[1:]:
-        if not block.startswith("corner]]"):
-            continue
-        entry = {}
-        for key, value in re.findall(r'^(\w+)\s*=\s*("[^"]*"|[-0-9.]+)', block, re.M):
-            entry[key] = value.strip('"')
-        blocks.append(entry)
-    return blocks
-
-
 def check_corner(entry):
     # A kept corner's keys must be those of the end its name gives
     end = next(end for end in ENDS if end["name"] == entry["name"])
@@ -458,8 +445,8 @@ def kept_corners(table_path, configuration):
         fail("configuration %s: %s" % (configuration, error.strerror))
     kept = [entry["name"] for entry in entries]
 
-    lines, wanted, faults = [], [], []
-    faults += [fault for fault in map(check_corner, entries) if fault]
+    lines, wanted = [], []
+    faults = [fault for fault in map(check_corner, entries) if fault]
     for row, titles in KEPT_ROWS:
         worst = None
         for title in titles:
