@@ -51,8 +51,8 @@ def settled(current, held):
     reference = held[0]
     if reference <= 0:
         fail("operating-point %s current of %g uA is not positive" % (current, reference))
-    deviation = numpy.abs(record[current][start:] - reference) / reference * 100
-    return reference, record[current][start:], deviation
+    after = record[current][start:]
+    return reference, after, numpy.abs(after - reference) / reference * 100
 
 
 reference, core, deviation = settled("core", "held")

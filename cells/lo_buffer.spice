@@ -28,9 +28,10 @@ xqd2  VSS   VSS   VSS   VSS   npn13G2 Nx=3 le=0.9u we=0.07u
 * Collector loads
 * ------------------------------------------------------------------------------
 * R_B and R_CM are rppd, the resistor of the bias cell's cores, so their
-* drops are ratios of rppd times a core voltage and do not move with the
-* passives. ITAIL rises with temperature just enough to cancel the quad's
-* V_BE in V_E.
+* drops are mostly ratios of rppd times a core voltage. Their contact
+* resistance and the cores' own spread still move V_E by about 45 mV
+* between the passives corners. ITAIL rises with temperature just enough to
+* cancel the quad's V_BE in V_E.
 xrbp  CM    QP    VSS   rppd w=4u  l=2.56u b=0
 xrbn  CM    QN    VSS   rppd w=4u  l=2.56u b=0
 xrcm  VDD   CM    VSS   rppd w=8u  l=5.73u b=0
