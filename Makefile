@@ -11,13 +11,13 @@ MAGICRC      := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD        := build
 GDS          := $(BUILD)/gds
 
-CELLS        := npn_device guard_ring npn_quad quad
-DEVICES      := 2 4
+CELLS        := npn_device guard_ring npn_quad quad mirror_nmos pair_pmos array_nmos npn_pair
+DEVICES      := 2 3 4
 
 export KLAYOUT_PATH
 
 .PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer \
-        mixer-twotone study-feedthrough study-quad-mismatch study-corners
+        mixer-twotone study-feedthrough study-quad-mismatch study-corners balance
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -29,6 +29,19 @@ signoff: layout
 	signoff run signoff/mixer.toml
 
 layout: $(CELLS:%=$(GDS)/%.gds)
+
+# ------------------------------------------------------------------------------
+# Extracted balance of the primitives
+# ------------------------------------------------------------------------------
+# Reads the netlists of the last signoff run. The npn_pair holds its nets
+# within 2 %, the MOS test cells are printed only.
+NETLISTS := $(BUILD)/signoff/mixer/netlists
+BALANCE  := python3 studies/balance.py
+
+balance:
+	$(BALANCE) $(NETLISTS)/npn_pair.spice   CA/CB BA/BB --limit 2
+	$(BALANCE) $(NETLISTS)/pair_pmos.spice  DA/DB GA/GB
+	$(BALANCE) $(NETLISTS)/array_nmos.spice EP/EN XP/XN SP/SN
 
 # ------------------------------------------------------------------------------
 # npn13G2 bodies from the SG13_dev PCell

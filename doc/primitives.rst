@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. primitives.rst          layout primitives and the switching quad
+.. primitives.rst          layout primitives, their test cells and the quad
 .. ==============================================================================
 
 ===================
@@ -311,3 +311,216 @@ The sideband of the bench was compared with a hand calculation on an ideal
 multiplier quad, (2 / pi) x 5.4 mA x 33.3 ohm = 0.1146 V, and a tail
 difference of 27 uA leaks at the calculated -40.0 dBc. Both are tests of
 ``make test``.
+
+6 mos_mirror
+============
+
+The procedure draws thick-oxide MOS fingers in rows from a pattern that
+names the device of each finger, so one call draws a mirror, a pair or a
+common-centroid array. Each finger is drawn directly in Magic as a
+sg13_hv_nmos or sg13_hv_pmos gate over one diffusion strip, without the
+kit's device generator. Its parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Note
+   * - name
+     - plain identifier
+     - the cell's name, its ring is name_ring
+   * - type
+     - nmos or pmos
+     - sg13_hv_nmos or sg13_hv_pmos
+   * - width
+     - 0.3 um and up, on the 5 nm grid
+     - of one finger. Under 0.3 um no contact fits in the diffusion,
+       and the kit's PCells draw broken devices there
+   * - length
+     - 0.45 um and up (nmos), 0.4 um and up (pmos)
+     - of one finger, the kit's least thick-oxide lengths (Gat.a3, Gat.a4)
+   * - pattern
+     - rows separated by ``/``, D for a dummy
+     - every row begins and ends with a dummy and holds a device
+   * - nets
+     - device, then drain, gate and source
+     - every device of the nets has a finger in the pattern
+   * - ring
+     - ``ptap NET`` (nmos) or ``ntap NET`` (pmos)
+     - NET is the body, VDD or a PMOS source that carries its own body
+
+Each row is one run of diffusion from dummy to dummy. The procedure turns
+each finger so that the fewest neighbours disagree on the strip between
+them, and breaks the diffusion by 0.3 um only where two fingers share no
+net. Among equal choices it puts sources on the outer strips, so that a
+unit of an even number of fingers keeps its drain inside. A dummy takes
+the net of the strip beside it on both its strips and its gate on the
+ring, so it is shorted and carries no current.
+
+* Each diffusion strip carries one column of contacts and a Metal1 strip
+  that runs down to a Metal2 track of its net below the row.
+* Each gate has a poly contact above the diffusion and a Metal1 stub up to
+  a Metal2 track of its net above the row.
+* Every net but the ring's has a Metal3 strap right of the rows that joins
+  its tracks in all rows and carries its port. The ring's tracks run on
+  into both sides of the ring.
+* The ring stands 0.8 um from the diffusion, which holds the 0.27 um of
+  TGO.b to the ring's tie, and its inner box is refused over 40 um in
+  either direction, after rule LU.b. A larger group is drawn as strips,
+  each a call of its own.
+
+The test cells are listed below with the figures of the sign-off run of
+this release (design review, section 5). Each passed drc, lvs and pex.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pattern
+     - Devices
+     - Area (um2)
+     - Wiring (fF)
+   * - mirror_nmos
+     - ``D B B B B A A B B B B D``, 5 by 1 um fingers
+     - mirror 1:4, A diode IN, B output OUT, sources and ring VSS
+     - 273.89
+     - 22.56
+   * - pair_pmos
+     - ``D A A B B B B A A D``, 5 by 0.45 um fingers
+     - pair on source S with its body on S, drains DA and DB
+     - 223.80
+     - 16.69
+   * - array_nmos
+     - ``D AAAA BBBB BBBB AAAA D / D BBBB AAAA AAAA BBBB D``, 10 by 0.45
+       um fingers
+     - two N2-like devices on sources of their own, SP and SN, in eight
+       units of four fingers
+     - 914.85
+     - 110.37
+
+Magic extracts one device of ng 1 for each finger, 12, 10 and 36 devices
+in the three cells, and LVS merges them with the schematic's units.
+
+6.1 Balance of the test cells
+-----------------------------
+
+``make balance`` reads the netlists of the sign-off run and compares each
+net's capacitance with that of its partner, to each other net taken
+through the same exchange. The difference is over the mean of the two.
+The table gives the largest entries of the run of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets
+     - To
+     - First (fF)
+     - Second (fF)
+     - Difference
+   * - pair_pmos
+     - DA, DB
+     - S
+     - 3.202
+     - 1.883
+     - +51.9 %
+   * - pair_pmos
+     - GA, GB
+     - S
+     - 3.897
+     - 2.426
+     - +46.5 %
+   * - array_nmos
+     - EP, EN
+     - own source, SP and SN
+     - 16.960
+     - 17.184
+     - -1.3 %
+   * - array_nmos
+     - EP, EN
+     - VSS
+     - 1.605
+     - 2.103
+     - -26.9 %
+   * - array_nmos
+     - EP, EN
+     - other source, SN and SP
+     - 4.073
+     - 2.319
+     - +54.9 %
+
+The fingers are placed in common centroid, but the wiring is not. The
+tracks are stacked in the order in which their nets first appear, and the
+straps stand side by side, so one net of a pair lies beside the source's
+track and its partner does not, and the tracks reach their straps over
+different lengths. The MOS cells therefore miss the 2 % that the plan
+sets for EP and EN of the mixer (plan section 4.1). The N2 array of the
+gm_cell needs a wiring in which the two halves see each other's image,
+and the balance is held there.
+
+7 npn_pair
+==========
+
+Four npn13G2 bodies stand in one row in the order D QA QB D, QA and QB
+emitter-coupled. The row and every wire of it are their own mirror image
+about the centre with QA and QB exchanged.
+
+* Collectors rise on Metal1 to a bus over each body, CA and CB.
+* Bases drop on Metal1 to a Metal2 pad below each body, BA and BB.
+* The emitter bars join on one Metal3 plate with a Via2 array into each
+  bar, E.
+* The end dummies have collector, base and emitter on the ring, as in the
+  quad.
+
+The parameters are Nx of each body, from 1 to 10, and the gap between
+body outlines. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - CA, CB
+     - Metal1
+     - collectors
+   * - BA, BB
+     - Metal2
+     - bases
+   * - E
+     - Metal3
+     - joined emitters, to the tail
+   * - VSS
+     - Metal1
+     - guard ring, substrate
+
+The test cell ``npn_pair`` is the LO buffer's pair at Nx 3 with no gap.
+It measures 549.43 um2 with 8.99 fF of wiring in the sign-off run of this
+release, and ``make balance`` gives the capacitances below, which agree to
+the last digit between the two sides. CI fails if any of them differ by
+more than 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance to
+     - CA (fF)
+     - CB (fF)
+     - BA (fF)
+     - BB (fF)
+   * - VSS
+     - 1.546
+     - 1.546
+     - 0.774
+     - 0.774
+   * - E
+     - 0.685
+     - 0.685
+     - 0.502
+     - 0.502
+   * - base or collector of the same side
+     - 0.051
+     - 0.051
+     - 0.051
+     - 0.051

@@ -64,3 +64,13 @@ proc rusquad::guard_ring {name inner width type} {
     }
     return $name
 }
+
+# ------------------------------------------------------------------------------
+# Ring placed with its port
+# ------------------------------------------------------------------------------
+proc rusquad::tie_ring {name inner width type net} {
+    guard_ring $name $inner $width $type
+    place $name ring 0 0
+    lassign $inner x1 y1 x2 y2
+    pin $net metal1 [expr {$x1 - $width}] $y1 $x1 $y2
+}

@@ -32,31 +32,22 @@ namespace eval rusquad {
 proc rusquad::npn_quad {name nx {gap 0}} {
     variable quad_rules
 
+    kit_check npn_quad
     whole  npn_quad Nx  $nx  2 10
     number npn_quad gap $gap 0
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        error "npn_quad: cell name '$name' is not a plain identifier"
-    }
+    net_name npn_quad "cell name" $name
     dict with quad_rules {}
 
-    set device [npn_device $nx]
-    set pins   [npn_pins $nx]
-    lassign [dict get $pins C]       cx1 cy1 cx2 cy2
-    lassign [dict get $pins B]       bx1 by1 bx2 by2
-    lassign [dict get $pins E]       ex1 ey1 ex2 ey2
-    lassign [dict get $pins outline] ox1 oy1 ox2 oy2
-    set pitch [expr {$ox2 - $ox1 + $gap}]
-
+    set pins [npn_boxes $nx]
     set ring_name ${name}_ring
-    load $name -silent
 
     # --------------------------------------------------------------------------
     # Bodies
     # --------------------------------------------------------------------------
-    set order {dummy Q1 Q3 Q4 Q2 dummy}
+    # The row stands in the order dummy Q1 Q3 Q4 Q2 dummy.
+    set pitch [npn_row $name $nx $gap 6]
     for {set k 0} {$k < 6} {incr k} {
         set x($k) [expr {$k * $pitch}]
-        place $device body$k $x($k) 0
     }
     set centre [expr {2.5 * $pitch + ($ox1 + $ox2) / 2.0}]
 
@@ -196,27 +187,15 @@ proc rusquad::npn_quad {name nx {gap 0}} {
     # --------------------------------------------------------------------------
     # Dummies
     # --------------------------------------------------------------------------
-    # Each dummy has collector, base and emitter on the ring, so it carries no
-    # current and only keeps the etch and stress of the end devices equal.
+    set inner [list $inner_x1 $inner_y1 $inner_x2 $inner_y2]
     foreach k {0 5} side {left right} {
-        rect [expr {$x($k) + $cx1}] $cy2 [expr {$x($k) + $cx2}] $inner_y2 metal1
-        set xs [expr {$x($k) + $base_centre}]
-        rect [expr {$xs - $half_stub}] $inner_y1 [expr {$xs + $half_stub}] $by1 metal1
-        if {$side eq "left"} {
-            rect [expr {$inner_x1 - $ring_width}] $ey1 [expr {$x($k) + $ex1}] $ey2 metal2
-            rect [expr {$inner_x1 - $ring_width + 0.05}] $ey1 [expr {$inner_x1 - 0.05}] $ey2 via1
-        } else {
-            rect [expr {$x($k) + $ex2}] $ey1 [expr {$inner_x2 + $ring_width}] $ey2 metal2
-            rect [expr {$inner_x2 + 0.05}] $ey1 [expr {$inner_x2 + $ring_width - 0.05}] $ey2 via1
-        }
+        npn_dummy $x($k) $side $pins $inner $ring_width $base_stub
     }
 
     # --------------------------------------------------------------------------
     # Ring
     # --------------------------------------------------------------------------
-    guard_ring $ring_name [list $inner_x1 $inner_y1 $inner_x2 $inner_y2] $ring_width ptap
-    place $ring_name ring 0 0
-    pin VSS metal1 [expr {$inner_x1 - $ring_width}] $inner_y1 $inner_x1 $inner_y2
+    tie_ring $ring_name $inner $ring_width ptap VSS
 
     return $name
 }

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 namespace eval rusquad {
+    variable technology  ihp-sg13g2
     variable library_dir [file dirname [file normalize [info script]]]
     variable build_dir   [file normalize [file join $library_dir .. build]]
     if {[info exists ::env(RUSQUAD_BUILD)]} {
@@ -21,6 +22,16 @@ proc rusquad::number {primitive name value {least ""}} {
         error "$primitive: $name $value is below the least allowed $least"
     }
     return $value
+}
+
+# Magic started without the kit's magicrc loads its own minimal technology,
+# in which the kit's layer names would paint nothing or fail late.
+proc rusquad::kit_check {primitive} {
+    variable technology
+    set loaded [tech name]
+    if {$loaded ne $technology} {
+        error "$primitive: Magic has technology '$loaded' loaded, not $technology; start it with the kit's magicrc"
+    }
 }
 
 proc rusquad::whole {primitive name value least most} {
@@ -76,3 +87,5 @@ proc rusquad::place {cell instance x y} {
 source [file join $rusquad::library_dir npn_device.tcl]
 source [file join $rusquad::library_dir guard_ring.tcl]
 source [file join $rusquad::library_dir npn_quad.tcl]
+source [file join $rusquad::library_dir mos_mirror.tcl]
+source [file join $rusquad::library_dir npn_pair.tcl]

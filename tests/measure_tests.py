@@ -19,6 +19,7 @@ SWING   = os.path.join(ROOT, "benches", "swing_check.py")
 FEED    = os.path.join(ROOT, "benches", "feedthrough_fft.py")
 SPREAD  = os.path.join(ROOT, "studies", "feedthrough_spread.py")
 CORNERS = os.path.join(ROOT, "studies", "corner_space.py")
+BALANCE = os.path.join(ROOT, "studies", "balance.py")
 
 F1           = 100e6
 F2           = 120e6
@@ -1614,6 +1615,69 @@ study_refusal("study_no_folder", os.path.join(scratch, "study_absent"), "does no
 study_refusal("study_pick_missing_run",
               study_folder("study_pick_missing_run", skip=[("op_match", ENDS_ALL[0], "op:")]),
               "no run of op at " + ENDS_ALL[0], command="extremes")
+
+# ------------------------------------------------------------------------------
+# Capacitance balance
+# ------------------------------------------------------------------------------
+# The difference is taken over the mean of the two, in percent. By hand,
+# 1.0 against 1.0203 fF is 200 x 0.0203 / 2.0203 = 2.0096 %, just past the
+# 2 % of the npn_pair, and 1.0 against 1.0199 fF is 1.9704 %. In the mirror
+# case CA to BB (0.2 fF) is compared with CB to BA (0.5 fF), 85.714 %.
+def balance_case(name, pairs=("CA/CB", "BA/BB"), options=()):
+    netlist = os.path.join("tests", "cases", name + ".spice")
+    return run(BALANCE, netlist, list(pairs) + list(options))
+
+
+def expect_balance(name, worst_pct, worst, options=()):
+    status, stdout, stderr = balance_case(name, options=options)
+    cell = name
+    found = figures(stdout)
+    named = [line.split("=", 1)[1].strip() for line in stdout.splitlines()
+             if line.startswith(cell + "_balance_worst =")]
+    if status != 0:
+        report(name, "status %d, %s" % (status, stderr.strip()))
+    elif abs(found.get(cell + "_balance_worst_pct", -1) - worst_pct) > 1e-3:
+        report(name, "worst %s, expected %g" % (found.get(cell + "_balance_worst_pct"), worst_pct))
+    elif named != [worst]:
+        report(name, "worst named %s, expected %s" % (named, worst))
+    else:
+        report(name)
+
+
+def expect_balance_refusal(name, pattern, pairs=("CA/CB", "BA/BB"), options=(), netlist=None):
+    if netlist is None:
+        status, stdout, stderr = balance_case(name, pairs, options)
+    else:
+        status, stdout, stderr = run(BALANCE, netlist, list(pairs) + list(options))
+    lines = stderr.strip().splitlines()
+    if status == 0:
+        report(name, "status 0, expected a refusal")
+    elif len(lines) != 1 or pattern not in lines[0]:
+        report(name, "message %s lacks '%s'" % (lines, pattern))
+    else:
+        report(name)
+
+
+expect_balance("balance_equal",   0.0,    "CA/CB to VSS", options=("--limit", "2"))
+expect_balance("balance_inside",  1.9704, "CA/CB to VSS", options=("--limit", "2"))
+expect_balance("balance_order_a", 4.8780, "CA/CB to VSS")
+expect_balance("balance_order_b", 7.6923, "BA/BB to E")
+expect_balance("balance_mirror",  85.714, "CA/CB to BB")
+expect_balance_refusal("balance_past", "CA/CB to VSS differ by 2.010 %, over the 2 % allowed",
+                       options=("--limit", "2"))
+expect_balance_refusal("balance_garbled", "capacitor line not understood: Cw1 CB VSS 1.0f")
+expect_balance_refusal("balance_extra_field", "capacitor line not understood: Cw0 CA VSS 1.0e-15 m=1")
+expect_balance_refusal("balance_no_capacitor", "has no capacitors")
+expect_balance_refusal("balance_no_subckt", "has no .subckt line")
+expect_balance_refusal("balance_missing", "does not exist",
+                       netlist=os.path.join("tests", "cases", "balance_absent.spice"))
+EQUAL = os.path.join("tests", "cases", "balance_equal.spice")
+expect_balance_refusal("balance_unknown_net", "net CX is not in the netlist", pairs=("CA/CX",),
+                       netlist=EQUAL)
+expect_balance_refusal("balance_bad_pair", "pair 'CA-CB' is not two nets", pairs=("CA-CB",),
+                       netlist=EQUAL)
+expect_balance_refusal("balance_twice", "net CA is named in two pairs", pairs=("CA/CB", "CA/BA"),
+                       netlist=EQUAL)
 
 scratch_folder.cleanup()
 print("measure: %d passed, %d failed" % (passed, failed))

@@ -49,9 +49,9 @@ suite primitives $?
 # Magic batch driver
 # ------------------------------------------------------------------------------
 batch_refuses() {
-    local name=$1 pattern=$2
-    shift 2
-    env "$@" magic -dnull -noconsole -rcfile "$magicrc" \
+    local name=$1 pattern=$2 rcfile=$3
+    shift 3
+    env "$@" magic -dnull -noconsole -rcfile "$rcfile" \
         scripts/magic_batch.tcl < /dev/null > "$scratch/$name.log" 2>&1
     local status=$?
     if [ $status -ne 0 ] && grep -q -- "$pattern" "$scratch/$name.log"; then
@@ -62,8 +62,22 @@ batch_refuses() {
 }
 
 echo 'error "deliberate test error"' > "$scratch/broken.tcl"
-batch_refuses batch_script_error "deliberate test error" RUSQUAD_SCRIPT="$scratch/broken.tcl"
-batch_refuses batch_no_script    "names no layout script" -u RUSQUAD_SCRIPT
+batch_refuses batch_script_error "deliberate test error" "$magicrc" RUSQUAD_SCRIPT="$scratch/broken.tcl"
+batch_refuses batch_no_script    "names no layout script" "$magicrc" -u RUSQUAD_SCRIPT
+
+# Magic given the magicrc of a kit that is not there starts with its own
+# minimal technology, where the primitives must refuse to draw.
+nokit_refuses() {
+    local name=$1 pattern=$2 call=$3
+    printf 'source %s\n%s\n' "$PWD/rusquad/rusquad.tcl" "$call" > "$scratch/$name.tcl"
+    batch_refuses "$name" "$pattern" "${PDK_ROOT:-/opt/pdk}/nokit/libs.tech/magic/nokit.magicrc" \
+        RUSQUAD_SCRIPT="$scratch/$name.tcl"
+}
+
+nokit_refuses mos_mirror_nokit "mos_mirror: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
+    'rusquad::mos_mirror nokit_mirror nmos 2 1 {D A D} {A {X G S}} {ptap VSS}'
+nokit_refuses npn_pair_nokit   "npn_pair: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
+    'rusquad::npn_pair nokit_pair 3'
 
 # ------------------------------------------------------------------------------
 # PCell script
