@@ -526,7 +526,7 @@ of wall time and 36 min of processor time.
      - 34 to 35
 
 The areas and wiring capacitances below are the ones that the run of
-issue 11 printed.
+issue 11 printed, and for the cells of issue 20 those of its run.
 
 .. list-table::
    :header-rows: 1
@@ -551,6 +551,22 @@ issue 11 printed.
      - mixer switching quad, npn13G2 Nx 4
      - 1046
      - 39.58
+   * - mirror_nmos
+     - sg13_hv_nmos mirror 1:4 with end dummies (issue 20)
+     - 273.89
+     - 22.56
+   * - pair_pmos
+     - sg13_hv_pmos pair in ABBA, body on source (issue 20)
+     - 223.80
+     - 17.62
+   * - array_nmos
+     - two sg13_hv_nmos devices in two rows of four units (issue 20)
+     - 914.85
+     - 114.24
+   * - npn_pair
+     - emitter-coupled npn13G2 Nx 3 pair with end dummies (issue 20)
+     - 549.43
+     - 8.99
 
 6 Findings of the mixer schematic
 =================================

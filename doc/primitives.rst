@@ -349,6 +349,10 @@ kit's device generator. Its parameters are listed below.
    * - ring
      - ``ptap NET`` (nmos) or ``ntap NET`` (pmos)
      - NET is the body, VDD or a PMOS source that carries its own body
+   * - mirror
+     - pairs of devices, optional
+     - the drains, gates and sources of each pair are partners in the
+       wiring
 
 Each row is one run of diffusion from dummy to dummy. The procedure turns
 each finger so that the fewest neighbours disagree on the strip between
@@ -362,9 +366,16 @@ ring, so it is shorted and carries no current.
   that runs down to a Metal2 track of its net below the row.
 * Each gate has a poly contact above the diffusion and a Metal1 stub up to
   a Metal2 track of its net above the row.
+* Every second row is drawn upside down, so rows face each other gate
+  tracks to gate tracks and strip tracks to strip tracks.
 * Every net but the ring's has a Metal3 strap right of the rows that joins
   its tracks in all rows and carries its port. The ring's tracks run on
   into both sides of the ring.
+* The straps of partners stand in mirrored order, one side's nets on the
+  left and their partners on the right in reverse, and the tracks of two
+  partners both run to the outer one of their straps. Each strap so has
+  its partner's neighbours, and each track passes under the straps that
+  its partner's does.
 * The ring stands 0.8 um from the diffusion, which holds the 0.27 um of
   TGO.b to the ring's tie, and its inner box is refused over 40 um in
   either direction, after rule LU.b. A larger group is drawn as strips,
@@ -387,17 +398,17 @@ this release (design review, section 5). Each passed drc, lvs and pex.
      - 273.89
      - 22.56
    * - pair_pmos
-     - ``D A A B B B B A A D``, 5 by 0.45 um fingers
+     - ``D A A B B B B A A D``, 5 by 0.45 um fingers, A and B mirrored
      - pair on source S with its body on S, drains DA and DB
      - 223.80
-     - 16.69
+     - 17.62
    * - array_nmos
      - ``D AAAA BBBB BBBB AAAA D / D BBBB AAAA AAAA BBBB D``, 10 by 0.45
-       um fingers
+       um fingers, A and B mirrored
      - two N2-like devices on sources of their own, SP and SN, in eight
        units of four fingers
      - 914.85
-     - 110.37
+     - 114.24
 
 Magic extracts one device of ng 1 for each finger, 12, 10 and 36 devices
 in the three cells, and LVS merges them with the schematic's units.
@@ -408,7 +419,8 @@ in the three cells, and LVS merges them with the schematic's units.
 ``make balance`` reads the netlists of the sign-off run and compares each
 net's capacitance with that of its partner, to each other net taken
 through the same exchange. The difference is over the mean of the two.
-The table gives the largest entries of the run of this release.
+The table gives the main entries and the largest of the run of this
+release.
 
 .. list-table::
    :header-rows: 1
@@ -419,45 +431,70 @@ The table gives the largest entries of the run of this release.
      - First (fF)
      - Second (fF)
      - Difference
-   * - pair_pmos
-     - DA, DB
-     - S
-     - 3.202
-     - 1.883
-     - +51.9 %
-   * - pair_pmos
-     - GA, GB
-     - S
-     - 3.897
-     - 2.426
-     - +46.5 %
    * - array_nmos
      - EP, EN
      - own source, SP and SN
-     - 16.960
-     - 17.184
-     - -1.3 %
-   * - array_nmos
-     - EP, EN
-     - VSS
-     - 1.605
-     - 2.103
-     - -26.9 %
+     - 19.505
+     - 19.323
+     - +0.9 %
    * - array_nmos
      - EP, EN
      - other source, SN and SP
-     - 4.073
-     - 2.319
-     - +54.9 %
+     - 2.865
+     - 2.970
+     - -3.6 %
+   * - array_nmos
+     - EP, EN
+     - VSS
+     - 2.142
+     - 2.219
+     - -3.5 %
+   * - array_nmos
+     - EP, EN
+     - own gate, XP and XN
+     - 3.389
+     - 3.302
+     - +2.6 %
+   * - array_nmos
+     - SP, SN
+     - VSS
+     - 6.129
+     - 6.840
+     - -11.0 %
+   * - array_nmos
+     - XP, XN
+     - SN and SP
+     - 0.013
+     - 0.227
+     - -179 %
+   * - pair_pmos
+     - DA, DB
+     - S
+     - 3.705
+     - 1.929
+     - +63.1 %
+   * - pair_pmos
+     - GA, GB
+     - S
+     - 3.895
+     - 2.346
+     - +49.6 %
 
-The fingers are placed in common centroid, but the wiring is not. The
-tracks are stacked in the order in which their nets first appear, and the
-straps stand side by side, so one net of a pair lies beside the source's
-track and its partner does not, and the tracks reach their straps over
-different lengths. The MOS cells therefore miss the 2 % that the plan
-sets for EP and EN of the mixer (plan section 4.1). The N2 array of the
-gm_cell needs a wiring in which the two halves see each other's image,
-and the balance is held there.
+In the two-row array each row is the other's image with A and B
+exchanged, and a Magic extraction of each row as a cell of its own, run
+once outside CI, gave the same capacitances with the nets exchanged. What
+remains comes from the straps and the rows' neighbours. The drains EP and
+EN, which stand for the quad's emitter nodes, agree within 3.6 % and the
+sources within 11 %. The entries that differ most in ratio are under
+0.25 fF. This misses the 2 % that the plan sets for EP and EN of the
+whole mixer (plan section 4.1), which the N2 array of the gm_cell has
+still to meet in its own cell (plan section 5, step 7).
+
+A single row cannot be its own image with the devices exchanged. In
+pair_pmos the A fingers stand at the ends and the B fingers in the
+middle, and the track of DA lies beside the source's track, so DA couples
+to S 63 % more than DB does. A pair that must balance its wiring is drawn
+in two rows.
 
 7 npn_pair
 ==========

@@ -12,7 +12,7 @@ set b {B B B B}
 rusquad::mos_mirror array_nmos nmos 10 0.45 "D $a $b $b $a D / D $b $a $a $b D" {
     A {EP XP SP}
     B {EN XN SN}
-} {ptap VSS}
+} {ptap VSS} {A B}
 load array_nmos -silent
 select top cell
 gds write [file join $rusquad::build_dir gds array_nmos.gds]

@@ -32,6 +32,7 @@ namespace eval rusquad {
         ring_width        0.60
         most_extent       40.0
     }
+    variable row_axis ""
 }
 
 # ------------------------------------------------------------------------------
@@ -86,6 +87,49 @@ proc rusquad::mos_pattern {pattern nets} {
         }
     }
     return $rows
+}
+
+# Each pair of devices that the layout mirrors makes their drains, gates
+# and sources partners, where the two differ.
+proc rusquad::mos_partners {mirror nets} {
+    if {[llength $mirror] % 2} {
+        error "mos_mirror: mirror '$mirror' is not a list of device pairs"
+    }
+    set partner [dict create]
+    set seen {}
+    foreach {first second} $mirror {
+        foreach device [list $first $second] {
+            if {![dict exists $nets $device]} {
+                error "mos_mirror: mirror names device $device, which has no nets"
+            }
+            if {[lsearch -exact $seen $device] >= 0} {
+                error "mos_mirror: mirror names device $device twice"
+            }
+            lappend seen $device
+        }
+        foreach one [dict get $nets $first] other [dict get $nets $second] {
+            if {$one eq $other} {
+                continue
+            }
+            foreach {net image} [list $one $other $other $one] {
+                if {[dict exists $partner $net] && [dict get $partner $net] ne $image} {
+                    error "mos_mirror: net $net would mirror onto both [dict get $partner $net] and $image"
+                }
+                dict set partner $net $image
+            }
+        }
+    }
+    return $partner
+}
+
+# Rectangle of the current row, turned upside down about row_axis when the
+# row is drawn so
+proc rusquad::row_rect {x1 y1 x2 y2 args} {
+    variable row_axis
+    if {$row_axis ne ""} {
+        lassign [list [expr {$row_axis - $y2}] [expr {$row_axis - $y1}]] y1 y2
+    }
+    rect $x1 $y1 $x2 $y2 {*}$args
 }
 
 # ------------------------------------------------------------------------------
@@ -179,7 +223,7 @@ proc rusquad::mos_strips {row nets} {
 # ------------------------------------------------------------------------------
 # A PMOS ring's net may be a source that carries its own body. Dummy gates
 # are tied to the ring.
-proc rusquad::mos_mirror {name type width length pattern nets ring} {
+proc rusquad::mos_mirror {name type width length pattern nets ring {mirror {}}} {
     variable mos_rules
 
     kit_check mos_mirror
@@ -227,6 +271,7 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
     }
     net_name mos_mirror "ring net" $ring_net
     set rows [mos_pattern $pattern $nets]
+    set partner [mos_partners $mirror $nets]
 
     set ring_name ${name}_ring
     load $name -silent
@@ -234,6 +279,10 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
     # --------------------------------------------------------------------------
     # Rows, bottom up
     # --------------------------------------------------------------------------
+    # Every second row is drawn upside down, so that rows face each other
+    # gate tracks to gate tracks and strip tracks to strip tracks, and a row
+    # and its image with the mirrored devices exchanged see the same
+    # neighbours.
     set pitch_track [expr {$track + $track_space}]
     set half_strip  [expr {$strip_metal / 2.0}]
     set half_via    [expr {$via / 2.0}]
@@ -242,6 +291,7 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
     set right_end 0.0
     set tracks {}
 
+    set row_index 0
     foreach row $rows {
         lassign [mos_strips $row $nets] lefts rights
 
@@ -274,6 +324,8 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
             dict lappend track_y gate:$net [expr {$gate_base + $k * $pitch_track}]
             incr k
         }
+        set row_top [expr {$gate_base + [llength $gate_nets] * $pitch_track - $track_space}]
+        variable row_axis [expr {$row_index % 2 ? $y + $row_top : ""}]
 
         # ----------------------------------------------------------------------
         # Diffusion, gates and strips
@@ -287,7 +339,7 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
                 if {$index > 0} {
                     lappend strips [list [expr {$x + $outer_strip - $contact_inset - $contact / 2.0}] \
                                          [lindex $rights [expr {$index - 1}]]]
-                    rect $start $bottom [expr {$x + $outer_strip}] $top $diffusion_layer
+                    row_rect $start $bottom [expr {$x + $outer_strip}] $top $diffusion_layer
                     set start [expr {$x + $outer_strip + $diffusion_gap}]
                 }
                 lappend strips [list [expr {$start + $contact_inset + $contact / 2.0}] $left]
@@ -301,43 +353,48 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
             set x [expr {$x + $length}]
         }
         lappend strips [list [expr {$x + $outer_strip - $contact_inset - $contact / 2.0}] [lindex $rights end]]
-        rect $start $bottom [expr {$x + $outer_strip}] $top $diffusion_layer
+        row_rect $start $bottom [expr {$x + $outer_strip}] $top $diffusion_layer
         set right_end [expr {max($right_end, $x + $outer_strip)}]
 
         foreach gx $gate_x net $gate_net {
-            rect $gx [expr {$bottom - $poly_endcap}] [expr {$gx + $length}] [expr {$top + $gate_contact_top}] poly
+            row_rect $gx [expr {$bottom - $poly_endcap}] [expr {$gx + $length}] [expr {$top + $gate_contact_top}] poly
             set cx1 [expr {$gx + $gate_inset}]
             set cx2 [expr {$gx + $length - $gate_inset}]
-            rect $cx1 [expr {$top + $gate_contact_gap}] $cx2 [expr {$top + $gate_contact_gap + $contact}] pc
+            row_rect $cx1 [expr {$top + $gate_contact_gap}] $cx2 [expr {$top + $gate_contact_gap + $contact}] pc
             set ty [lindex [dict get $track_y gate:$net] 0]
-            rect $cx1 [expr {$top + $gate_contact_gap - 0.05}] $cx2 [expr {$ty + $track}] metal1
+            row_rect $cx1 [expr {$top + $gate_contact_gap - 0.05}] $cx2 [expr {$ty + $track}] metal1
             set centre [expr {($cx1 + $cx2) / 2.0}]
             if {$cx2 - $cx1 < $stub_least} {
-                rect [expr {$centre - $stub_least / 2.0}] [expr {$top + $stub_step}] \
+                row_rect [expr {$centre - $stub_least / 2.0}] [expr {$top + $stub_step}] \
                      [expr {$centre + $stub_least / 2.0}] [expr {$ty + $track}] metal1
             }
-            rect [expr {$centre - $half_via}] [expr {$ty + $via_low}] \
+            row_rect [expr {$centre - $half_via}] [expr {$ty + $via_low}] \
                  [expr {$centre + $half_via}] [expr {$ty + $via_low + $via}] via1
             dict lappend ends gate:$net $centre
         }
 
         foreach strip $strips {
             lassign $strip sx net
-            rect [expr {$sx - $contact / 2.0}] [expr {$bottom + $contact_inset}] \
+            row_rect [expr {$sx - $contact / 2.0}] [expr {$bottom + $contact_inset}] \
                  [expr {$sx + $contact / 2.0}] [expr {$top - $contact_inset}] $contact_layer
             set ty [lindex [dict get $track_y strip:$net] 0]
-            rect [expr {$sx - $half_strip}] $ty [expr {$sx + $half_strip}] \
+            row_rect [expr {$sx - $half_strip}] $ty [expr {$sx + $half_strip}] \
                  [expr {$top - $contact_inset + 0.05}] metal1
-            rect [expr {$sx - $half_via}] [expr {$ty + $via_low}] \
+            row_rect [expr {$sx - $half_via}] [expr {$ty + $via_low}] \
                  [expr {$sx + $half_via}] [expr {$ty + $via_low + $via}] via1
             dict lappend ends strip:$net $sx
         }
 
         dict for {key positions} $track_y {
-            lappend tracks [list [lindex [split $key :] 1] [lindex $positions 0] [dict get $ends $key]]
+            set ty [lindex $positions 0]
+            if {$row_axis ne ""} {
+                set ty [expr {$row_axis - $ty - $track}]
+            }
+            lappend tracks [list [lindex [split $key :] 1] $ty [dict get $ends $key]]
         }
         unset -nocomplain gate_x gate_net ends
-        set y [expr {$gate_base + [llength $gate_nets] * $pitch_track - $track_space + $row_space}]
+        set y [expr {$row_top + $row_space}]
+        incr row_index
     }
     set top_track [expr {$y - $row_space}]
 
@@ -346,14 +403,34 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
     # --------------------------------------------------------------------------
     # Every net but the ring's has a Metal3 strap right of the rows that
     # joins its tracks, and the ring's tracks run on into both sides of the
-    # ring.
-    set strap_nets {}
+    # ring. The straps of partners stand in mirrored order, one side's nets
+    # left and their images right in reverse, and the tracks of both
+    # partners run to the outer one of their two straps, so that each strap
+    # has its partner's neighbours and each track passes under the same
+    # straps as its partner's.
+    variable row_axis ""
+    set found {}
     foreach entry $tracks {
         set net [lindex $entry 0]
-        if {$net ne $ring_net && [lsearch -exact $strap_nets $net] < 0} {
-            lappend strap_nets $net
+        if {$net ne $ring_net && [lsearch -exact $found $net] < 0} {
+            lappend found $net
         }
     }
+    set firsts {}
+    set images {}
+    set selves {}
+    foreach net $found {
+        if {[lsearch -exact $images $net] >= 0} {
+            continue
+        }
+        if {[dict exists $partner $net] && [lsearch -exact $found [dict get $partner $net]] >= 0} {
+            lappend firsts $net
+            set images [linsert $images 0 [dict get $partner $net]]
+        } else {
+            lappend selves $net
+        }
+    }
+    set strap_nets [concat $firsts $selves $images]
     set inner_x1 [expr {-$ring_gap}]
     set inner_y1 [expr {-$ring_gap}]
     set strap_x0 [expr {$right_end + $strap_space}]
@@ -381,7 +458,14 @@ proc rusquad::mos_mirror {name type width length pattern nets ring} {
             continue
         }
         set xs [expr {$strap_x0 + [lsearch -exact $strap_nets $net] * ($strap + $strap_space)}]
-        rect $from $ty [expr {$xs + $strap}] [expr {$ty + $track}] metal2
+        set reach [expr {$xs + $strap}]
+        if {[dict exists $partner $net]} {
+            set image [lsearch -exact $strap_nets [dict get $partner $net]]
+            if {$image >= 0} {
+                set reach [expr {max($reach, $strap_x0 + $image * ($strap + $strap_space) + $strap)}]
+            }
+        }
+        rect $from $ty $reach [expr {$ty + $track}] metal2
         set pad [expr {($strap - $strap_via) / 2.0}]
         rect [expr {$xs + $pad}] [expr {$ty + ($track - $strap_via) / 2.0}] \
              [expr {$xs + $pad + $strap_via}] [expr {$ty + ($track + $strap_via) / 2.0}] via2

@@ -129,13 +129,29 @@ accepts mos_strips_break_ba     {{SN SN EN SP EP SP} {SN EN SN EP SP SP}} \
         {rusquad::mos_strips {D B B A A D} $separate}
 
 # ------------------------------------------------------------------------------
+# mos_mirror partners
+# ------------------------------------------------------------------------------
+set four {A {X G1 S} B {Y G2 S} C {X G3 S} E {Z G4 S}}
+accepts mos_partners_separate {EP EN EN EP XP XN XN XP SP SN SN SP} \
+        {rusquad::mos_partners {A B} $separate}
+accepts mos_partners_common   {DA DB DB DA GA GB GB GA} {rusquad::mos_partners {A B} $common}
+accepts mos_partners_none     {} {rusquad::mos_partners {} $common}
+refuses mos_partners_odd      "*mirror 'A' is not a list of device pairs" \
+        {rusquad::mos_partners {A} $common}
+refuses mos_partners_unknown  "*mirror names device C, which has no nets" \
+        {rusquad::mos_partners {A C} $common}
+refuses mos_partners_twice    "*mirror names device A twice" {rusquad::mos_partners {A B A B} $common}
+refuses mos_partners_conflict "*net X would mirror onto both Y and Z" \
+        {rusquad::mos_partners {A B C E} $four}
+
+# ------------------------------------------------------------------------------
 # mos_mirror
 # ------------------------------------------------------------------------------
 set mirror_nets {A {IN IN VSS} B {OUT IN VSS}}
 accepts mos_mirror_pmos_on_source mirror_a \
         {rusquad::mos_mirror mirror_a pmos 2 0.4 {D A B D} {A {DA GA S} B {DB GB S}} {ntap S}}
 accepts mos_mirror_two_rows       mirror_b \
-        {rusquad::mos_mirror mirror_b nmos 2 1 {D A B D / D B A D} $mirror_nets {ptap VSS}}
+        {rusquad::mos_mirror mirror_b nmos 2 1 {D A B D / D B A D} $separate {ptap VSS} {A B}}
 accepts mos_mirror_width_least    mirror_c \
         {rusquad::mos_mirror mirror_c nmos 0.3 0.45 {D A B D} $mirror_nets {ptap VSS}}
 accepts mos_mirror_just_inside    mirror_d \
