@@ -11,13 +11,14 @@ MAGICRC      := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD        := build
 GDS          := $(BUILD)/gds
 
-CELLS        := npn_device guard_ring npn_quad quad mirror_nmos pair_pmos array_nmos npn_pair
+CELLS        := npn_device guard_ring npn_quad quad mirror_nmos pair_pmos array_nmos npn_pair \
+                rppd_pair rppd_series rhigh_filter rsil_tap cap_pair
 DEVICES      := 2 3 4
 
 export KLAYOUT_PATH
 
 .PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer \
-        mixer-twotone study-feedthrough study-quad-mismatch study-corners balance
+        mixer-twotone study-feedthrough study-quad-mismatch study-corners balance passives
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -34,7 +35,7 @@ layout: $(CELLS:%=$(GDS)/%.gds)
 # Extracted balance of the primitives
 # ------------------------------------------------------------------------------
 # Reads the netlists of the last signoff run. The npn_pair holds its nets
-# within 2 %, the MOS test cells are printed only.
+# within 2 %, the other test cells are printed only.
 NETLISTS := $(BUILD)/signoff/mixer/netlists
 BALANCE  := python3 studies/balance.py
 
@@ -42,6 +43,16 @@ balance:
 	$(BALANCE) $(NETLISTS)/npn_pair.spice   CA/CB BA/BB --limit 2
 	$(BALANCE) $(NETLISTS)/pair_pmos.spice  DA/DB GA/GB
 	$(BALANCE) $(NETLISTS)/array_nmos.spice EP/EN XP/XN SP/SN
+	$(BALANCE) $(NETLISTS)/rppd_pair.spice  SP/SN
+	$(BALANCE) $(NETLISTS)/cap_pair.spice   LOP/LON BP/BN
+
+# ------------------------------------------------------------------------------
+# Values of the resistor and capacitor test cells
+# ------------------------------------------------------------------------------
+# Extracted netlists first, then the schematics, at tt.
+passives: layout
+	signoff sim signoff/mixer.toml passives --corner tt
+	signoff sim signoff/mixer.toml passives --corner tt --schematic
 
 # ------------------------------------------------------------------------------
 # npn13G2 bodies from the SG13_dev PCell

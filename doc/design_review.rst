@@ -526,7 +526,8 @@ of wall time and 36 min of processor time.
      - 34 to 35
 
 The areas and wiring capacitances below are the ones that the run of
-issue 11 printed, and for the cells of issue 20 those of its run.
+issue 11 printed, and for the cells of issues 20 and 21 those of their
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +568,26 @@ issue 11 printed, and for the cells of issue 20 those of its run.
      - emitter-coupled npn13G2 Nx 3 pair with end dummies (issue 20)
      - 549.43
      - 8.99
+   * - rppd_pair
+     - two rppd resistors of eight segments each, interleaved (issue 21)
+     - 3918.4
+     - 273.17
+   * - rppd_series
+     - ten rppd segments in series (issue 21)
+     - 2863.7
+     - 219.73
+   * - rhigh_filter
+     - four rhigh segments in series (issue 21)
+     - 144.8
+     - 9.55
+   * - rsil_tap
+     - rsil resistor of two segments with a tap between (issue 21)
+     - 259.75
+     - 17.04
+   * - cap_pair
+     - two cap_cmim capacitors of two units each, interleaved (issue 21)
+     - 5901.4
+     - 88.06
 
 6 Findings of the mixer schematic
 =================================

@@ -17,8 +17,8 @@ true``, so the PCell's layers are kept as drawn. The same script writes a
 pin file with the boxes of the C, B and E bars and the outline, which the
 Tcl side reads instead of fixed coordinates.
 
-Every cell is enclosed in its own guard ring, and that ring is its only
-substrate tie.
+Every cell with devices in the substrate is enclosed in its own guard
+ring, and that ring is its only substrate tie.
 
 2 npn_device
 ============
@@ -561,3 +561,267 @@ more than 2 %.
      - 0.051
      - 0.051
      - 0.051
+
+8 resistor_array
+================
+
+The procedure draws rppd, rhigh or rsil segments of one width and length
+side by side in a row, from a pattern that names the resistor of each
+segment. Every segment is straight, so no bend correction enters LVS, and
+a long resistor is drawn as segments in series. Its parameters are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Note
+   * - name
+     - plain identifier
+     - the cell's name, its ring is name_ring
+   * - type
+     - rppd, rhigh or rsil
+     - body drawn as Magic's pres, xres or nres
+   * - width
+     - 0.5 um and up, on the 5 nm grid
+     - of one segment, the kit's least (Rppd.a, Rhi.a, Rsil.a)
+   * - length
+     - 0.5 um and up, on the 5 nm grid
+     - of one segment's body between its end contacts
+   * - pattern
+     - list of names, D for a dummy
+     - begins and ends with a dummy
+   * - resistors
+     - name, then ``series`` or ``parallel`` and the two end nets
+     - every resistor has a segment in the pattern
+   * - ring
+     - net name
+     - ptap ring, dummies and the resistors' bodies
+   * - track
+     - 0.5 um and up, default 0.5 um
+     - width of the Metal2 tracks
+
+Each segment has a poly end beyond each end of its body with one row of
+contacts, 0.28 um from the body for rppd and rhigh and 0.20 um for rsil,
+so that the salicide block stands the 0.20 um of Rppd.c and Rhi.d from the
+contacts and RES the 0.12 um of Rsil.b. Contacts are plain squares, not
+bars (CntB.h1). Segments stand 0.48 um apart.
+
+* Every end rises or drops on Metal1 of the segment's full width to a
+  Metal2 track of its net, above the row for top ends and below it for
+  bottom ends. Tracks of spans that do not overlap share a height.
+* The segments of a series resistor run up and down in pattern order, so
+  each link joins two tops or two bottoms. A parallel resistor has every
+  bottom on its first net and every top on its second.
+* Dummies have both ends on the ring's net, whose tracks run outermost on
+  each side and into the ring. LVS drops them as shorted devices.
+* An end net with tracks on both sides, such as the tap of rsil_tap, is
+  joined by a Metal3 strap right of the row, which carries its port. Other end nets have their port on
+  Metal2 at the left end of their track.
+* Magic writes no EXTBlock for pres and xres and no nSD for xres. The cell
+  carries one EXTBlock rectangle 0.18 um around all poly as a mask hint,
+  and an rhigh cell also one nSD rectangle of the same size, written as a
+  GDS cell of its own and read back read-only, because no mask hint
+  reaches that layer. The pSD that Magic grows around the segments merges
+  into the same rectangle, which rule Rhi.b asks of nSD.
+* The ring stands 1.0 um outside the outermost tracks and the poly, so
+  that its own pSD does not merge with that of the segments.
+
+The test cells are listed below with the figures of the sign-off run of
+this release (design review, section 5). Each passed drc, lvs and pex.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pattern
+     - Resistors
+     - Area (um2)
+     - Wiring (fF)
+   * - rppd_pair
+     - ``D A B B A A B B A A B B A A B B A D``, 10 by 4.65 um, 2 um tracks
+     - R_S of both halves, A from SP and B from SN to NB, eight segments
+       in parallel each
+     - 3918.4
+     - 273.17
+   * - rppd_series
+     - ``D`` and ten ``R`` and ``D``, 16 by 5.96 um
+     - the P3 replica's R_S3, VDD to P3R in series
+     - 2863.7
+     - 219.73
+   * - rhigh_filter
+     - ``D F F F F D``, 0.5 by 9.2 um
+     - a level-shift filter resistor, LS to LSF in series
+     - 144.8
+     - 9.55
+   * - rsil_tap
+     - ``D S T D``, 2 by 10 um
+     - S from A to M and T from M to B, M strapped
+     - 259.75
+     - 17.04
+
+``make passives`` feeds each resistor 10 uA with its other end on
+ground, and rsil_tap from A to B with M open, once on the extracted netlist and once on the schematic, at tt.
+Magic extracts every segment with the schematic's width and length, and
+the capacitive extraction adds no wire resistance, so both give the
+values below. R_S of the N half, SN to NB, equals that of the P half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Extracted (ohm)
+     - Schematic (ohm)
+     - One piece of the same total, by hand (ohm)
+   * - R_S, SP to NB
+     - 15.969
+     - 15.969
+     - 15.985, w 80 um
+   * - R_S3 replica, VDD to P3R
+     - 1011.5
+     - 1011.5
+     - the gm_cell's schematic has the ten segments
+   * - rhigh filter, LS to LSF
+     - 120,440
+     - 120,440
+     - 119,482, l 36.8 um
+   * - rsil, A to B
+     - 78.307
+     - 78.307
+     - no rsil stands in the mixer
+   * - rsil, M to B
+     - 39.154
+     - 39.154
+     - one segment, as drawn
+
+The kit's rppd model widens the drawn width by 6 nm in its subcircuit and
+by 6 nm more through its model's xw, and each end adds 35 ohm um over the
+width. For R_S this gives (260 x 4.65 / 10.012 + 2 x 35 / 10) / 8 =
+15.969 ohm from the typical sheet resistance of 260 ohm, the figure of
+both runs. rhigh narrows the width twice by 40 nm and adds 80 ohm um over
+the width at each end, so the filter's four segments give 4 x (1360 x 9.2
+/ 0.42 + 2 x 160) = 120,442 ohm. Each cut into one more segment in series
+adds two ends, so the filter in four segments stands 0.8 % over one piece
+of 36.8 um. Segments in parallel count the width offset once each, so
+R_S in eight segments stands 0.1 % under one piece 80 um wide.
+
+``make balance`` gives R_S's two ends the capacitances below (sign-off
+run of this release). The SN track runs below the SP track and next to
+the ring's, so SN sees 32 fF more to VSS. At 16 ohm that node's pole lies
+near 195 GHz, far above the band, and the balance of plan section 4.1
+stands on the N2 drains, not on their sources. Magic also gives each
+resistor body a node of its own, which the netlist leaves floating with
+the body's capacitance on it. The kit's model carries the body's
+capacitance itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance to
+     - SP (fF)
+     - SN (fF)
+   * - VSS
+     - 18.763
+     - 50.955
+   * - NB
+     - 1.735
+     - 0.541
+
+9 cap_bank
+==========
+
+The procedure draws cap_cmim units of one size in rows and columns, with
+an optional pattern that names the capacitor of each unit, so that two
+capacitors can be interleaved in common centroid. Its parameters are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Note
+   * - name
+     - plain identifier
+     - the cell's name
+   * - width, length
+     - 7.8 um and up in width, 1.14 um and up in length, at most 5,625
+       um2 together, on the 5 nm grid
+     - of one MIM unit. MIM.g allows no more for one device, and the
+       width holds both tabs
+   * - rows, columns
+     - 1 to 64 each
+     - an empty bank is refused
+   * - capacitors
+     - name, then top and bottom net
+     - the top plate first, as the kit's LVS expects
+   * - pattern
+     - rows separated by ``/``, bottom row first, optional
+     - names the capacitor of each unit. Without it the one capacitor
+       fills the bank
+
+Each unit is a MIM rectangle on a Metal5 bottom plate 0.6 um larger on
+each side (MIM.c), with Vmim contacts and a TopMetal1 top plate 0.2 um
+inside it. Units stand 1.0 um apart plate to plate, and the rows are
+parted by channels.
+
+* Each bottom plate leaves through a Metal5 tab 3 um wide at its lower
+  left into the channel below its row, and lands with Via4 on a Metal4
+  track of its net.
+* Each top plate leaves through TopVia2 and a TopMetal2 tab 3 um wide at
+  its upper right into the channel above its row, and lands with TopVia2
+  on a TopMetal1 track of its net, 1.0 um clear of the plate edge below,
+  which holds TM1.b to the top plate and MIM.e to the MIM.
+* So no plate runs over or under a unit of another net. Tabs cross only
+  tracks of other layers.
+* The tracks end on vertical buses, TopMetal2 right of the bank for top
+  plates and Metal5 left of it for bottom plates, which carry the ports.
+* No substrate tie is drawn, as the bank holds no device in the
+  substrate. The extraction puts the capacitance to the substrate on a
+  net of its own, which the level above ties.
+
+The test cell ``cap_pair`` holds the two LO coupling capacitors, each two
+units of 25 by 25 um, in the pattern ``A B / B A``, A from LOP to BP and
+B from LON to BN. It passed drc, lvs and pex in the sign-off run of this
+release with 5901.4 um2 and 88.06 fF of wiring. ``make passives`` drives
+each top plate at 100 MHz with every other pin on ground. The schematic
+gives 1.883 pF for each, as the kit's 1.5 fF/um2 and 0.04 fF/um give by
+hand for two units, 2 x (1.5 x 625 + 0.04 x 100) fF. The extracted
+netlist gives 1.9074 pF for LOP and 1.9086 pF for LON, which adds the
+wiring of each top plate to the other pins and the substrate.
+
+``make balance`` gives the capacitances below. A first version of the
+bank, run through drc, lvs and pex while this release was drawn, joined
+the plates by bands over and under the rows and put 64 fF
+between BP and BN and 24 fF between LOP and LON. The tabs and channels
+brought these to 7.8 and 9.6 fF, at 54 % more area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance to
+     - LOP (fF)
+     - LON (fF)
+     - BP (fF)
+     - BN (fF)
+   * - substrate
+     - 9.255
+     - 11.772
+     - 20.571
+     - 19.300
+   * - the other capacitor's top plate
+     - 9.602
+     - 9.602
+     - 0.453
+     - 1.312
+   * - the other capacitor's bottom plate
+     - 1.312
+     - 0.453
+     - 7.773
+     - 7.773
+   * - its own other plate
+     - 4.197
+     - 3.827
+     - 4.197
+     - 3.827

@@ -208,4 +208,102 @@ refuses npn_pair_negative_gap    "*gap -0.5 is below the least allowed 0" {rusqu
 refuses npn_pair_unbuilt_gds     "*npn13g2_nx10.gds is missing*" {rusquad::npn_pair pair_f 10}
 refuses npn_pair_bad_name        "*cell name 'a b' is not a plain identifier" {rusquad::npn_pair "a b" 3}
 
+# ------------------------------------------------------------------------------
+# resistor_array ends and tracks
+# ------------------------------------------------------------------------------
+# A series resistor runs up and down, so its links join tops and bottoms in
+# turn. Spans share a track only where they stand the segment space apart.
+accepts resistor_ends_series      {{VSS VSS} {A R:link0} {R:link1 R:link0} {R:link1 B} {VSS VSS}} \
+        {rusquad::resistor_ends {D R R R D} {R {series A B}} VSS}
+accepts resistor_ends_parallel    {{VSS VSS} {X Y} {Z Y} {X Y} {VSS VSS}} \
+        {rusquad::resistor_ends {D A B A D} {A {parallel X Y} B {parallel Z Y}} VSS}
+accepts resistor_ends_interleaved {{VSS VSS} {A R:link0} {P Q} {B R:link0} {VSS VSS}} \
+        {rusquad::resistor_ends {D R S R D} {R {series A B} S {parallel P Q}} VSS}
+accepts pack_tracks_disjoint      {{a b}} {rusquad::pack_tracks {a {0 1} b {2 3}} 0.48}
+accepts pack_tracks_overlap       {a b} {rusquad::pack_tracks {a {0 2} b {1 3}} 0.48}
+accepts pack_tracks_overlap_back  {a b} {rusquad::pack_tracks {b {1 3} a {0 2}} 0.48}
+accepts pack_tracks_just_apart    {{a b}} {rusquad::pack_tracks {a {0 1} b {1.48 2}} 0.48}
+accepts pack_tracks_just_close    {a b} {rusquad::pack_tracks {a {0 1} b {1.47 2}} 0.48}
+accepts pack_tracks_reuse         {{a c} b} {rusquad::pack_tracks {c {4 5} b {1 3} a {0 2}} 0.48}
+
+# ------------------------------------------------------------------------------
+# resistor_array
+# ------------------------------------------------------------------------------
+set pair_nets {A {parallel SP NB} B {parallel SN NB}}
+accepts resistor_array_least_width resistor_a \
+        {rusquad::resistor_array resistor_a rppd 0.5 0.5 {D A B D} $pair_nets VSS}
+accepts resistor_array_rhigh       resistor_b \
+        {rusquad::resistor_array resistor_b rhigh 0.5 2 {D R R R D} {R {series A B}} VSS}
+accepts resistor_array_rsil_strap  resistor_c \
+        {rusquad::resistor_array resistor_c rsil 1 2 {D S T D} {S {series A M} T {series M B}} VSS 1.0}
+refuses resistor_array_unknown_type "*type 'rpoly' is unknown; use rppd, rhigh, rsil" \
+        {rusquad::resistor_array resistor_d rpoly 1 2 {D A B D} $pair_nets VSS}
+refuses resistor_array_narrow      "*segment width 0.495 um is under the kit's least 0.50 um for rppd" \
+        {rusquad::resistor_array resistor_e rppd 0.495 2 {D A B D} $pair_nets VSS}
+refuses resistor_array_short       "*segment length 0.45 um is under the kit's least 0.50 um for rsil" \
+        {rusquad::resistor_array resistor_f rsil 1 0.45 {D A B D} $pair_nets VSS}
+refuses resistor_array_off_grid    "*width 1.003 um is off the kit's 5 nm grid" \
+        {rusquad::resistor_array resistor_g rppd 1.003 2 {D A B D} $pair_nets VSS}
+refuses resistor_array_no_dummies  "*pattern 'A B B A' has no dummy at both ends" \
+        {rusquad::resistor_array resistor_h rppd 1 2 {A B B A} $pair_nets VSS}
+refuses resistor_array_one_dummy   "*pattern 'D A B B A' has no dummy at both ends" \
+        {rusquad::resistor_array resistor_i rppd 1 2 {D A B B A} $pair_nets VSS}
+refuses resistor_array_empty       "*pattern is empty" \
+        {rusquad::resistor_array resistor_j rppd 1 2 {} $pair_nets VSS}
+refuses resistor_array_no_nets     "*pattern names resistor C, which has no nets" \
+        {rusquad::resistor_array resistor_k rppd 1 2 {D A C B D} $pair_nets VSS}
+refuses resistor_array_unused      "*resistor B has nets but no segment in the pattern" \
+        {rusquad::resistor_array resistor_l rppd 1 2 {D A D} $pair_nets VSS}
+refuses resistor_array_connection  "*resistor A is 'chain', not series or parallel" \
+        {rusquad::resistor_array resistor_m rppd 1 2 {D A D} {A {chain X Y}} VSS}
+refuses resistor_array_two_values  "*resistor A 'series X' is not {series|parallel end end}" \
+        {rusquad::resistor_array resistor_n rppd 1 2 {D A D} {A {series X}} VSS}
+refuses resistor_array_shorted     "*resistor A has both ends on X" \
+        {rusquad::resistor_array resistor_o rppd 1 2 {D A D} {A {series X X}} VSS}
+refuses resistor_array_ring_end    "*resistor A has an end on the ring net VSS" \
+        {rusquad::resistor_array resistor_p rppd 1 2 {D A D} {A {series X VSS}} VSS}
+refuses resistor_array_dummy_name  "*D names the dummies and cannot be a resistor" \
+        {rusquad::resistor_array resistor_q rppd 1 2 {D A D} {A {series X Y} D {series X Y}} VSS}
+refuses resistor_array_thin_track  "*track width 0.4 is below the least allowed 0.50" \
+        {rusquad::resistor_array resistor_r rppd 1 2 {D A D} {A {series X Y}} VSS 0.4}
+refuses resistor_array_bad_net     "*end of A 'x-y' is not a plain identifier" \
+        {rusquad::resistor_array resistor_s rppd 1 2 {D A D} {A {series x-y Y}} VSS}
+
+# ------------------------------------------------------------------------------
+# cap_bank
+# ------------------------------------------------------------------------------
+set cap_nets {A {TA BA} B {TB BB}}
+accepts cap_bank_interleaved      bank_a {rusquad::cap_bank bank_a 10 10 2 2 $cap_nets {A B / B A}}
+accepts cap_bank_single           bank_b {rusquad::cap_bank bank_b 10 12 1 3 {C {VDD VSS}}}
+accepts cap_bank_largest_unit     bank_c {rusquad::cap_bank bank_c 75 75 1 1 {C {T B}}}
+accepts cap_bank_least_width      bank_d {rusquad::cap_bank bank_d 7.8 10 1 1 {C {T B}}}
+refuses cap_bank_over_area        "*unit of 5628.8 um2 is over the 5625.0 um2 that rule MIM.g allows*" \
+        {rusquad::cap_bank bank_e 75.05 75 1 1 {C {T B}}}
+refuses cap_bank_narrow           "*unit width 7.795 um leaves no room for both tabs; the least is 7.8 um" \
+        {rusquad::cap_bank bank_f 7.795 10 1 1 {C {T B}}}
+refuses cap_bank_no_rows          "*rows 0 lies outside 1 to 64" \
+        {rusquad::cap_bank bank_g 10 10 0 2 {C {T B}}}
+refuses cap_bank_no_columns       "*columns 0 lies outside 1 to 64" \
+        {rusquad::cap_bank bank_h 10 10 2 0 {C {T B}}}
+refuses cap_bank_no_capacitor     "*no capacitor is given" \
+        {rusquad::cap_bank bank_i 10 10 2 2 {}}
+refuses cap_bank_two_no_pattern   "*2 capacitors need a pattern" \
+        {rusquad::cap_bank bank_j 10 10 2 2 $cap_nets}
+refuses cap_bank_short_row        "*row 'A' has 1 units, not 2" \
+        {rusquad::cap_bank bank_k 10 10 2 2 $cap_nets {A B / A}}
+refuses cap_bank_extra_row        "*pattern has 3 rows, not 2" \
+        {rusquad::cap_bank bank_l 10 10 2 2 $cap_nets {A B / B A / A B}}
+refuses cap_bank_unknown_unit     "*pattern names capacitor C, which has no plates" \
+        {rusquad::cap_bank bank_m 10 10 1 2 $cap_nets {A C}}
+refuses cap_bank_unused           "*capacitor B has plates but no unit in the pattern" \
+        {rusquad::cap_bank bank_n 10 10 1 2 $cap_nets {A A}}
+refuses cap_bank_one_plate        "*capacitor C 'T' is not {top bottom}" \
+        {rusquad::cap_bank bank_o 10 10 1 1 {C T}}
+refuses cap_bank_shorted          "*capacitor C has both plates on T" \
+        {rusquad::cap_bank bank_p 10 10 1 1 {C {T T}}}
+refuses cap_bank_plate_both_kinds "*net X is a top plate and a bottom plate" \
+        {rusquad::cap_bank bank_q 10 10 1 2 {A {X Y} B {Z X}} {A B}}
+refuses cap_bank_small_side       "*width 1 is below the least allowed 1.14" \
+        {rusquad::cap_bank bank_r 1 10 1 1 {C {T B}}}
+
 puts "primitives: $passed passed, $failed failed"

@@ -74,10 +74,14 @@ nokit_refuses() {
         RUSQUAD_SCRIPT="$scratch/$name.tcl"
 }
 
-nokit_refuses mos_mirror_nokit "mos_mirror: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
+nokit_refuses mos_mirror_nokit     "mos_mirror: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
     'rusquad::mos_mirror nokit_mirror nmos 2 1 {D A D} {A {X G S}} {ptap VSS}'
-nokit_refuses npn_pair_nokit   "npn_pair: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
+nokit_refuses npn_pair_nokit       "npn_pair: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
     'rusquad::npn_pair nokit_pair 3'
+nokit_refuses resistor_array_nokit "resistor_array: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
+    'rusquad::resistor_array nokit_resistor rppd 1 2 {D A D} {A {series X Y}} VSS'
+nokit_refuses cap_bank_nokit       "cap_bank: Magic has technology 'minimum' loaded, not ihp-sg13g2" \
+    'rusquad::cap_bank nokit_bank 10 10 1 1 {C {T B}}'
 
 # ------------------------------------------------------------------------------
 # PCell script

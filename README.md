@@ -7,8 +7,9 @@ baseband, an npn13G2 switching quad, an emitter-coupled LO buffer and a
 resistive load. The npn13G2 bodies are drawn by the kit's SG13_dev PCell
 through KLayout, and everything around them is drawn by Magic Tcl. This
 release carries the switching quad and the primitives npn_device,
-guard_ring, npn_quad, mos_mirror and npn_pair, each with a test cell,
-through DRC, LVS and extraction, the transconductor's schematic with its benches, and the
+guard_ring, npn_quad, mos_mirror, npn_pair, resistor_array and cap_bank,
+each with a test cell, through DRC, LVS and extraction, the
+transconductor's schematic with its benches, and the
 mixer's schematic with its LO buffer, load, bias, decap and emitter clamp
 cells.
 
@@ -24,8 +25,11 @@ make test
 
 CI runs both through `bash .ci/run` on a clean clone, and between them
 `make balance`, which prints the extracted capacitance balance of the
-npn_pair and MOS test cells and fails if the npn_pair's sides differ by
-more than 2 %, and `make mixer`, which runs the mixer schematic's operating-point, start-up,
+npn_pair, MOS, resistor and capacitor test cells and fails if the npn_pair's sides differ by
+more than 2 %, `make passives`, which prints the values of the resistor
+and capacitor test cells from their extracted netlists and their
+schematics,
+and `make mixer`, which runs the mixer schematic's operating-point, start-up,
 match and LO drive benches at the specification's three corners and
 fails if either of the bias cell's two references, the PTAT and the CTAT
 core, does not return after the supply ramp, and the feedthrough bench
