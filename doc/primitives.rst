@@ -746,10 +746,10 @@ listed below.
      - plain identifier
      - the cell's name
    * - width, length
-     - 7.8 um and up in width, 1.14 um and up in length, at most 5,625
+     - 7.8 um and up in width, 3.3 um and up in length, at most 5,625
        um2 together, on the 5 nm grid
-     - of one MIM unit. MIM.g allows no more for one device, and the
-       width holds both tabs
+     - of one MIM unit. MIM.g allows no more for one device, the width
+       holds both tabs and the length the top plate's via
    * - rows, columns
      - 1 to 64 each
      - an empty bank is refused

@@ -107,6 +107,10 @@ proc rusquad::cap_bank {name width length rows columns capacitors {pattern ""}} 
     if {$width < $least_width} {
         error "cap_bank: unit width $width um leaves no room for both tabs; the least is $least_width um"
     }
+    set least_length [expr {$top_via + 2 * ($top_via_inset + $contact_inset)}]
+    if {$length < $least_length} {
+        error "cap_bank: unit length $length um leaves no room for the top plate's via; the least is $least_length um"
+    }
     set grid [cap_pattern $rows $columns $pattern $capacitors]
 
     set top_nets {}

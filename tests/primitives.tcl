@@ -281,6 +281,9 @@ refuses cap_bank_over_area        "*unit of 5628.8 um2 is over the 5625.0 um2 th
         {rusquad::cap_bank bank_e 75.05 75 1 1 {C {T B}}}
 refuses cap_bank_narrow           "*unit width 7.795 um leaves no room for both tabs; the least is 7.8 um" \
         {rusquad::cap_bank bank_f 7.795 10 1 1 {C {T B}}}
+accepts cap_bank_least_length     bank_s {rusquad::cap_bank bank_s 10 3.3 1 1 {C {T B}}}
+refuses cap_bank_short            "*unit length 3.295 um leaves no room for the top plate's via; the least is 3.3 um" \
+        {rusquad::cap_bank bank_t 10 3.295 1 1 {C {T B}}}
 refuses cap_bank_no_rows          "*rows 0 lies outside 1 to 64" \
         {rusquad::cap_bank bank_g 10 10 0 2 {C {T B}}}
 refuses cap_bank_no_columns       "*columns 0 lies outside 1 to 64" \
