@@ -440,6 +440,9 @@ three corners.
    * - corner-space mend and two kept ends (issue 29)
      - 420
      - 557
+   * - mos_mirror and npn_pair test cells (issue 20)
+     - 540
+     - 686
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
@@ -484,6 +487,13 @@ sign-off, 110 s for ``make mixer`` and 1555 s in all, against the 60
 minutes that CI allows. A run at 05f4a46, with the same circuits and
 configuration, held to two cores while make mixer-twotone used the other
 six, took 1829 s to the end of the sign-off and 2084 s in all.
+
+Issue 20 adds four test cells to drc, lvs and pex and ``make balance``
+after the sign-off, with the rows and faults of issue 29 unchanged. The
+eight-core times of the table come from a run at 33c862c alone on the
+machine. The same commit held to two cores by taskset, while other work
+used the remaining six, took 1826 s to the end of the sign-off, 136 s for
+``make mixer`` and 2042 s in all.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
