@@ -18,7 +18,7 @@ DEVICES      := 2 3 4
 export KLAYOUT_PATH
 
 .PHONY: all layout signoff test clean studies study-quad-leak study-quad-routes gm-cell mixer \
-        mixer-twotone study-feedthrough study-quad-mismatch study-corners balance passives
+        mixer-twotone study-feedthrough study-quad-mismatch study-corners balance passives study-reduction
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -53,6 +53,25 @@ balance:
 passives: layout
 	signoff sim signoff/mixer.toml passives --corner tt
 	signoff sim signoff/mixer.toml passives --corner tt --schematic
+
+# ------------------------------------------------------------------------------
+# Reduced netlists
+# ------------------------------------------------------------------------------
+# Magic's netlist of a cell, as signoff extracts it, with its MOS fingers
+# put back into the schematic's instances
+EXTRACTED := $(BUILD)/extracted
+REDUCED   := $(BUILD)/reduced
+
+$(EXTRACTED)/%.spice: $(GDS)/%.gds cells/%.spice
+	signoff extract signoff/mixer.toml $*
+
+$(REDUCED)/%.spice: $(EXTRACTED)/%.spice cells/%.spice scripts/reduce_netlist.py | $(REDUCED)
+	python3 scripts/reduce_netlist.py $< cells/$*.spice $@
+
+.PRECIOUS: $(EXTRACTED)/%.spice
+
+$(REDUCED):
+	mkdir -p $@
 
 # ------------------------------------------------------------------------------
 # npn13G2 bodies from the SG13_dev PCell
@@ -98,6 +117,24 @@ study-quad-leak: layout
 	            || exit 1; \
 	        echo "$$netlist $$line"; \
 	    done; \
+	done
+
+# The N2-like test array on signoff's netlist of one device per finger, on
+# the reduced netlist and on the schematic, each timed
+REDUCTION_CONFIG := $(STUDIES)/reduction.toml
+
+study-reduction: $(REDUCED)/array_nmos.spice | $(STUDIES)
+	{ cat signoff/mixer.toml; printf '\n[[cell]]\nname      = "array_nmos"\nextracted = "%s"\n' $<; } \
+	    > $(REDUCTION_CONFIG)
+	@for form in unreduced reduced schematic; do \
+	    case $$form in \
+	        unreduced) command="signoff sim signoff/mixer.toml array_currents --corner tt" ;; \
+	        reduced)   command="signoff sim $(REDUCTION_CONFIG) array_currents --corner tt" ;; \
+	        schematic) command="signoff sim signoff/mixer.toml array_currents --corner tt --schematic" ;; \
+	    esac; \
+	    started=$$(date +%s%N); \
+	    line=$$($$command | grep "^array_currents") || exit 1; \
+	    echo "$$form $$line, $$(( ($$(date +%s%N) - started) / 1000000 )) ms"; \
 	done
 
 # The corner space: op and match at all 80 ends of the specification's

@@ -20,6 +20,7 @@ FEED    = os.path.join(ROOT, "benches", "feedthrough_fft.py")
 SPREAD  = os.path.join(ROOT, "studies", "feedthrough_spread.py")
 CORNERS = os.path.join(ROOT, "studies", "corner_space.py")
 BALANCE = os.path.join(ROOT, "studies", "balance.py")
+REDUCE  = os.path.join(ROOT, "scripts", "reduce_netlist.py")
 
 F1           = 100e6
 F2           = 120e6
@@ -1678,6 +1679,140 @@ expect_balance_refusal("balance_bad_pair", "pair 'CA-CB' is not two nets", pairs
                        netlist=EQUAL)
 expect_balance_refusal("balance_twice", "net CA is named in two pairs", pairs=("CA/CB", "CA/BA"),
                        netlist=EQUAL)
+
+
+# ------------------------------------------------------------------------------
+# Netlist reduction
+# ------------------------------------------------------------------------------
+# Group A holds four fingers for two instances of ng 2, one finger turned
+# the other way, so its drain collects 1 + 6 + 1 + 1 pF and 3 + 8 + 3 + 3 um
+# and its source 2 + 5 + 2 + 2 pF and 4 + 7 + 4 + 4 um, half of each for
+# each instance. The finger of another length and the one on other nets
+# stay apart, and the unit's finger takes its flattened name.
+REDUCE_SCHEMATIC = os.path.join("tests", "cases", "reduce_schematic.spice")
+REDUCE_EXTRACTED = os.path.join("tests", "cases", "reduce_extracted.spice")
+
+
+def reduce_case(name, extracted=REDUCE_EXTRACTED, schematic=REDUCE_SCHEMATIC, edit=None, edit_schematic=None):
+    folder = folder_for(name)
+    for source, edit_of, label in ((extracted, edit, "extracted"), (schematic, edit_schematic, "schematic")):
+        if edit_of is not None:
+            with open(os.path.join(ROOT, source)) as handle:
+                text = edit_of(handle.read())
+            source = os.path.join(folder, label + ".spice")
+            with open(source, "w") as handle:
+                handle.write(text)
+        if label == "extracted":
+            extracted = source
+        else:
+            schematic = source
+    output = os.path.join(folder, "reduced.spice")
+    status, stdout, stderr = run(REDUCE, None, (extracted, schematic, output))
+    return status, stderr, output
+
+
+def reduced_lines(output):
+    lines = {}
+    with open(output) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0][0] in "XCR":
+                lines[fields[0]] = fields
+    return lines
+
+
+def parameters(fields):
+    return {key: value for key, _, value in (field.partition("=") for field in fields if "=" in field)}
+
+
+def expect_reduced(name, checks):
+    status, stderr, output = reduce_case(name)
+    if status != 0:
+        report(name, "status %d, %s" % (status, stderr.strip()))
+        return
+    lines = reduced_lines(output)
+    for instance, nodes, expected in checks:
+        if instance not in lines:
+            report(name, "no line " + instance)
+            return
+        if nodes is not None and lines[instance][1:5] != nodes:
+            report(name, "%s on %s, expected %s" % (instance, lines[instance][1:5], nodes))
+            return
+        found = parameters(lines[instance])
+        for key, value in expected.items():
+            if key not in found or abs(float(found[key]) - value) > 1e-9 * abs(value):
+                report(name, "%s has %s=%s, expected %g" % (instance, key, found.get(key), value))
+                return
+    report(name)
+
+
+def expect_reduce_refusal(name, pattern, **options):
+    status, stderr, output = reduce_case(name, **options)
+    lines = stderr.strip().splitlines()
+    if status == 0:
+        report(name, "status 0, expected a refusal")
+    elif len(lines) != 1 or pattern not in lines[0]:
+        report(name, "message %s lacks '%s'" % (lines, pattern))
+    else:
+        report(name)
+
+
+expect_reduced("reduce_group_count", [
+    ("Xxa1", ["D1", "G", "S", "VSS"], {"w": 2e-6, "ng": 2, "ad": 4.5e-12, "pd": 8.5e-6, "as": 5.5e-12, "ps": 9.5e-6}),
+    ("Xxa2", ["D1", "G", "S", "VSS"], {"w": 2e-6, "ng": 2, "ad": 4.5e-12, "pd": 8.5e-6, "as": 5.5e-12, "ps": 9.5e-6})])
+expect_reduced("reduce_other_length", [
+    ("Xxl", ["D1", "G", "S", "VSS"], {"l": 0.9e-6, "ng": 1, "ad": 1e-12, "pd": 3e-6})])
+expect_reduced("reduce_other_nets", [
+    ("Xxb", ["D2", "G", "S", "VSS"], {"l": 0.45e-6, "ng": 1, "ad": 1e-12})])
+expect_reduced("reduce_hierarchy", [
+    ("Xxu_xm", ["D2", "G", "xu_N1", "VSS"], {"ng": 1, "as": 1e-12}),
+    ("X7", None, {})])
+
+
+def capacitance_total(path):
+    total = 0.0
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].startswith("C"):
+                total += float(fields[3])
+    return total
+
+
+status, stderr, output = reduce_case("reduce_capacitance")
+if status != 0:
+    report("reduce_capacitance", stderr.strip())
+elif abs(capacitance_total(output) - capacitance_total(os.path.join(ROOT, REDUCE_EXTRACTED))) > 1e-21:
+    report("reduce_capacitance", "total %g, expected %g" % (capacitance_total(output), 4.25e-15))
+elif abs(capacitance_total(output) - 4.25e-15) > 1e-21:
+    report("reduce_capacitance", "total %g, expected 4.25e-15" % capacitance_total(output))
+else:
+    report("reduce_capacitance")
+
+expect_reduce_refusal("reduce_indivisible",
+                      "group of xa1 has 3 extracted fingers, but its 2 schematic instances have 4",
+                      edit=lambda text: text.replace("X2 D1 G S VSS sg13_hv_nmos ad=1p pd=3u as=2p ps=4u w=1u l=0.45u pre_layout=0\n", ""))
+expect_reduce_refusal("reduce_extra_finger",
+                      "group of xa1 has 5 extracted fingers, but its 2 schematic instances have 4",
+                      edit=lambda text: text.replace("X0 ", "X9 D1 G S VSS sg13_hv_nmos ad=1p pd=3u as=2p ps=4u w=1u l=0.45u\nX0 "))
+expect_reduce_refusal("reduce_no_group", "have no schematic group",
+                      edit=lambda text: text.replace("X5 D2 G S", "X5 D2 D1 S"))
+expect_reduce_refusal("reduce_no_fingers", "schematic group of xb has no extracted fingers",
+                      edit=lambda text: text.replace("X5 D2 G S VSS sg13_hv_nmos ad=1p pd=3u as=1p ps=3u w=1u l=0.45u pre_layout=0\n", ""))
+expect_reduce_refusal("reduce_finger_width", "finger width 2e-06 differs from the schematic's 1e-06",
+                      edit=lambda text: text.replace("as=2p ps=4u w=1u", "as=2p ps=4u w=2u", 1))
+expect_reduce_refusal("reduce_multiplier", "has m=2, which the reduction does not share out",
+                      edit_schematic=lambda text: text.replace("ng=1\nxu", "ng=1 m=2\nxu"))
+expect_reduce_refusal("reduce_garbled", "line not understood: Q1 D1 G S",
+                      edit=lambda text: text.replace("Cw0 ", "Q1 D1 G S\nCw0 "))
+expect_reduce_refusal("reduce_no_area", "finger X5 has no ad",
+                      edit=lambda text: text.replace("X5 D2 G S VSS sg13_hv_nmos ad=1p ", "X5 D2 G S VSS sg13_hv_nmos "))
+expect_reduce_refusal("reduce_bad_value", "value '1q' is not a number",
+                      edit=lambda text: text.replace("ad=5p", "ad=1q"))
+expect_reduce_refusal("reduce_missing", "does not exist",
+                      extracted=os.path.join("tests", "cases", "reduce_absent.spice"))
+expect_reduce_refusal("reduce_no_cell", "has no subcircuit pair",
+                      edit_schematic=lambda text: text.replace(".subckt pair", ".subckt other"))
 
 scratch_folder.cleanup()
 print("measure: %d passed, %d failed" % (passed, failed))
