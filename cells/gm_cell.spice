@@ -72,14 +72,18 @@ xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=19.6u l=2u ng=5
 * because a loop that followed the 5 MHz spacing of the closest test tones
 * would turn the even-order products of node Y into IM3. R_z in series with
 * the capacitor puts a zero near 3 MHz, without which the loop rang for
-* microseconds behind its 100 ns input filters.
+* microseconds behind its 100 ns input filters. The capacitor is four units
+* of 40 um, because rule MIM.g allows at most 5,625 um2 for one MIM device.
 xea1  D1    LSPF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
 xea2  D1    LSNF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
 xea3  SHIFT GREF  TAIL  VSS   sg13_hv_nmos w=20u l=1u    ng=2
 xea4  D1    D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
 xea5  SHIFT D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
 xeat  TAIL  IBN   VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
-xcc   SHZ   VDD   cap_cmim w=80u l=80u
+xcz1  SHZ   VDD   cap_cmim w=40u l=40u
+xcz2  SHZ   VDD   cap_cmim w=40u l=40u
+xcz3  SHZ   VDD   cap_cmim w=40u l=40u
+xcz4  SHZ   VDD   cap_cmim w=40u l=40u
 xrz   SHIFT SHZ   VSS   rppd w=1u l=20u b=0
 
 * ------------------------------------------------------------------------------
