@@ -120,7 +120,8 @@ study-quad-leak: layout
 	done
 
 # The N2-like test array on signoff's netlist of one device per finger, on
-# the reduced netlist and on the schematic, each timed
+# the reduced netlist and on the schematic, each timed, and then over 30
+# and 300 mismatch samples on each
 REDUCTION_CONFIG := $(STUDIES)/reduction.toml
 
 study-reduction: $(REDUCED)/array_nmos.spice | $(STUDIES)
@@ -135,6 +136,10 @@ study-reduction: $(REDUCED)/array_nmos.spice | $(STUDIES)
 	    started=$$(date +%s%N); \
 	    line=$$($$command | grep "^array_currents") || exit 1; \
 	    echo "$$form $$line, $$(( ($$(date +%s%N) - started) / 1000000 )) ms"; \
+	    for samples in 30 300; do \
+	        line=$$($$command --samples $$samples | grep "^array_currents") || exit 1; \
+	        echo "$$form $$samples samples $$line"; \
+	    done; \
 	done
 
 # The corner space: op and match at all 80 ends of the specification's

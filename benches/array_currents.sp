@@ -25,7 +25,9 @@ op
 let dc_p = -i(vep) * 1e3
 let dc_n = -i(ven) * 1e3
 echo "array_dc_p_ma = $&dc_p"
+let dc_diff = (dc_p - dc_n) * 1e3
 echo "array_dc_n_ma = $&dc_n"
+echo "array_dc_diff_ua = $&dc_diff"
 tran 2p 10n
 meas tran peak_p max i(vep)
 meas tran low_p  min i(vep)
