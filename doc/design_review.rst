@@ -443,6 +443,9 @@ three corners.
    * - mos_mirror and npn_pair test cells (issue 20)
      - 540
      - 686
+   * - resistor_array and cap_bank test cells (issue 21)
+     - 469
+     - 618
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
@@ -494,6 +497,13 @@ eight-core times of the table come from a run at 33c862c alone on the
 machine. The same commit held to two cores by taskset, while other work
 used the remaining six, took 1826 s to the end of the sign-off, 136 s for
 ``make mixer`` and 2042 s in all.
+
+Issue 21 adds five test cells to drc, lvs and pex and ``make passives``
+after ``make balance``. The eight-core times of the table come from a run
+at b18c274 alone on the machine. The same commit held to two cores by
+taskset, while ``make gm-cell`` and other work used the remaining six,
+took 1473 s to the end of the sign-off, 113 s for ``make mixer`` and 1658
+s in all.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
