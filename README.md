@@ -45,9 +45,11 @@ runs the transconductor's benches on its schematic, `make mixer-twotone`
 the twotone bench's long form and its LO range at the five corners, its
 common-mode range, a level sweep and the swing bench's long form beside
 it, `make study-feedthrough` the feedthrough over 300 seeds, `make
-study-quad-mismatch` the quad alone over 30 and `make study-corners` the
-mixer at the 80 ends of the specification's ranges, each printing the
-figures of its datasheet.
+study-quad-mismatch` the quad alone over 30, `make study-corners` the
+mixer at the 80 ends of the specification's ranges and `make
+study-reduction` the N2-like test array on signoff's extracted netlist,
+on its reduction by `scripts/reduce_netlist.py` and on its schematic,
+each printing the figures of its datasheet.
 
 ## 2 Tools
 
