@@ -446,6 +446,9 @@ three corners.
    * - resistor_array and cap_bank test cells (issue 21)
      - 469
      - 618
+   * - netlist reduction and four-unit loop capacitor (issue 22, in part)
+     - 461
+     - 605
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
@@ -504,6 +507,14 @@ at b18c274 alone on the machine. The same commit held to two cores by
 taskset, while ``make gm-cell`` and other work used the remaining six,
 took 1473 s to the end of the sign-off, 113 s for ``make mixer`` and 1658
 s in all.
+
+The first part of issue 22 adds the reduction's tests to ``make test``
+and changes no check of the sign-off. The eight-core times of the table
+come from a run at f047f6d alone on the machine. A run at fcdab24, with
+the same code, held to two cores by taskset and alone on the machine,
+took 1776 s to the end of the sign-off, 131 s for ``make mixer`` and 2000
+s in all, against 1555 s at issue 29. Of the difference the nine new test
+cells' drc, lvs and pex take about 80 s.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the

@@ -617,8 +617,9 @@ bars (CntB.h1). Segments stand 0.48 um apart.
 * Dummies have both ends on the ring's net, whose tracks run outermost on
   each side and into the ring. LVS drops them as shorted devices.
 * An end net with tracks on both sides, such as the tap of rsil_tap, is
-  joined by a Metal3 strap right of the row, which carries its port. Other end nets have their port on
-  Metal2 at the left end of their track.
+  joined by a Metal3 strap right of the row, which carries its port.
+  Other end nets have their port on Metal2 at the left end of their
+  track.
 * Magic writes no EXTBlock for pres and xres and no nSD for xres. The cell
   carries one EXTBlock rectangle 0.18 um around all poly as a mask hint,
   and an rhigh cell also one nSD rectangle of the same size, written as a
