@@ -513,8 +513,8 @@ and changes no check of the sign-off. The eight-core times of the table
 come from a run at f047f6d alone on the machine. A run at fcdab24, with
 the same code, held to two cores by taskset and alone on the machine,
 took 1776 s to the end of the sign-off, 131 s for ``make mixer`` and 2000
-s in all, against 1555 s at issue 29. In that run drc, lvs and pex of the
-13 library cells ended after 86 s, the rows after 943 s.
+s in all, against 1555 s at issue 29. signoff reported 86 s there for
+drc, lvs and pex of the 13 library cells and 943 s for the rows.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
