@@ -258,6 +258,7 @@ proc rusquad::resistor_array {name type width length pattern resistors ring {tra
     # Side 0 lies below the row and side 1 above it. The ring's track runs
     # outermost on each side, into the ring.
     set first_track [expr {$end_length + $track_gap}]
+    set side_spans  {}
     set side_tracks {}
     foreach side {0 1} {
         set spans [dict create]
@@ -276,6 +277,7 @@ proc rusquad::resistor_array {name type width length pattern resistors ring {tra
             }
             incr index
         }
+        lappend side_spans $spans
         set tracks [pack_tracks $spans $segment_space]
         lappend tracks [list $ring]
         set placed {}
@@ -351,16 +353,7 @@ proc rusquad::resistor_array {name type width length pattern resistors ring {tra
                 }
                 continue
             }
-            set indices {}
-            set index 0
-            foreach pair $ends {
-                if {[lindex $pair $side] eq $net} {
-                    lappend indices $index
-                }
-                incr index
-            }
-            set x1 [expr {[lindex $indices 0] * $pitch}]
-            set x2 [expr {[lindex $indices end] * $pitch + $width}]
+            lassign [dict get [lindex $side_spans $side] $net] x1 x2
             set position [lsearch -exact $strapped $net]
             if {$position >= 0} {
                 set xs [expr {$strap_x0 + $position * ($strap + $strap_space)}]
@@ -385,8 +378,7 @@ proc rusquad::resistor_array {name type width length pattern resistors ring {tra
         foreach side {0 1} {
             if {[dict exists [lindex $side_tracks $side] $net]} {
                 set ty [dict get [lindex $side_tracks $side] $net]
-                set index [lsearch -exact [lmap pair $ends {lindex $pair $side}] $net]
-                set x1 [expr {$index * $pitch}]
+                set x1 [lindex [dict get [lindex $side_spans $side] $net] 0]
                 pin $net metal2 $x1 $ty [expr {$x1 + $width}] [expr {$ty + $track}]
                 break
             }

@@ -1645,11 +1645,9 @@ def expect_balance(name, worst_pct, worst, options=()):
         report(name)
 
 
-def expect_balance_refusal(name, pattern, pairs=("CA/CB", "BA/BB"), options=(), netlist=None):
-    if netlist is None:
-        status, stdout, stderr = balance_case(name, pairs, options)
-    else:
-        status, stdout, stderr = run(BALANCE, netlist, list(pairs) + list(options))
+# A refusal ends with a non-zero status and one line of error that holds
+# the pattern.
+def judge_refusal(name, status, stderr, pattern):
     lines = stderr.strip().splitlines()
     if status == 0:
         report(name, "status 0, expected a refusal")
@@ -1657,6 +1655,14 @@ def expect_balance_refusal(name, pattern, pairs=("CA/CB", "BA/BB"), options=(), 
         report(name, "message %s lacks '%s'" % (lines, pattern))
     else:
         report(name)
+
+
+def expect_balance_refusal(name, pattern, pairs=("CA/CB", "BA/BB"), options=(), netlist=None):
+    if netlist is None:
+        status, stdout, stderr = balance_case(name, pairs, options)
+    else:
+        status, stdout, stderr = run(BALANCE, netlist, list(pairs) + list(options))
+    judge_refusal(name, status, stderr, pattern)
 
 
 expect_balance("balance_equal",   0.0,    "CA/CB to VSS", options=("--limit", "2"))
@@ -1748,13 +1754,7 @@ def expect_reduced(name, checks):
 
 def expect_reduce_refusal(name, pattern, **options):
     status, stderr, output = reduce_case(name, **options)
-    lines = stderr.strip().splitlines()
-    if status == 0:
-        report(name, "status 0, expected a refusal")
-    elif len(lines) != 1 or pattern not in lines[0]:
-        report(name, "message %s lacks '%s'" % (lines, pattern))
-    else:
-        report(name)
+    judge_refusal(name, status, stderr, pattern)
 
 
 expect_reduced("reduce_group_count", [
