@@ -146,8 +146,7 @@ def schematic_groups(path, cell):
             key = group_key(model, length, gate, body, drain, source)
             groups.setdefault(key, []).append({
                 "name": prefix + instance, "drain": drain, "gate": gate, "source": source,
-                "body": body, "model": model, "w": width, "l": length, "ng": int(fingers),
-                "text": parameters})
+                "body": body, "model": model, "w": width, "l": length, "ng": int(fingers)})
 
     expand(cell, {port: port for port in blocks[cell]["ports"]}, "", 0)
     return groups
