@@ -12,8 +12,11 @@ BUILD        := build
 GDS          := $(BUILD)/gds
 
 CELLS        := npn_device guard_ring npn_quad quad mirror_nmos pair_pmos array_nmos npn_pair \
-                rppd_pair rppd_series rhigh_filter rsil_tap cap_pair
+                rppd_pair rppd_series rhigh_filter rsil_tap cap_pair n2_array p3_array
 DEVICES      := 2 3 4
+
+# Cells that signoff takes on their reduced netlists
+ARRAYS       := n2_array p3_array
 
 export KLAYOUT_PATH
 
@@ -29,13 +32,13 @@ all: signoff
 signoff: layout
 	signoff run signoff/mixer.toml
 
-layout: $(CELLS:%=$(GDS)/%.gds)
+layout: $(CELLS:%=$(GDS)/%.gds) $(ARRAYS:%=$(BUILD)/reduced/%.spice)
 
 # ------------------------------------------------------------------------------
-# Extracted balance of the primitives
+# Extracted balance of the primitives and the arrays
 # ------------------------------------------------------------------------------
 # Reads the netlists of the last signoff run. The npn_pair holds its nets
-# within 2 %, the other test cells are printed only.
+# within 2 %, the other cells are printed only.
 NETLISTS := $(BUILD)/signoff/mixer/netlists
 BALANCE  := python3 studies/balance.py
 
@@ -45,6 +48,8 @@ balance:
 	$(BALANCE) $(NETLISTS)/array_nmos.spice EP/EN XP/XN SP/SN
 	$(BALANCE) $(NETLISTS)/rppd_pair.spice  SP/SN
 	$(BALANCE) $(NETLISTS)/cap_pair.spice   LOP/LON BP/BN
+	$(BALANCE) $(NETLISTS)/n2_array.spice   EP/EN XP/XN sp/sn
+	$(BALANCE) $(NETLISTS)/p3_array.spice   EP/EN LSN/LSP sp/sn
 
 # ------------------------------------------------------------------------------
 # Values of the resistor and capacitor test cells
@@ -58,12 +63,19 @@ passives: layout
 # Reduced netlists
 # ------------------------------------------------------------------------------
 # Magic's netlist of a cell, as signoff extracts it, with its MOS fingers
-# put back into the schematic's instances
-EXTRACTED := $(BUILD)/extracted
-REDUCED   := $(BUILD)/reduced
+# put back into the schematic's instances. signoff extract refuses a cell
+# whose reduced netlist is named but not yet built, so Magic's netlist is
+# extracted under a copy of the configuration without those names.
+EXTRACTED      := $(BUILD)/extracted
+REDUCED        := $(BUILD)/reduced
+EXTRACT_CONFIG := $(BUILD)/extract.toml
 
-$(EXTRACTED)/%.spice: $(GDS)/%.gds cells/%.spice
-	signoff extract signoff/mixer.toml $*
+$(EXTRACT_CONFIG): signoff/mixer.toml signoff/mixer.limits.toml
+	mkdir -p $(BUILD)
+	sed '/^extracted *=/d' signoff/mixer.toml > $@
+
+$(EXTRACTED)/%.spice: $(GDS)/%.gds cells/%.spice $(EXTRACT_CONFIG)
+	signoff extract $(EXTRACT_CONFIG) $*
 
 $(REDUCED)/%.spice: $(EXTRACTED)/%.spice cells/%.spice scripts/reduce_netlist.py | $(REDUCED)
 	python3 scripts/reduce_netlist.py $< cells/$*.spice $@
@@ -119,26 +131,32 @@ study-quad-leak: layout
 	    done; \
 	done
 
-# The N2-like test array on signoff's netlist of one device per finger, on
-# the reduced netlist and on the schematic, each timed, and then over 30
-# and 300 mismatch samples on each
+# The N2-like test array and the N2 array on signoff's netlist of one
+# device per finger, on the reduced netlist and on the schematic, each
+# timed, and then over 30 and 300 mismatch samples on each
 REDUCTION_CONFIG := $(STUDIES)/reduction.toml
+REDUCTION_CASES  := array_nmos:array_currents n2_array:n2_currents
 
-study-reduction: $(REDUCED)/array_nmos.spice | $(STUDIES)
+study-reduction: $(REDUCED)/array_nmos.spice $(REDUCED)/n2_array.spice $(EXTRACT_CONFIG) | $(STUDIES)
 	{ cat signoff/mixer.toml; printf '\n[[cell]]\nname      = "array_nmos"\nextracted = "%s"\n' $<; } \
 	    > $(REDUCTION_CONFIG)
-	@for form in unreduced reduced schematic; do \
-	    case $$form in \
-	        unreduced) command="signoff sim signoff/mixer.toml array_currents --corner tt" ;; \
-	        reduced)   command="signoff sim $(REDUCTION_CONFIG) array_currents --corner tt" ;; \
-	        schematic) command="signoff sim signoff/mixer.toml array_currents --corner tt --schematic" ;; \
-	    esac; \
-	    started=$$(date +%s%N); \
-	    line=$$($$command | grep "^array_currents") || exit 1; \
-	    echo "$$form $$line, $$(( ($$(date +%s%N) - started) / 1000000 )) ms"; \
-	    for samples in 30 300; do \
-	        line=$$($$command --samples $$samples | grep "^array_currents") || exit 1; \
-	        echo "$$form $$samples samples $$line"; \
+	@for study in $(REDUCTION_CASES); do \
+	    cell=$${study%%:*}; \
+	    bench=$${study#*:}; \
+	    for form in unreduced reduced schematic; do \
+	        case $$form in \
+	            unreduced) command="signoff sim $(EXTRACT_CONFIG) $$bench --corner tt" ;; \
+	            reduced)   command="signoff sim $(REDUCTION_CONFIG) $$bench --corner tt" ;; \
+	            schematic) command="signoff sim signoff/mixer.toml $$bench --corner tt --schematic" ;; \
+	        esac; \
+	        started=$$(date +%s%N); \
+	        line=$$($$command | grep "^$$bench") || exit 1; \
+	        echo "$$cell $$form $$line, $$(( ($$(date +%s%N) - started) / 1000000 )) ms"; \
+	        for samples in 30 300; do \
+	            started=$$(date +%s%N); \
+	            line=$$($$command --samples $$samples | grep "^$$bench") || exit 1; \
+	            echo "$$cell $$form $$samples samples $$line, $$(( ($$(date +%s%N) - started) / 1000000 )) ms"; \
+	        done; \
 	    done; \
 	done
 

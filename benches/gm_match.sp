@@ -42,17 +42,17 @@ let n2_units = 16
 let p3_units = 10
 
 * N2's gate to source capacitance is bootstrapped by its degeneration
-let rs      = (v(xdut.xhp.n2s) - v(xdut.nb)) / (@n.xdut.xhp.xn2a.nsg13_hv_nmos[ids] * n2_units)
-let loop    = 1 + @n.xdut.xhp.xn2a.nsg13_hv_nmos[gm] * n2_units * rs
-let cgd2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[cgdol] * n2_units
-let cgg2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[cgg] * n2_units
+let rs      = (v(xdut.xn2.sp) - v(xdut.nb)) / (@n.xdut.xn2.xna1.nsg13_hv_nmos[ids] * n2_units)
+let loop    = 1 + @n.xdut.xn2.xna1.nsg13_hv_nmos[gm] * n2_units * rs
+let cgd2    = @n.xdut.xn2.xna1.nsg13_hv_nmos[cgdol] * n2_units
+let cgg2    = @n.xdut.xn2.xna1.nsg13_hv_nmos[cgg] * n2_units
 let gate_pf = (@n.xdut.xhp.xn1.nsg13_hv_nmos[cgg] + (cgg2 - cgd2) / loop + cgd2) * 1e12
 let n1      = @n.xdut.xhp.xn1.nsg13_hv_nmos[ids]
 let p1      = abs(@n.xdut.xhp.xp1.nsg13_hv_pmos[ids])
 let shift   = abs(@n.xdut.xhp.xish.nsg13_hv_pmos[ids])
-let p3      = abs(@n.xdut.xhp.xp3a.nsg13_hv_pmos[ids]) * p3_units
+let p3      = abs(@n.xdut.xp3.xpa1.nsg13_hv_pmos[ids]) * p3_units
 let rf      = (v(xdut.yp) - v(xp)) / (p1 + shift - n1)
-let rs3     = (v(vdd) - v(xdut.xhp.p3s)) / p3
+let rs3     = (v(vdd) - v(xdut.xp3.sp)) / p3
 echo "gm_vx_v = $&v(xp)"
 echo "gm_gate_pf = $&gate_pf"
 
@@ -69,8 +69,8 @@ meas ac gm_gm_s find gm at=100meg
 * Cancelling ratio gm2 / (gm3 (1 + R_F / 50)), with gm2 the XP half's N2
 * current over its gate voltage and gm3 its P3 current over node Y of the
 * other half, both read through the degeneration resistors
-let gm2     = mag((v(xdut.xhp.n2s) - v(xdut.nb)) / op1.rs / v(xp))
-let gm3     = mag(v(xdut.xhp.p3s) / op1.rs3 / v(xdut.yn))
+let gm2     = mag((v(xdut.xn2.sp) - v(xdut.nb)) / op1.rs / v(xp))
+let gm3     = mag(v(xdut.xp3.sp) / op1.rs3 / v(xdut.yn))
 let ratio   = gm2 / (gm3 * (1 + op1.rf / 50))
 meas ac gm_ratio find ratio at=100meg
 let s11_dc  = s11[0]

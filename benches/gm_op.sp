@@ -46,9 +46,9 @@ let p3_units = 10
 let n1     = abs(@n.xdut.xhp.xn1.nsg13_hv_nmos[ids]) * 1e3
 let aux    = abs(@n.xdut.xhp.xaux.nsg13_hv_nmos[ids]) * 1e3
 let p1     = abs(@n.xdut.xhp.xp1.nsg13_hv_pmos[ids]) * 1e3
-let p3     = abs(@n.xdut.xhp.xp3a.nsg13_hv_pmos[ids]) * p3_units * 1e3
+let p3     = abs(@n.xdut.xp3.xpa1.nsg13_hv_pmos[ids]) * p3_units * 1e3
 let shift  = abs(@n.xdut.xhp.xish.nsg13_hv_pmos[ids]) * 1e3
-let n2     = abs(@n.xdut.xhp.xn2a.nsg13_hv_nmos[ids]) * n2_units * 1e3
+let n2     = abs(@n.xdut.xn2.xna1.nsg13_hv_nmos[ids]) * n2_units * 1e3
 let loop   = abs(@n.xdut.xeat.nsg13_hv_nmos[ids]) * 1e3
 let replica= abs(@n.xdut.xnrp.nsg13_hv_nmos[ids]) * 1e3
 let rf      = p1 + shift - n1
@@ -79,11 +79,11 @@ echo "gm_v_shift = $&v(xdut.shift)"
 * Small-signal values for the hand check of Gm, with node Y's resistance
 * from P1 and the cascoded N1
 let gm1     = @n.xdut.xhp.xn1.nsg13_hv_nmos[gm] * 1e3
-let gm2     = @n.xdut.xhp.xn2a.nsg13_hv_nmos[gm] * n2_units * 1e3
-let gmb2    = @n.xdut.xhp.xn2a.nsg13_hv_nmos[gmb] * n2_units * 1e3
-let gm3     = @n.xdut.xhp.xp3a.nsg13_hv_pmos[gm] * p3_units * 1e3
-let rs      = (v(xdut.xhp.n2s) - v(xdut.nb)) / (n2 / 1e3)
-let rs3     = (v(vdd) - v(xdut.xhp.p3s)) / (p3 / 1e3)
+let gm2     = @n.xdut.xn2.xna1.nsg13_hv_nmos[gm] * n2_units * 1e3
+let gmb2    = @n.xdut.xn2.xna1.nsg13_hv_nmos[gmb] * n2_units * 1e3
+let gm3     = @n.xdut.xp3.xpa1.nsg13_hv_pmos[gm] * p3_units * 1e3
+let rs      = (v(xdut.xn2.sp) - v(xdut.nb)) / (n2 / 1e3)
+let rs3     = (v(vdd) - v(xdut.xp3.sp)) / (p3 / 1e3)
 let rfohm   = (v(xdut.yp) - v(xp)) / (rf / 1e3)
 let gcas    = @n.xdut.xhp.xn1.nsg13_hv_nmos[gds] * @n.xdut.xhp.xn1c.nsg13_hv_nmos[gds] / @n.xdut.xhp.xn1c.nsg13_hv_nmos[gm]
 let zy      = 1 / (gcas + @n.xdut.xhp.xp1.nsg13_hv_pmos[gds])
@@ -113,9 +113,11 @@ echo "gm_gain_y = $&gainy"
 echo "gm_gm_hand_ms = $&gmhand"
 
 set shared_nmos = ( xnr xnc xnrp xea1 xea2 xea3 xeat xn1r xeb4 xeb5 )
-set shared_pmos = ( xpr xpc xp3r xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
-set half_nmos   = ( xn1 xn1c xaux xn2a )
-set half_pmos   = ( xp1 xish xp3a )
+set shared_pmos = ( xpr xpc xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
+set half_nmos   = ( xn1 xn1c xaux )
+set half_pmos   = ( xp1 xish )
+set n2_nmos     = ( xna1 xnb1 )
+set p3_pmos     = ( xpa1 xpb1 xpr )
 let smallest = 10
 foreach device $shared_nmos
     let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
@@ -138,6 +140,16 @@ foreach half xhp xhn
         echo "gm_rest_margin_{$half}_{$device}_v = $&margin"
         let smallest = min(smallest, margin)
     end
+end
+foreach device $n2_nmos
+    let margin = @n.xdut.xn2.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xn2.{$device}.nsg13_hv_nmos[vdss]
+    echo "gm_rest_margin_xn2_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $p3_pmos
+    let margin = abs(@n.xdut.xp3.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xp3.{$device}.nsg13_hv_pmos[vdss])
+    echo "gm_rest_margin_xp3_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
 end
 echo "gm_rest_margin_min_v = $&smallest"
 .endc

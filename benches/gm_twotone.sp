@@ -59,12 +59,15 @@ end
 
 * Headroom over the design-level window: the smallest quad tail, and the
 * smallest Vds - Vdsat of each device, with PMOS values taken as magnitudes
-* Devices are named by their instance path, with the dot of the halves as an
-* underscore so that each name prints as one figure.
+* Devices are named by their instance path, with the dot of the halves
+* and the array cells as an underscore so that each name prints as one
+* figure.
 set shared_nmos = ( xnr xnc xnrp xea1 xea2 xea3 xeat xn1r xeb4 xeb5 )
-set shared_pmos = ( xpr xpc xp3r xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
-set half_nmos   = ( xn1 xn1c xaux xn2a )
-set half_pmos   = ( xp1 xish xp3a )
+set shared_pmos = ( xpr xpc xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
+set half_nmos   = ( xn1 xn1c xaux )
+set half_pmos   = ( xp1 xish )
+set n2_nmos     = ( xna1 xnb1 )
+set p3_pmos     = ( xpa1 xpb1 xpr )
 save i(vep) i(ven)
 foreach device $shared_nmos
     save @n.xdut.{$device}.nsg13_hv_nmos[vds] @n.xdut.{$device}.nsg13_hv_nmos[vdss]
@@ -79,6 +82,12 @@ foreach half xhp xhn
     foreach device $half_pmos
         save @n.xdut.{$half}.{$device}.nsg13_hv_pmos[vds] @n.xdut.{$half}.{$device}.nsg13_hv_pmos[vdss]
     end
+end
+foreach device $n2_nmos
+    save @n.xdut.xn2.{$device}.nsg13_hv_nmos[vds] @n.xdut.xn2.{$device}.nsg13_hv_nmos[vdss]
+end
+foreach device $p3_pmos
+    save @n.xdut.xp3.{$device}.nsg13_hv_pmos[vds] @n.xdut.xp3.{$device}.nsg13_hv_pmos[vdss]
 end
 alterparam level = -20
 reset
@@ -113,6 +122,16 @@ foreach half xhp xhn
         echo "gm_window_margin_{$half}_{$device}_v = $&margin"
         let smallest = min(smallest, margin)
     end
+end
+foreach device $n2_nmos
+    let margin = vecmin(@n.xdut.xn2.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xn2.{$device}.nsg13_hv_nmos[vdss])
+    echo "gm_window_margin_xn2_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $p3_pmos
+    let margin = vecmin(abs(@n.xdut.xp3.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xp3.{$device}.nsg13_hv_pmos[vdss]))
+    echo "gm_window_margin_xp3_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
 end
 echo "gm_window_margin_min_v = $&smallest"
 .endc

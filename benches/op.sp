@@ -39,8 +39,8 @@ let gm_p1     = abs(@n.xdut.xgm.xhp.xp1.nsg13_hv_pmos[ids]) * 1e3
 let gm_shift  = abs(@n.xdut.xgm.xhp.xish.nsg13_hv_pmos[ids]) * 1e3
 let gm_rf     = gm_p1 + gm_shift - gm_n1
 let gm_aux    = @n.xdut.xgm.xhp.xaux.nsg13_hv_nmos[ids] * 1e3
-let gm_n2     = @n.xdut.xgm.xhp.xn2a.nsg13_hv_nmos[ids] * n2_units * 1e3
-let gm_p3     = abs(@n.xdut.xgm.xhp.xp3a.nsg13_hv_pmos[ids]) * p3_units * 1e3
+let gm_n2     = @n.xdut.xgm.xn2.xna1.nsg13_hv_nmos[ids] * n2_units * 1e3
+let gm_p3     = abs(@n.xdut.xgm.xp3.xpa1.nsg13_hv_pmos[ids]) * p3_units * 1e3
 let gm_loop   = @n.xdut.xgm.xeat.nsg13_hv_nmos[ids] * 1e3
 let gm_replica= @n.xdut.xgm.xnrp.nsg13_hv_nmos[ids] * 1e3
 echo "i_n1_ma = $&gm_n1"

@@ -19,24 +19,26 @@ xnc   CAS   CAS   VSS   VSS   sg13_hv_nmos w=1u  l=0.9u  ng=1
 * ------------------------------------------------------------------------------
 * Halves
 * ------------------------------------------------------------------------------
-xhp   XP YP LSP LSN EP IBP CAS SHIFT SINK NB VDD VSS gm_half
-xhn   XN YN LSN LSP EN IBP CAS SHIFT SINK NB VDD VSS gm_half
+xhp   XP YP LSP IBP CAS SHIFT SINK VDD VSS gm_half
+xhn   XN YN LSN IBP CAS SHIFT SINK VDD VSS gm_half
 
 * ------------------------------------------------------------------------------
 * N2 tail
 * ------------------------------------------------------------------------------
-* R_S of both halves returns to NB, which the triode device M_T holds a few
-* tens of millivolts above VSS. The replica is N2, R_S and M_T scaled down
-* 384 times, with its gate at XREF, where the input loop holds the mean of
-* XP and XN. Its drain drives both gates, so M_T sets NB where the replica
-* carries its share of IBN, and N2 of both halves carries about 384 times
-* that share. The replica's drain sits at the gate level rather than at
-* the emitters' level, so channel-length modulation puts N2 from a tenth
-* under that ratio at 0 C to 7 % over it at 85 C. Where NB sits only a few
-* millivolts up, at the cold, high-resistance ends, M_T's gate has little
-* hold on the current, which then follows R_S and V_X. The capacitor on TG
-* sets the loop's dominant pole. Signal currents of the two halves cancel
-* at NB.
+* N2 and R_S of both halves, the common-source path, are one array cell.
+* R_S of both halves returns to NB, which the triode device M_T holds a
+* few tens of millivolts above VSS. The replica is N2, R_S and M_T scaled
+* down 384 times, with its gate at XREF, where the input loop holds the
+* mean of XP and XN. Its drain drives both gates, so M_T sets NB where the
+* replica carries its share of IBN, and N2 of both halves carries about
+* 384 times that share. The replica's drain sits at the gate level rather
+* than at the emitters' level, so channel-length modulation puts N2 from a
+* tenth under that ratio at 0 C to 7 % over it at 85 C. Where NB sits only
+* a few millivolts up, at the cold, high-resistance ends, M_T's gate has
+* little hold on the current, which then follows R_S and V_X. The
+* capacitor on TG sets the loop's dominant pole. Signal currents of the
+* two halves cancel at NB.
+xn2   EP    EN    XP    XN    NB    VSS   n2_array
 xnq   PQ    IBN   VSS   VSS   sg13_hv_nmos w=3.42u l=2u   ng=1
 xpq   PQ    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1
 xpqr  TG    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1
@@ -47,21 +49,12 @@ xmt   NB    TG    VSS   VSS   sg13_hv_nmos w=3072u l=0.45u ng=256
 xctg  TG    VSS   cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
-* P3 replica
+* P3 and its replica
 * ------------------------------------------------------------------------------
-* A tenth of P3 over ten units of R_S3 in series carries a tenth of P3's
-* design current, so its gate is the level that both P3 gates must sit at.
-xp3r  GREF  GREF  P3R   P3R   sg13_hv_pmos w=30u l=0.45u ng=3
-xrr1  VDD   R1    VSS   rppd w=16u l=5.96u b=0
-xrr2  R1    R2    VSS   rppd w=16u l=5.96u b=0
-xrr3  R2    R3    VSS   rppd w=16u l=5.96u b=0
-xrr4  R3    R4    VSS   rppd w=16u l=5.96u b=0
-xrr5  R4    R5    VSS   rppd w=16u l=5.96u b=0
-xrr6  R5    R6    VSS   rppd w=16u l=5.96u b=0
-xrr7  R6    R7    VSS   rppd w=16u l=5.96u b=0
-xrr8  R7    R8    VSS   rppd w=16u l=5.96u b=0
-xrr9  R8    R9    VSS   rppd w=16u l=5.96u b=0
-xrr10 R9    P3R   VSS   rppd w=16u l=5.96u b=0
+* P3 of both halves and its replica, a tenth of P3 over ten units of R_S3
+* in series, are one array cell. The replica carries a tenth of P3's design
+* current, so its gate is the level that both P3 gates must sit at.
+xp3   EP    EN    LSP   LSN   GREF  VDD   VSS   p3_array
 xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=19.6u l=2u ng=5
 
 * ------------------------------------------------------------------------------
@@ -123,7 +116,7 @@ xcxn  XNF   VSS   cap_cmim w=26u l=26u
 * ==============================================================================
 * One half
 * ==============================================================================
-.subckt gm_half X Y LS LSO E IBP CAS SHIFT SINK NB VDD VSS
+.subckt gm_half X Y LS IBP CAS SHIFT SINK VDD VSS
 
 * ------------------------------------------------------------------------------
 * Shunt-feedback stage
@@ -135,30 +128,6 @@ xrf   Y     X     VSS   rppd w=8u l=10.29u b=0
 xaux  X     SINK  VSS   VSS   sg13_hv_nmos w=160u l=1u    ng=16
 
 * ------------------------------------------------------------------------------
-* Common-source path
-* ------------------------------------------------------------------------------
-* N2 is drawn as 16 units of 24 fingers, as its layout will place them. The
-* kit draws the length deviation of each instance on its own, and one
-* instance of all 384 fingers gave the tails 94 uA of sigma from N2 alone.
-xn2a  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2b  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2c  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2d  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2e  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2f  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2g  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2h  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2i  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2j  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2k  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2l  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2m  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2n  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2o  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xn2p  E     X     N2S   VSS   sg13_hv_nmos w=240u  l=0.45u ng=24
-xrs   N2S   NB    VSS   rppd w=80u l=4.65u b=0
-
-* ------------------------------------------------------------------------------
 * Level shift and cancelling path
 * ------------------------------------------------------------------------------
 * The shift current drops across R_ls from the P3 gate down to Y, and the MIM
@@ -166,16 +135,4 @@ xrs   N2S   NB    VSS   rppd w=80u l=4.65u b=0
 xish  LS    SHIFT VDD   VDD   sg13_hv_pmos w=80u   l=4u    ng=4
 xrls  LS    Y     VSS   rppd w=4u l=88.82u b=0
 xcls  LS    Y     cap_cmim w=37u l=37u
-* P3 is ten units of the replica's size.
-xp3a  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3b  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3c  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3d  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3e  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3f  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3g  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3h  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3i  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xp3j  E     LSO   P3S   P3S   sg13_hv_pmos w=30u   l=0.45u ng=3
-xrs3  VDD   P3S   VSS   rppd w=16u l=5.96u b=0
 .ends gm_half

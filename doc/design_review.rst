@@ -557,8 +557,8 @@ of wall time and 36 min of processor time.
      - 34 to 35
 
 The areas and wiring capacitances below are the ones that the run of
-issue 11 printed, and for the cells of issues 20 and 21 those of their
-runs.
+issue 11 printed, and for the cells of issues 20, 21 and 22 those of
+their runs.
 
 .. list-table::
    :header-rows: 1
@@ -619,6 +619,14 @@ runs.
      - two cap_cmim capacitors of two units each, interleaved (issue 21)
      - 5901.4
      - 88.06
+   * - n2_array
+     - N2 of both halves in twelve strips, with R_S (issue 22)
+     - 21907
+     - 3566.4
+   * - p3_array
+     - P3 of both halves and its replica in 21 units, with R_S3 (issue 22)
+     - 11611
+     - 749.9
 
 6 Findings of the mixer schematic
 =================================

@@ -20,6 +20,14 @@ Tcl side reads instead of fixed coordinates.
 Every cell with devices in the substrate is enclosed in its own guard
 ring, and that ring is its only substrate tie.
 
+A cell that places others wires to their pins, ring edges and resistor
+tracks through three records that the primitives keep while Magic runs,
+each by cell. ``rusquad::pin`` notes every pin box, ``tie_ring`` the outer
+edge of the cell's ring and ``resistor_array`` the box of each end track.
+``rusquad::place`` puts a cell's origin on a point, turned by none, h, v
+or 180, and ``placed_pins`` and ``placed_tracks`` give the boxes of a
+placed cell in the parent's coordinates.
+
 2 npn_device
 ============
 
@@ -353,6 +361,10 @@ kit's device generator. Its parameters are listed below.
      - pairs of devices, optional
      - the drains, gates and sources of each pair are partners in the
        wiring
+   * - straps
+     - ``span`` (default) or ``full``
+     - ``full`` runs every strap over all rows, so that a cell that
+       places the mirror can reach each net at any height
 
 Each row is one run of diffusion from dummy to dummy. The procedure turns
 each finger so that the fewest neighbours disagree on the strip between

@@ -222,8 +222,9 @@ proc rusquad::mos_strips {row nets} {
 # Mirror
 # ------------------------------------------------------------------------------
 # A PMOS ring's net may be a source that carries its own body. Dummy gates
-# are tied to the ring.
-proc rusquad::mos_mirror {name type width length pattern nets ring {mirror {}}} {
+# are tied to the ring. Straps span their own tracks, or with straps full
+# every row, so that a cell above can reach any net at any height.
+proc rusquad::mos_mirror {name type width length pattern nets ring {mirror {}} {straps span}} {
     variable mos_rules
 
     kit_check mos_mirror
@@ -270,6 +271,9 @@ proc rusquad::mos_mirror {name type width length pattern nets ring {mirror {}}} 
         error "mos_mirror: a $type row needs a $ring_type ring, not '$ring_kind'"
     }
     net_name mos_mirror "ring net" $ring_net
+    if {$straps ni {span full}} {
+        error "mos_mirror: straps '$straps' is neither span nor full"
+    }
     set rows [mos_pattern $pattern $nets]
     set partner [mos_partners $mirror $nets]
 
@@ -478,8 +482,12 @@ proc rusquad::mos_mirror {name type width length pattern nets ring {mirror {}}} 
     }
     foreach net $strap_nets {
         set xs [expr {$strap_x0 + [lsearch -exact $strap_nets $net] * ($strap + $strap_space)}]
-        pin $net metal3 $xs [dict get $strap_low $net] [expr {$xs + $strap}] \
-            [expr {[dict get $strap_high $net] + $track}]
+        set low  [dict get $strap_low $net]
+        set high [expr {[dict get $strap_high $net] + $track}]
+        if {$straps eq "full"} {
+            lassign [list 0.0 $top_track] low high
+        }
+        pin $net metal3 $xs $low [expr {$xs + $strap}] $high
     }
 
     tie_ring $ring_name [list $inner_x1 $inner_y1 $inner_x2 $inner_y2] $ring_width $ring_type $ring_net

@@ -341,6 +341,7 @@ proc rusquad::resistor_array {name type width length pattern resistors ring {tra
                     [expr {$right_end + $ring_gap}] [expr {$highest + $ring_gap}]]
     lassign $inner inner_x1 inner_y1 inner_x2 inner_y2
 
+    set array_tracks [dict create]
     foreach side {0 1} {
         dict for {net ty} [lindex $side_tracks $side] {
             if {$net eq $ring} {
@@ -363,6 +364,7 @@ proc rusquad::resistor_array {name type width length pattern resistors ring {tra
                      [expr {$xs + $margin + $strap_via}] [expr {$ty + ($track + $strap_via) / 2.0}] via2
             }
             rect $x1 $ty $x2 [expr {$ty + $track}] metal2
+            dict lappend array_tracks $net [list metal2 $x1 $ty $x2 [expr {$ty + $track}]]
         }
     }
 
@@ -386,5 +388,6 @@ proc rusquad::resistor_array {name type width length pattern resistors ring {tra
     }
 
     tie_ring ${name}_ring $inner $ring_width ptap $ring
+    dict set [namespace current]::tracks $name $array_tracks
     return $name
 }

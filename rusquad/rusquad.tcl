@@ -9,6 +9,16 @@ namespace eval rusquad {
     if {[info exists ::env(RUSQUAD_BUILD)]} {
         set build_dir [file normalize $::env(RUSQUAD_BUILD)]
     }
+
+    # Pins of every cell drawn in this run, by cell and net, each a list of
+    # {layer x1 y1 x2 y2}
+    variable pins [dict create]
+
+    # Outer edge of each cell's ring, by cell, as {x1 y1 x2 y2}
+    variable outlines [dict create]
+
+    # End tracks of each resistor array, by cell and net, as pins are kept
+    variable tracks [dict create]
 }
 
 # ------------------------------------------------------------------------------
@@ -71,6 +81,13 @@ proc rusquad::rect {x1 y1 x2 y2 args} {
 # The label sits in a small square at the pin's lower left corner, because
 # port make refuses a box that also covers the PCell's own text.
 proc rusquad::pin {name layer x1 y1 x2 y2} {
+    variable pins
+    set cell  [cellname list self]
+    set known {}
+    if {[dict exists $pins $cell $name]} {
+        set known [dict get $pins $cell $name]
+    }
+    dict set pins $cell $name [linsert $known end [list $layer $x1 $y1 $x2 $y2]]
     rect $x1 $y1 $x2 $y2 $layer
     set side [expr {min(0.2, $x2 - $x1, $y2 - $y1)}]
     rect $x1 $y1 [expr {$x1 + $side}] [expr {$y1 + $side}]
@@ -78,10 +95,51 @@ proc rusquad::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc rusquad::place {cell instance x y} {
+# The child's origin lands on x y, and orientation h mirrors the child's x,
+# v its y and 180 both.
+proc rusquad::place {cell instance x y {orientation 0}} {
+    if {$orientation ni {0 h v 180}} {
+        error "place: orientation '$orientation' is not 0, h, v or 180"
+    }
     box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
     identify $instance
+}
+
+# Boxes by net, as pins and tracks are kept, moved as rusquad::place
+# places their cell
+proc rusquad::placed_boxes {shapes x y {orientation 0}} {
+    set sx [expr {$orientation in {h 180} ? -1 : 1}]
+    set sy [expr {$orientation in {v 180} ? -1 : 1}]
+    set placed [dict create]
+    dict for {net boxes} $shapes {
+        foreach entry $boxes {
+            lassign $entry layer x1 y1 x2 y2
+            set xa [expr {$x + $sx * $x1}]
+            set xb [expr {$x + $sx * $x2}]
+            set ya [expr {$y + $sy * $y1}]
+            set yb [expr {$y + $sy * $y2}]
+            dict lappend placed $net [list $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
+                                                  [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+        }
+    }
+    return $placed
+}
+
+proc rusquad::placed_pins {cell x y {orientation 0}} {
+    variable pins
+    if {![dict exists $pins $cell]} {
+        error "placed_pins: cell $cell has no pins drawn in this run"
+    }
+    return [placed_boxes [dict get $pins $cell] $x $y $orientation]
+}
+
+proc rusquad::placed_tracks {cell x y {orientation 0}} {
+    variable tracks
+    if {![dict exists $tracks $cell]} {
+        error "placed_tracks: cell $cell is no resistor array drawn in this run"
+    }
+    return [placed_boxes [dict get $tracks $cell] $x $y $orientation]
 }
 
 source [file join $rusquad::library_dir npn_device.tcl]

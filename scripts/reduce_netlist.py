@@ -99,9 +99,11 @@ def subcircuits(path):
 # ------------------------------------------------------------------------------
 # The schematic is flattened as signoff names an extraction, x1/n as x1_n,
 # and its MOS instances are grouped by model, length, gate, body and the
-# unordered pair of drain and source.
+# unordered pair of drain and source. Net names compare without case, as
+# SPICE reads them, because signoff writes a cell's inner nets in lower case.
 def group_key(model, length, gate, body, drain, source):
-    return (model, round(length * 1e12), gate, body, frozenset((drain, source)))
+    return (model, round(length * 1e12), gate.lower(), body.lower(),
+            frozenset((drain.lower(), source.lower())))
 
 
 def schematic_groups(path, cell):
@@ -209,10 +211,10 @@ def reduce(extracted, schematic):
 
         # Each net of the pair collects the areas of the strips on it, and
         # each instance takes its share by its count of fingers.
-        drain_net = instances[0]["drain"]
+        drain_net = instances[0]["drain"].lower()
         totals = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         for drain, source, values, where in found:
-            if drain == source or drain == drain_net:
+            if drain.lower() in (source.lower(), drain_net):
                 on_drain, on_source = ("ad", "pd"), ("as", "ps")
             else:
                 on_drain, on_source = ("as", "ps"), ("ad", "pd")

@@ -1768,6 +1768,17 @@ expect_reduced("reduce_hierarchy", [
     ("Xxu_xm", ["D2", "G", "xu_N1", "VSS"], {"ng": 1, "as": 1e-12}),
     ("X7", None, {})])
 
+# An inner net that the extraction writes in lower case still meets its
+# schematic group, and the reduced instance keeps the schematic's name.
+status, stderr, output = reduce_case("reduce_net_case",
+                                     edit=lambda text: text.replace("X6 D2 G xu_N1", "X6 D2 G xu_n1"))
+if status != 0:
+    report("reduce_net_case", "status %d, %s" % (status, stderr.strip()))
+elif reduced_lines(output).get("Xxu_xm", [None] * 5)[1:5] != ["D2", "G", "xu_N1", "VSS"]:
+    report("reduce_net_case", "Xxu_xm on %s" % reduced_lines(output).get("Xxu_xm", [None] * 5)[1:5])
+else:
+    report("reduce_net_case")
+
 
 def capacitance_total(path):
     total = 0.0

@@ -196,6 +196,47 @@ refuses mos_mirror_bad_net        "*net of A 'a-b' is not a plain identifier" \
         {rusquad::mos_mirror mirror_w nmos 2 1 {D A D} {A {a-b G S}} {ptap VSS}}
 refuses mos_mirror_dummy_device   "*D names the dummies and cannot be a device" \
         {rusquad::mos_mirror mirror_x nmos 2 1 {D A D} {A {X G S} D {X G S}} {ptap VSS}}
+refuses mos_mirror_straps_word     "*straps 'long' is neither span nor full" \
+        {rusquad::mos_mirror mirror_y nmos 2 1 {D A B D} $mirror_nets {ptap VSS} {} long}
+
+# With full straps every strap spans all rows from the lowest track up, and
+# with the default the gate's strap spans its own track only.
+proc strap_spans {cell} {
+    set spans {}
+    dict for {net boxes} [dict get $rusquad::pins $cell] {
+        lassign [lindex $boxes 0] layer x1 y1 x2 y2
+        if {$layer eq "metal3"} {
+            lappend spans [list [format %.2f $y1] [format %.2f $y2]]
+        }
+    }
+    return [lsort -unique $spans]
+}
+rusquad::mos_mirror mirror_z  nmos 2 1 {D A B D / D B A D} $separate {ptap VSS} {A B} full
+rusquad::mos_mirror mirror_aa nmos 2 1 {D A B D / D B A D} $separate {ptap VSS} {A B}
+accepts mos_mirror_full_straps    1 {llength [strap_spans mirror_z]}
+accepts mos_mirror_full_from_zero 0.00 {lindex [strap_spans mirror_z] 0 0}
+accepts mos_mirror_span_straps    1 {expr {[llength [strap_spans mirror_aa]] > 1}}
+
+# ------------------------------------------------------------------------------
+# Placement records
+# ------------------------------------------------------------------------------
+# A box placed in each orientation, with unequal coordinates on both axes
+set shapes {N {{metal1 1 2 3 5}}}
+accepts placed_boxes_plain   {N {{metal1 11 22 13 25}}} {rusquad::placed_boxes $shapes 10 20 0}
+accepts placed_boxes_h       {N {{metal1 7 22 9 25}}}   {rusquad::placed_boxes $shapes 10 20 h}
+accepts placed_boxes_v       {N {{metal1 11 15 13 18}}} {rusquad::placed_boxes $shapes 10 20 v}
+accepts placed_boxes_180     {N {{metal1 7 15 9 18}}}   {rusquad::placed_boxes $shapes 10 20 180}
+refuses place_orientation    "*orientation '90' is not 0, h, v or 180" \
+        {rusquad::place mirror_z twisted 0 0 90}
+refuses placed_pins_unknown  "*cell nocell has no pins drawn in this run" \
+        {rusquad::placed_pins nocell 0 0}
+refuses placed_tracks_mirror "*cell mirror_z is no resistor array drawn in this run" \
+        {rusquad::placed_tracks mirror_z 0 0}
+
+load ring_record -silent
+rusquad::tie_ring ring_record_ring {0 0 10 5} 0.6 ptap VSS
+load primitive_tests -silent
+accepts tie_ring_outline     {-0.6 -0.6 10.6 5.6} {dict get $rusquad::outlines ring_record}
 
 # ------------------------------------------------------------------------------
 # npn_pair
@@ -236,6 +277,8 @@ accepts resistor_array_rhigh       resistor_b \
         {rusquad::resistor_array resistor_b rhigh 0.5 2 {D R R R D} {R {series A B}} VSS}
 accepts resistor_array_rsil_strap  resistor_c \
         {rusquad::resistor_array resistor_c rsil 1 2 {D S T D} {S {series A M} T {series M B}} VSS 1.0}
+accepts resistor_array_tracks      {NB SN SP} \
+        {lsort [dict keys [rusquad::placed_tracks resistor_a 0 0]]}
 refuses resistor_array_unknown_type "*type 'rpoly' is unknown; use rppd, rhigh, rsil" \
         {rusquad::resistor_array resistor_d rpoly 1 2 {D A B D} $pair_nets VSS}
 refuses resistor_array_narrow      "*segment width 0.495 um is under the kit's least 0.50 um for rppd" \

@@ -21,17 +21,25 @@ xnt   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 
 .subckt standin_gm VDD VSS
 xhp   VDD   VSS   standin_half
+xn2   VDD   VSS   standin_n2
+xp3   VDD   VSS   standin_p3
 xeat  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 xnrp  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 .ends standin_gm
 
+.subckt standin_n2 VDD VSS
+xna1  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+.ends standin_n2
+
+.subckt standin_p3 VDD VSS
+xpa1  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+.ends standin_p3
+
 .subckt standin_half VDD VSS
 xn1   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 xaux  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
-xn2a  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 xp1   VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
 xish  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
-xp3a  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
 .ends standin_half
 
 .subckt standin_bias VDD VSS
