@@ -12,11 +12,12 @@ BUILD        := build
 GDS          := $(BUILD)/gds
 
 CELLS        := npn_device guard_ring npn_quad quad mirror_nmos pair_pmos array_nmos npn_pair \
-                rppd_pair rppd_series rhigh_filter rsil_tap cap_pair n2_array p3_array
+                rppd_pair rppd_series rhigh_filter rsil_tap cap_pair n2_array p3_array n1_array \
+                p1_array aux_array shift_array
 DEVICES      := 2 3 4
 
 # Cells that signoff takes on their reduced netlists
-ARRAYS       := n2_array p3_array
+ARRAYS       := n2_array p3_array n1_array p1_array aux_array shift_array
 
 export KLAYOUT_PATH
 
@@ -50,6 +51,10 @@ balance:
 	$(BALANCE) $(NETLISTS)/cap_pair.spice   LOP/LON BP/BN
 	$(BALANCE) $(NETLISTS)/n2_array.spice   EP/EN XP/XN sp/sn
 	$(BALANCE) $(NETLISTS)/p3_array.spice   EP/EN LSN/LSP sp/sn
+	$(BALANCE) $(NETLISTS)/n1_array.spice   XP/XN YP/YN n1dp/n1dn
+	$(BALANCE) $(NETLISTS)/p1_array.spice   YP/YN
+	$(BALANCE) $(NETLISTS)/aux_array.spice  XP/XN XPF/XNF
+	$(BALANCE) $(NETLISTS)/shift_array.spice LSP/LSN LSPF/LSNF
 
 # ------------------------------------------------------------------------------
 # Values of the resistor and capacitor test cells

@@ -46,10 +46,10 @@ let rs      = (v(xdut.xn2.sp) - v(xdut.nb)) / (@n.xdut.xn2.xna1.nsg13_hv_nmos[id
 let loop    = 1 + @n.xdut.xn2.xna1.nsg13_hv_nmos[gm] * n2_units * rs
 let cgd2    = @n.xdut.xn2.xna1.nsg13_hv_nmos[cgdol] * n2_units
 let cgg2    = @n.xdut.xn2.xna1.nsg13_hv_nmos[cgg] * n2_units
-let gate_pf = (@n.xdut.xhp.xn1.nsg13_hv_nmos[cgg] + (cgg2 - cgd2) / loop + cgd2) * 1e12
-let n1      = @n.xdut.xhp.xn1.nsg13_hv_nmos[ids]
-let p1      = abs(@n.xdut.xhp.xp1.nsg13_hv_pmos[ids])
-let shift   = abs(@n.xdut.xhp.xish.nsg13_hv_pmos[ids])
+let gate_pf = (@n.xdut.xn1.xn1p.nsg13_hv_nmos[cgg] + (cgg2 - cgd2) / loop + cgd2) * 1e12
+let n1      = @n.xdut.xn1.xn1p.nsg13_hv_nmos[ids]
+let p1      = abs(@n.xdut.xp1.xp1p.nsg13_hv_pmos[ids])
+let shift   = abs(@n.xdut.xsh.xishp.nsg13_hv_pmos[ids])
 let p3      = abs(@n.xdut.xp3.xpa1.nsg13_hv_pmos[ids]) * p3_units
 let rf      = (v(xdut.yp) - v(xp)) / (p1 + shift - n1)
 let rs3     = (v(vdd) - v(xdut.xp3.sp)) / p3

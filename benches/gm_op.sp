@@ -43,11 +43,11 @@ op
 let n2_units = 16
 let p3_units = 10
 
-let n1     = abs(@n.xdut.xhp.xn1.nsg13_hv_nmos[ids]) * 1e3
-let aux    = abs(@n.xdut.xhp.xaux.nsg13_hv_nmos[ids]) * 1e3
-let p1     = abs(@n.xdut.xhp.xp1.nsg13_hv_pmos[ids]) * 1e3
+let n1     = abs(@n.xdut.xn1.xn1p.nsg13_hv_nmos[ids]) * 1e3
+let aux    = abs(@n.xdut.xaux.xauxp.nsg13_hv_nmos[ids]) * 1e3
+let p1     = abs(@n.xdut.xp1.xp1p.nsg13_hv_pmos[ids]) * 1e3
 let p3     = abs(@n.xdut.xp3.xpa1.nsg13_hv_pmos[ids]) * p3_units * 1e3
-let shift  = abs(@n.xdut.xhp.xish.nsg13_hv_pmos[ids]) * 1e3
+let shift  = abs(@n.xdut.xsh.xishp.nsg13_hv_pmos[ids]) * 1e3
 let n2     = abs(@n.xdut.xn2.xna1.nsg13_hv_nmos[ids]) * n2_units * 1e3
 let loop   = abs(@n.xdut.xeat.nsg13_hv_nmos[ids]) * 1e3
 let replica= abs(@n.xdut.xnrp.nsg13_hv_nmos[ids]) * 1e3
@@ -78,16 +78,16 @@ echo "gm_v_shift = $&v(xdut.shift)"
 
 * Small-signal values for the hand check of Gm, with node Y's resistance
 * from P1 and the cascoded N1
-let gm1     = @n.xdut.xhp.xn1.nsg13_hv_nmos[gm] * 1e3
+let gm1     = @n.xdut.xn1.xn1p.nsg13_hv_nmos[gm] * 1e3
 let gm2     = @n.xdut.xn2.xna1.nsg13_hv_nmos[gm] * n2_units * 1e3
 let gmb2    = @n.xdut.xn2.xna1.nsg13_hv_nmos[gmb] * n2_units * 1e3
 let gm3     = @n.xdut.xp3.xpa1.nsg13_hv_pmos[gm] * p3_units * 1e3
 let rs      = (v(xdut.xn2.sp) - v(xdut.nb)) / (n2 / 1e3)
 let rs3     = (v(vdd) - v(xdut.xp3.sp)) / (p3 / 1e3)
 let rfohm   = (v(xdut.yp) - v(xp)) / (rf / 1e3)
-let gcas    = @n.xdut.xhp.xn1.nsg13_hv_nmos[gds] * @n.xdut.xhp.xn1c.nsg13_hv_nmos[gds] / @n.xdut.xhp.xn1c.nsg13_hv_nmos[gm]
-let zy      = 1 / (gcas + @n.xdut.xhp.xp1.nsg13_hv_pmos[gds])
-let gshift  = @n.xdut.xhp.xish.nsg13_hv_pmos[gds] * 1e6
+let gcas    = @n.xdut.xn1.xn1p.nsg13_hv_nmos[gds] * @n.xdut.xn1.xn1cp.nsg13_hv_nmos[gds] / @n.xdut.xn1.xn1cp.nsg13_hv_nmos[gm]
+let zy      = 1 / (gcas + @n.xdut.xp1.xp1p.nsg13_hv_pmos[gds])
+let gshift  = @n.xdut.xsh.xishp.nsg13_hv_pmos[gds] * 1e6
 let rls     = (v(xdut.lsp) - v(xdut.yp)) / (shift / 1e3)
 
 * Gm at DC by thesis equation 3.24 with P3 in place of N3, each path
@@ -112,34 +112,50 @@ echo "gm_gm3_eff_ms = $&gm3eff"
 echo "gm_gain_y = $&gainy"
 echo "gm_gm_hand_ms = $&gmhand"
 
-set shared_nmos = ( xnr xnc xnrp xea1 xea2 xea3 xeat xn1r xeb4 xeb5 )
-set shared_pmos = ( xpr xpc xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
-set half_nmos   = ( xn1 xn1c xaux )
-set half_pmos   = ( xp1 xish )
-set n2_nmos     = ( xna1 xnb1 )
-set p3_pmos     = ( xpa1 xpb1 xpr )
+set top_nmos   = ( xnr xnc xnrp xeat xn1r xeb4 xeb5 )
+set n1_nmos    = ( xn1p xn1cp xn1n xn1cn )
+set p1_pmos    = ( xp1p xp1n xpr xpc xpi xebt )
+set aux_nmos   = ( xauxp xauxn )
+set aux_pmos   = ( xeb1 xeb2 xeb3 )
+set shift_nmos = ( xea1 xea2 xea3 )
+set shift_pmos = ( xea4 xea5 xishp xishn )
+set n2_nmos    = ( xna1 xnb1 )
+set p3_pmos    = ( xpa1 xpb1 xpr )
 let smallest = 10
-foreach device $shared_nmos
+foreach device $top_nmos
     let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
     echo "gm_rest_margin_{$device}_v = $&margin"
     let smallest = min(smallest, margin)
 end
-foreach device $shared_pmos
-    let margin = abs(@n.xdut.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_hv_pmos[vdss])
-    echo "gm_rest_margin_{$device}_v = $&margin"
+foreach device $n1_nmos
+    let margin = @n.xdut.xn1.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xn1.{$device}.nsg13_hv_nmos[vdss]
+    echo "gm_rest_margin_xn1_{$device}_v = $&margin"
     let smallest = min(smallest, margin)
 end
-foreach half xhp xhn
-    foreach device $half_nmos
-        let margin = @n.xdut.{$half}.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$half}.{$device}.nsg13_hv_nmos[vdss]
-        echo "gm_rest_margin_{$half}_{$device}_v = $&margin"
-        let smallest = min(smallest, margin)
-    end
-    foreach device $half_pmos
-        let margin = abs(@n.xdut.{$half}.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$half}.{$device}.nsg13_hv_pmos[vdss])
-        echo "gm_rest_margin_{$half}_{$device}_v = $&margin"
-        let smallest = min(smallest, margin)
-    end
+foreach device $p1_pmos
+    let margin = abs(@n.xdut.xp1.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xp1.{$device}.nsg13_hv_pmos[vdss])
+    echo "gm_rest_margin_xp1_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $aux_nmos
+    let margin = @n.xdut.xaux.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xaux.{$device}.nsg13_hv_nmos[vdss]
+    echo "gm_rest_margin_xaux_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $aux_pmos
+    let margin = abs(@n.xdut.xaux.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xaux.{$device}.nsg13_hv_pmos[vdss])
+    echo "gm_rest_margin_xaux_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $shift_nmos
+    let margin = @n.xdut.xsh.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xsh.{$device}.nsg13_hv_nmos[vdss]
+    echo "gm_rest_margin_xsh_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $shift_pmos
+    let margin = abs(@n.xdut.xsh.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsh.{$device}.nsg13_hv_pmos[vdss])
+    echo "gm_rest_margin_xsh_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
 end
 foreach device $n2_nmos
     let margin = @n.xdut.xn2.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xn2.{$device}.nsg13_hv_nmos[vdss]

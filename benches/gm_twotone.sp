@@ -59,29 +59,38 @@ end
 
 * Headroom over the design-level window: the smallest quad tail, and the
 * smallest Vds - Vdsat of each device, with PMOS values taken as magnitudes
-* Devices are named by their instance path, with the dot of the halves
-* and the array cells as an underscore so that each name prints as one
-* figure.
-set shared_nmos = ( xnr xnc xnrp xea1 xea2 xea3 xeat xn1r xeb4 xeb5 )
-set shared_pmos = ( xpr xpc xea4 xea5 xpi xeb1 xeb2 xeb3 xebt )
-set half_nmos   = ( xn1 xn1c xaux )
-set half_pmos   = ( xp1 xish )
-set n2_nmos     = ( xna1 xnb1 )
-set p3_pmos     = ( xpa1 xpb1 xpr )
+* Devices are named by their instance path, with the dot after an array
+* cell as an underscore so that each name prints as one figure.
+set top_nmos   = ( xnr xnc xnrp xeat xn1r xeb4 xeb5 )
+set n1_nmos    = ( xn1p xn1cp xn1n xn1cn )
+set p1_pmos    = ( xp1p xp1n xpr xpc xpi xebt )
+set aux_nmos   = ( xauxp xauxn )
+set aux_pmos   = ( xeb1 xeb2 xeb3 )
+set shift_nmos = ( xea1 xea2 xea3 )
+set shift_pmos = ( xea4 xea5 xishp xishn )
+set n2_nmos    = ( xna1 xnb1 )
+set p3_pmos    = ( xpa1 xpb1 xpr )
 save i(vep) i(ven)
-foreach device $shared_nmos
+foreach device $top_nmos
     save @n.xdut.{$device}.nsg13_hv_nmos[vds] @n.xdut.{$device}.nsg13_hv_nmos[vdss]
 end
-foreach device $shared_pmos
-    save @n.xdut.{$device}.nsg13_hv_pmos[vds] @n.xdut.{$device}.nsg13_hv_pmos[vdss]
+foreach device $n1_nmos
+    save @n.xdut.xn1.{$device}.nsg13_hv_nmos[vds] @n.xdut.xn1.{$device}.nsg13_hv_nmos[vdss]
 end
-foreach half xhp xhn
-    foreach device $half_nmos
-        save @n.xdut.{$half}.{$device}.nsg13_hv_nmos[vds] @n.xdut.{$half}.{$device}.nsg13_hv_nmos[vdss]
-    end
-    foreach device $half_pmos
-        save @n.xdut.{$half}.{$device}.nsg13_hv_pmos[vds] @n.xdut.{$half}.{$device}.nsg13_hv_pmos[vdss]
-    end
+foreach device $p1_pmos
+    save @n.xdut.xp1.{$device}.nsg13_hv_pmos[vds] @n.xdut.xp1.{$device}.nsg13_hv_pmos[vdss]
+end
+foreach device $aux_nmos
+    save @n.xdut.xaux.{$device}.nsg13_hv_nmos[vds] @n.xdut.xaux.{$device}.nsg13_hv_nmos[vdss]
+end
+foreach device $aux_pmos
+    save @n.xdut.xaux.{$device}.nsg13_hv_pmos[vds] @n.xdut.xaux.{$device}.nsg13_hv_pmos[vdss]
+end
+foreach device $shift_nmos
+    save @n.xdut.xsh.{$device}.nsg13_hv_nmos[vds] @n.xdut.xsh.{$device}.nsg13_hv_nmos[vdss]
+end
+foreach device $shift_pmos
+    save @n.xdut.xsh.{$device}.nsg13_hv_pmos[vds] @n.xdut.xsh.{$device}.nsg13_hv_pmos[vdss]
 end
 foreach device $n2_nmos
     save @n.xdut.xn2.{$device}.nsg13_hv_nmos[vds] @n.xdut.xn2.{$device}.nsg13_hv_nmos[vdss]
@@ -101,27 +110,40 @@ end
 echo "gm_tail_min_ma = $&tail"
 
 let smallest = 10
-foreach device $shared_nmos
+foreach device $top_nmos
     let margin = vecmin(@n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss])
     echo "gm_window_margin_{$device}_v = $&margin"
     let smallest = min(smallest, margin)
 end
-foreach device $shared_pmos
-    let margin = vecmin(abs(@n.xdut.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_hv_pmos[vdss]))
-    echo "gm_window_margin_{$device}_v = $&margin"
+foreach device $n1_nmos
+    let margin = vecmin(@n.xdut.xn1.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xn1.{$device}.nsg13_hv_nmos[vdss])
+    echo "gm_window_margin_xn1_{$device}_v = $&margin"
     let smallest = min(smallest, margin)
 end
-foreach half xhp xhn
-    foreach device $half_nmos
-        let margin = vecmin(@n.xdut.{$half}.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$half}.{$device}.nsg13_hv_nmos[vdss])
-        echo "gm_window_margin_{$half}_{$device}_v = $&margin"
-        let smallest = min(smallest, margin)
-    end
-    foreach device $half_pmos
-        let margin = vecmin(abs(@n.xdut.{$half}.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$half}.{$device}.nsg13_hv_pmos[vdss]))
-        echo "gm_window_margin_{$half}_{$device}_v = $&margin"
-        let smallest = min(smallest, margin)
-    end
+foreach device $p1_pmos
+    let margin = vecmin(abs(@n.xdut.xp1.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xp1.{$device}.nsg13_hv_pmos[vdss]))
+    echo "gm_window_margin_xp1_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $aux_nmos
+    let margin = vecmin(@n.xdut.xaux.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xaux.{$device}.nsg13_hv_nmos[vdss])
+    echo "gm_window_margin_xaux_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $aux_pmos
+    let margin = vecmin(abs(@n.xdut.xaux.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xaux.{$device}.nsg13_hv_pmos[vdss]))
+    echo "gm_window_margin_xaux_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $shift_nmos
+    let margin = vecmin(@n.xdut.xsh.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xsh.{$device}.nsg13_hv_nmos[vdss])
+    echo "gm_window_margin_xsh_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
+end
+foreach device $shift_pmos
+    let margin = vecmin(abs(@n.xdut.xsh.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsh.{$device}.nsg13_hv_pmos[vdss]))
+    echo "gm_window_margin_xsh_{$device}_v = $&margin"
+    let smallest = min(smallest, margin)
 end
 foreach device $n2_nmos
     let margin = vecmin(@n.xdut.xn2.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xn2.{$device}.nsg13_hv_nmos[vdss])

@@ -34,11 +34,11 @@ echo "idd_ma = $&idd"
 * current times its count is the device's.
 let n2_units  = 16
 let p3_units  = 10
-let gm_n1     = @n.xdut.xgm.xhp.xn1.nsg13_hv_nmos[ids] * 1e3
-let gm_p1     = abs(@n.xdut.xgm.xhp.xp1.nsg13_hv_pmos[ids]) * 1e3
-let gm_shift  = abs(@n.xdut.xgm.xhp.xish.nsg13_hv_pmos[ids]) * 1e3
+let gm_n1     = @n.xdut.xgm.xn1.xn1p.nsg13_hv_nmos[ids] * 1e3
+let gm_p1     = abs(@n.xdut.xgm.xp1.xp1p.nsg13_hv_pmos[ids]) * 1e3
+let gm_shift  = abs(@n.xdut.xgm.xsh.xishp.nsg13_hv_pmos[ids]) * 1e3
 let gm_rf     = gm_p1 + gm_shift - gm_n1
-let gm_aux    = @n.xdut.xgm.xhp.xaux.nsg13_hv_nmos[ids] * 1e3
+let gm_aux    = @n.xdut.xgm.xaux.xauxp.nsg13_hv_nmos[ids] * 1e3
 let gm_n2     = @n.xdut.xgm.xn2.xna1.nsg13_hv_nmos[ids] * n2_units * 1e3
 let gm_p3     = abs(@n.xdut.xgm.xp3.xpa1.nsg13_hv_pmos[ids]) * p3_units * 1e3
 let gm_loop   = @n.xdut.xgm.xeat.nsg13_hv_nmos[ids] * 1e3

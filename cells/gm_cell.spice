@@ -9,18 +9,34 @@
 * ------------------------------------------------------------------------------
 * IBN and IBP each carry 50 uA from the bias cell, into an NMOS and out of a
 * PMOS diode. IBN is the bias cell's current that is flat in temperature,
-* and IBP its PTAT current. The PMOS mirror also feeds a diode that sets
-* N1C's gate.
+* and IBP its PTAT current. The PMOS diode and its copies share an array
+* cell with P1, and one copy feeds a diode that sets N1C's gate.
 xnr   IBN   IBN   VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
-xpr   IBP   IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
-xpc   CAS   IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
 xnc   CAS   CAS   VSS   VSS   sg13_hv_nmos w=1u  l=0.9u  ng=1
 
 * ------------------------------------------------------------------------------
-* Halves
+* Shunt-feedback stages
 * ------------------------------------------------------------------------------
-xhp   XP YP LSP IBP CAS SHIFT SINK VDD VSS gm_half
-xhn   XN YN LSN IBP CAS SHIFT SINK VDD VSS gm_half
+* N1 with its cascode N1C and its load P1 for both halves, as array cells.
+* R_F feeds Y back to X, and P1 carries 56 times IBP. The I_aux sinks at X
+* share their cell with the input loop's pair.
+xn1   XP    XN    YP    YN    CAS   VSS   n1_array
+xp1   YP    YN    IBP   CAS   XREF  T2    PQ    TG    VDD   p1_array
+xrfp  YP    XP    VSS   rppd w=8u l=10.29u b=0
+xrfn  YN    XN    VSS   rppd w=8u l=10.29u b=0
+
+* ------------------------------------------------------------------------------
+* Level shift
+* ------------------------------------------------------------------------------
+* The shift current of each half drops across R_ls from the P3 gate down to
+* Y, and the MIM capacitor across R_ls carries the signal past the P3
+* gate's own load. The shift sources share their cell with the level-shift
+* loop.
+xsh   LSP   LSN   SHIFT LSPF  LSNF  GREF  TAIL  VDD   VSS   shift_array
+xrlsp LSP   YP    VSS   rppd w=4u l=88.82u b=0
+xrlsn LSN   YN    VSS   rppd w=4u l=88.82u b=0
+xclsp LSP   YP    cap_cmim w=37u l=37u
+xclsn LSN   YN    cap_cmim w=37u l=37u
 
 * ------------------------------------------------------------------------------
 * N2 tail
@@ -40,8 +56,6 @@ xhn   XN YN LSN IBP CAS SHIFT SINK VDD VSS gm_half
 * two halves cancel at NB.
 xn2   EP    EN    XP    XN    NB    VSS   n2_array
 xnq   PQ    IBN   VSS   VSS   sg13_hv_nmos w=3.42u l=2u   ng=1
-xpq   PQ    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1
-xpqr  TG    PQ    VDD   VDD   sg13_hv_pmos w=10u  l=2u    ng=1
 xn2r  TG    XREF  N2R   VSS   sg13_hv_nmos w=20u  l=0.45u ng=2
 xrsr  N2R   NBR   VSS   rppd w=1u l=11.62u b=0
 xmtr  NBR   TG    VSS   VSS   sg13_hv_nmos w=8u   l=0.45u ng=1
@@ -60,18 +74,14 @@ xnrp  GREF  IBN   VSS   VSS   sg13_hv_nmos w=19.6u l=2u ng=5
 * ------------------------------------------------------------------------------
 * Level-shift loop
 * ------------------------------------------------------------------------------
-* The pair compares the mean of the two P3 gates with the replica's gate and
-* sets the shift current of both halves. The capacitor slows the loop,
+* The pair, in the shift_array cell, compares the mean of the two P3 gates
+* with the replica's gate and sets the shift current of both halves. The
+* capacitor slows the loop,
 * because a loop that followed the 5 MHz spacing of the closest test tones
 * would turn the even-order products of node Y into IM3. R_z in series with
 * the capacitor puts a zero near 3 MHz, without which the loop rang for
 * microseconds behind its 100 ns input filters. The capacitor is four units
 * of 40 um, because rule MIM.g allows at most 5,625 um2 for one MIM device.
-xea1  D1    LSPF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
-xea2  D1    LSNF  TAIL  VSS   sg13_hv_nmos w=10u l=1u    ng=1
-xea3  SHIFT GREF  TAIL  VSS   sg13_hv_nmos w=20u l=1u    ng=2
-xea4  D1    D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
-xea5  SHIFT D1    VDD   VDD   sg13_hv_pmos w=10u l=1u    ng=1
 xeat  TAIL  IBN   VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
 xcz1  SHZ   VDD   cap_cmim w=40u l=40u
 xcz2  SHZ   VDD   cap_cmim w=40u l=40u
@@ -85,15 +95,13 @@ xrz   SHIFT SHZ   VSS   rppd w=1u l=20u b=0
 * A single finger of N1 at the bias current sets the level that both inputs
 * are held at, and the pair moves the I_aux sinks to hold them there. N1
 * then carries its design current whatever the DC level of a driver on the
-* pins, whose current the sinks take up instead.
-xpi   XREF  IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
+* pins, whose current the sinks take up instead. The replica's current
+* and the pair's tail T2 come from P1's array, and the pair shares the
+* aux_array cell with the sinks.
 xn1r  XREF  XREF  VSS   VSS   sg13_hv_nmos w=6.57u l=0.45u ng=1
-xeb1  D2    XPF   T2    T2    sg13_hv_pmos w=10u l=1u    ng=1
-xeb2  D2    XNF   T2    T2    sg13_hv_pmos w=10u l=1u    ng=1
-xeb3  SINK  XREF  T2    T2    sg13_hv_pmos w=20u l=1u    ng=2
+xaux  XP    XN    SINK  XPF   XNF   XREF  D2    T2    VSS   aux_array
 xeb4  D2    D2    VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
 xeb5  SINK  D2    VSS   VSS   sg13_hv_nmos w=5u  l=2u    ng=1
-xebt  T2    IBP   VDD   VDD   sg13_hv_pmos w=10u l=2u    ng=1
 xcc2  SINK  VSS   cap_cmim w=40u l=40u
 
 * ------------------------------------------------------------------------------
@@ -112,27 +120,3 @@ xcln  LSNF  VSS   cap_cmim w=26u l=26u
 xcxp  XPF   VSS   cap_cmim w=26u l=26u
 xcxn  XNF   VSS   cap_cmim w=26u l=26u
 .ends gm_cell
-
-* ==============================================================================
-* One half
-* ==============================================================================
-.subckt gm_half X Y LS IBP CAS SHIFT SINK VDD VSS
-
-* ------------------------------------------------------------------------------
-* Shunt-feedback stage
-* ------------------------------------------------------------------------------
-xn1   N1D   X     VSS   VSS   sg13_hv_nmos w=390u  l=0.45u ng=39
-xn1c  Y     CAS   N1D   VSS   sg13_hv_nmos w=150u  l=0.45u ng=15
-xp1   Y     IBP   VDD   VDD   sg13_hv_pmos w=560u  l=2u    ng=56
-xrf   Y     X     VSS   rppd w=8u l=10.29u b=0
-xaux  X     SINK  VSS   VSS   sg13_hv_nmos w=160u l=1u    ng=16
-
-* ------------------------------------------------------------------------------
-* Level shift and cancelling path
-* ------------------------------------------------------------------------------
-* The shift current drops across R_ls from the P3 gate down to Y, and the MIM
-* capacitor across R_ls carries the signal past the P3 gate's own load.
-xish  LS    SHIFT VDD   VDD   sg13_hv_pmos w=80u   l=4u    ng=4
-xrls  LS    Y     VSS   rppd w=4u l=88.82u b=0
-xcls  LS    Y     cap_cmim w=37u l=37u
-.ends gm_half

@@ -627,6 +627,22 @@ their runs.
      - P3 of both halves and its replica in 21 units, with R_S3 (issue 22)
      - 11611
      - 749.9
+   * - n1_array
+     - N1 and N1C of both halves (issue 22)
+     - 2177.3
+     - 300.9
+   * - p1_array
+     - P1 of both halves and the IBP mirror (issue 22)
+     - 7986.5
+     - 745.4
+   * - aux_array
+     - I_aux of both halves and the input loop's pair (issue 22)
+     - 1690.6
+     - 143.2
+   * - shift_array
+     - shift sources and the level-shift loop's devices (issue 22)
+     - 2763.8
+     - 165.8
 
 6 Findings of the mixer schematic
 =================================

@@ -74,6 +74,6 @@ proc rusquad::tie_ring {name inner width type net} {
     place $name ring 0 0
     lassign $inner x1 y1 x2 y2
     pin $net metal1 [expr {$x1 - $width}] $y1 $x1 $y2
-    dict set outlines [cellname list self] [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+    dict set outlines [cellname list window] [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
                                                  [expr {$x2 + $width}] [expr {$y2 + $width}]]
 }

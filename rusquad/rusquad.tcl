@@ -82,7 +82,9 @@ proc rusquad::rect {x1 y1 x2 y2 args} {
 # port make refuses a box that also covers the PCell's own text.
 proc rusquad::pin {name layer x1 y1 x2 y2} {
     variable pins
-    set cell  [cellname list self]
+    # The window's cell owns the pin, because place leaves the new instance
+    # selected and cellname list self would name the instance's cell.
+    set cell  [cellname list window]
     set known {}
     if {[dict exists $pins $cell $name]} {
         set known [dict get $pins $cell $name]

@@ -238,6 +238,14 @@ rusquad::tie_ring ring_record_ring {0 0 10 5} 0.6 ptap VSS
 load primitive_tests -silent
 accepts tie_ring_outline     {-0.6 -0.6 10.6 5.6} {dict get $rusquad::outlines ring_record}
 
+# place leaves the child selected, and a pin drawn next belongs to the parent
+load pin_record -silent
+rusquad::place mirror_z child 0 0
+rusquad::pin PARENT metal1 0 0 1 1
+load primitive_tests -silent
+accepts pin_after_place      {{metal1 0 0 1 1}} {dict get $rusquad::pins pin_record PARENT}
+accepts pin_after_place_child 0 {dict exists $rusquad::pins mirror_z PARENT}
+
 # ------------------------------------------------------------------------------
 # npn_pair
 # ------------------------------------------------------------------------------

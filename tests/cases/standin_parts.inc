@@ -20,7 +20,10 @@ xnt   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 .ends standin_lo
 
 .subckt standin_gm VDD VSS
-xhp   VDD   VSS   standin_half
+xn1   VDD   VSS   standin_n1
+xp1   VDD   VSS   standin_p1
+xaux  VDD   VSS   standin_aux
+xsh   VDD   VSS   standin_shift
 xn2   VDD   VSS   standin_n2
 xp3   VDD   VSS   standin_p3
 xeat  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
@@ -35,12 +38,21 @@ xna1  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
 xpa1  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
 .ends standin_p3
 
-.subckt standin_half VDD VSS
-xn1   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
-xaux  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
-xp1   VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
-xish  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
-.ends standin_half
+.subckt standin_n1 VDD VSS
+xn1p  VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+.ends standin_n1
+
+.subckt standin_p1 VDD VSS
+xp1p  VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+.ends standin_p1
+
+.subckt standin_aux VDD VSS
+xauxp VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1
+.ends standin_aux
+
+.subckt standin_shift VDD VSS
+xishp VDD   VDD   VDD   VDD   sg13_hv_pmos w=5u l=1u ng=1
+.ends standin_shift
 
 .subckt standin_bias VDD VSS
 xna   VSS   VSS   VSS   VSS   sg13_hv_nmos w=5u l=1u ng=1

@@ -9,8 +9,8 @@ through KLayout, and everything around them is drawn by Magic Tcl. This
 release carries the switching quad and the primitives npn_device,
 guard_ring, npn_quad, mos_mirror, npn_pair, resistor_array and cap_bank,
 each with a test cell, through DRC, LVS and extraction, the
-transconductor's schematic with its benches and its N2 and P3 arrays drawn
-and signed off on the reduction of their extracted netlists, and the
+transconductor's schematic with its benches and its MOS device arrays
+drawn and signed off on the reduction of their extracted netlists, and the
 mixer's schematic with its LO buffer, load, bias, decap and emitter clamp
 cells.
 
@@ -26,8 +26,8 @@ make test
 
 CI runs both through `bash .ci/run` on a clean clone, and between them
 `make balance`, which prints the extracted capacitance balance of the
-npn_pair, MOS, resistor and capacitor test cells and of the N2 and P3
-arrays and fails if the npn_pair's sides differ by
+npn_pair, MOS, resistor and capacitor test cells and of the
+transconductor's arrays and fails if the npn_pair's sides differ by
 more than 2 %, `make passives`, which prints the values of the resistor
 and capacitor test cells from their extracted netlists and their
 schematics,
