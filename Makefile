@@ -13,7 +13,7 @@ GDS          := $(BUILD)/gds
 
 CELLS        := npn_device guard_ring npn_quad quad mirror_nmos pair_pmos array_nmos npn_pair \
                 rppd_pair rppd_series rhigh_filter rsil_tap cap_pair n2_array p3_array n1_array \
-                p1_array aux_array shift_array
+                p1_array aux_array shift_array rf_pair rls_pair cls_pair
 DEVICES      := 2 3 4
 
 # Cells that signoff takes on their reduced netlists
@@ -55,6 +55,9 @@ balance:
 	$(BALANCE) $(NETLISTS)/p1_array.spice   YP/YN
 	$(BALANCE) $(NETLISTS)/aux_array.spice  XP/XN XPF/XNF
 	$(BALANCE) $(NETLISTS)/shift_array.spice LSP/LSN LSPF/LSNF
+	$(BALANCE) $(NETLISTS)/rf_pair.spice    XP/XN YP/YN
+	$(BALANCE) $(NETLISTS)/rls_pair.spice   LSP/LSN YP/YN
+	$(BALANCE) $(NETLISTS)/cls_pair.spice   LSP/LSN YP/YN
 
 # ------------------------------------------------------------------------------
 # Values of the resistor and capacitor test cells

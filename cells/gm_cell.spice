@@ -22,8 +22,7 @@ xnc   CAS   CAS   VSS   VSS   sg13_hv_nmos w=1u  l=0.9u  ng=1
 * share their cell with the input loop's pair.
 xn1   XP    XN    YP    YN    CAS   VSS   n1_array
 xp1   YP    YN    IBP   CAS   XREF  T2    PQ    TG    VDD   p1_array
-xrfp  YP    XP    VSS   rppd w=8u l=10.29u b=0
-xrfn  YN    XN    VSS   rppd w=8u l=10.29u b=0
+xrf   YP    YN    XP    XN    VSS   rf_pair
 
 * ------------------------------------------------------------------------------
 * Level shift
@@ -31,12 +30,10 @@ xrfn  YN    XN    VSS   rppd w=8u l=10.29u b=0
 * The shift current of each half drops across R_ls from the P3 gate down to
 * Y, and the MIM capacitor across R_ls carries the signal past the P3
 * gate's own load. The shift sources share their cell with the level-shift
-* loop.
+* loop, and R_ls is four segments in series.
 xsh   LSP   LSN   SHIFT LSPF  LSNF  GREF  TAIL  VDD   VSS   shift_array
-xrlsp LSP   YP    VSS   rppd w=4u l=88.82u b=0
-xrlsn LSN   YN    VSS   rppd w=4u l=88.82u b=0
-xclsp LSP   YP    cap_cmim w=37u l=37u
-xclsn LSN   YN    cap_cmim w=37u l=37u
+xrls  LSP   LSN   YP    YN    VSS   rls_pair
+xcls  LSP   LSN   YP    YN    cls_pair
 
 * ------------------------------------------------------------------------------
 * N2 tail

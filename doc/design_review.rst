@@ -643,6 +643,18 @@ their runs.
      - shift sources and the level-shift loop's devices (issue 22)
      - 2763.8
      - 165.8
+   * - rf_pair
+     - R_F of both halves (issue 22)
+     - 653.63
+     - 47.15
+   * - rls_pair
+     - R_ls of both halves, four segments each (issue 22)
+     - 1480.7
+     - 123.17
+   * - cls_pair
+     - C_ls of both halves (issue 22)
+     - 4986.9
+     - 61.84
 
 6 Findings of the mixer schematic
 =================================
