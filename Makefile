@@ -168,10 +168,10 @@ study-reduction: $(REDUCED)/array_nmos.spice $(REDUCED)/n2_array.spice $(EXTRACT
 	    done; \
 	done
 
-# The corner space: op and match at all 80 ends of the specification's
-# ranges, twotone at the 40 with passives wcs, the swing short form over
-# the LO range at the 40 with passives bcs, and start-up and twotone at the
-# ends of the op bench's extremes. The swing long form runs at the worst
+# The corner space: op, match, twotone and the feedthrough bench without
+# mismatch at all 80 ends of the specification's ranges, the swing short
+# form over the LO range at the 40 with passives bcs, and start-up and
+# twotone at the ends of the op bench's extremes. The swing long form runs at the worst
 # swing end and, beside the short form, at tt over the LO range. Each run
 # has a folder of its own through run_cases, so the workers share one
 # configuration. Rows that miss at an end are what the study shows, so
@@ -191,7 +191,8 @@ endef
 study-corners: | $(STUDIES)
 	$(CORNER_SPACE) configuration $(CORNER_STUDY)/ends.toml
 	$(call corner_cases,op_match,$$($(CORNER_SPACE) ends),op: match:)
-	$(call corner_cases,twotone,$$($(CORNER_SPACE) ends --passives wcs),twotone:)
+	$(call corner_cases,twotone,$$($(CORNER_SPACE) ends),twotone:)
+	$(call corner_cases,feedthrough,$$($(CORNER_SPACE) ends),feedthrough:)
 	$(call corner_cases,swing,$$($(CORNER_SPACE) ends --passives bcs),$(SWING_CASES))
 	$(call corner_cases,forms_tt,tt,$(SWING_CASES) $(SWING_CASES:%=%+long_form=1))
 	$(CORNER_SPACE) extremes $(CORNER_STUDY) > $(CORNER_STUDY)/extreme_ends.txt

@@ -1,5 +1,5 @@
 # ==============================================================================
-# twotone_fft.py          mixer gain, OIP3 and quad Vce, two tones
+# twotone_fft.py          mixer gain, OIP3, quad Vce and tails
 # ==============================================================================
 import math
 
@@ -52,7 +52,8 @@ bins = coherent_bins(frequencies, window)
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
-signals = window_record(folder, "twotone.dat", ("vin", "vout", "rfp", "rfn", "ep", "en"),
+signals = window_record(folder, "twotone.dat",
+                        ("vin", "vout", "rfp", "rfn", "ep", "en", "tail_p", "tail_n"),
                         window, lo, max(frequencies.values()), ("vin", "vout"))
 
 # ------------------------------------------------------------------------------
@@ -108,6 +109,14 @@ tones = [power_dbm(vout[bins["usb_f1"]]), power_dbm(vout[bins["usb_f2"]])]
 # the window at the stated level.
 quad_least = min(numpy.min(vce) for vce in collector_emitter(signals, QUAD).values())
 
+# A tail empties when its current over an LO period does, so each tail is
+# averaged over one LO period first, which takes out the emitter nodes'
+# charging at the LO rate.
+per_period = int(round(len(signals["tail_p"]) / (window * lo)))
+tail_least = min(numpy.min(numpy.convolve(signals[side], numpy.ones(per_period) / per_period,
+                                          mode="valid"))
+                 for side in ("tail_p", "tail_n"))
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -118,6 +127,7 @@ figures = [
     ("im3_dbc",        "%.4f" % max(im3.values())),
     ("rf_tone_dbm",    "%.4f" % min(tones)),
     ("vce_min_quad_v", "%.5f" % quad_least),
+    ("tail_min_ma",    "%.5f" % (tail_least * 1e3)),
 ]
 for name, value in figures:
     print("%s = %s" % (name, value))

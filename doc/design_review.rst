@@ -449,6 +449,9 @@ three corners.
    * - netlist reduction and four-unit loop capacitor (issue 22, in part)
      - 461
      - 605
+   * - nine array cells of the transconductor (issue 22)
+     - 666
+     - 864
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
@@ -515,6 +518,20 @@ the same code, held to two cores by taskset and alone on the machine,
 took 1776 s to the end of the sign-off, 131 s for ``make mixer`` and 2000
 s in all, against 1555 s at issue 29. signoff reported 86 s there for
 drc, lvs and pex of the 13 library cells and 943 s for the rows.
+
+Issue 22 adds the transconductor's nine array cells to drc, lvs and pex,
+each MOS array signed off on its reduced netlist that ``make layout``
+builds, and their balance to ``make balance``. The rows and faults are
+those of issue 29, now run on the schematic with the arrays' subcircuits
+and their end dummies. The eight-core times of the table come from a run
+at 496f2db alone on the machine, in which drc, lvs and pex of the 22
+library cells took 53 s, the rows 305 s and the faults 322 s. A run at
+2850f04, with N2 and P3 the only arrays, held to two cores by taskset
+while studies used the remaining six, took 2289 s to the end of the
+sign-off, 131 s for ``make mixer`` and 2535 s in all, with 305 s for lvs
+and pex of the 15 library cells. The new netlists draw new mismatch
+samples, and the feedthrough row gave -29.6 dBc at 496f2db against the
+-31.88 dBc of the run at 8b8929b (mixer datasheet, section 9.1).
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the

@@ -747,7 +747,7 @@ The twotone bench drives two tones of -20 dBm available each, at 100 and
 120 MHz, from the 100 ohm baseband port, and -3 dBm of LO at 5 GHz from a
 100 ohm source through the buffer's coupling capacitors. The RF pins
 drive the 100 ohm differential load. The tones start at their peaks from
-an operating point at zero, and the record runs 50 ns after 10 ns of
+an operating point at zero, and the record runs 50 ns after 20 ns of
 settling at a 2 ps step. twotone_fft.py takes each tone's gain as its
 upper sideband at the RF pins over its voltage at the baseband pins, and
 gives the smaller as gain_db. Each IM3 product gives an intercept from
@@ -1103,7 +1103,8 @@ The swing bench holds the mixer at the peak envelope of two tones of -3
 dBm available each, +3 dBm. Its short form, which signoff runs, drives
 one 100 MHz tone at that peak amplitude and records one period of it
 after 15 ns of settling at a 2 ps step. Its long form is the twotone's
-short form at -3 dBm per tone, two tones over 50 ns after 10 ns, and runs
+short form at -3 dBm per tone as it stood before its settling grew to 20
+ns, two tones over 50 ns after 10 ns, and runs
 outside CI (section 14.4). swing_check.py takes the collector, base and
 emitter nets of every quad and LO buffer device from the record and
 prints the largest instantaneous Vce of any npn13G2 over the window, and
@@ -1456,11 +1457,12 @@ corners gave the rows below. The corners are named as in section 6.
        slow_hot
    * - doubled_load
      - R_L doubled on both sides
-     - oip3 at tt_3v465_0c, the twotone refused elsewhere
-     - twotone record refused as unsettled at tt, slow_hot, fast_cold
-       and ff_3v465_85c (1.05 to 1.55 % of its peak against 1 %),
-       OIP3 1.37 dBm and gain 3.43 dB at tt_3v465_0c with the quad's
-       least Vce at 0.17 V, vce_max 1.25 to 1.38 V
+     - oip3 at all five corners
+     - oip3 0.89, 0.34, 0.32, -0.37 and 1.51 dBm, gain 2.69, 1.14, 3.84,
+       1.92 and 3.66 dB, quad least Vce at -20 dBm 0.07 to 0.17 V, with
+       the twotone's 20 ns of settling and the fifth corner at ff, 3.465
+       V, 0 C, bcs, wcs, and vce_max 1.25 to 1.38 V in an earlier run with
+       the former fifth corner, tt, 3.465 V, 0 C, bcs, wcs
 
 With R_S halved and the replica's kept, the tail loop no longer holds N2
 at its ratio. N2 and the tails grow, the collectors fall on R_L, and the
@@ -1471,14 +1473,33 @@ entries, halved_degeneration on supply_current at 34.96 mA and
 halved_degeneration_oip3 on oip3 at 2.51 dBm, both at ff_3v465_85c.
 
 doubled_load stands as two [[fault]] entries on oip3 and conversion_gain,
-as the plan names them. With R_L doubled the quad saturates at -20 dBm,
-and at four corners the patched twotone record does not repeat after its
-window, which twotone_fft.py refuses. signoff then reports both entries
-in error rather than caught. At 8b8929b, before signoff/pending listed
-them, the verdict was SIGNOFF FAIL on those two entries alone, and with
-the two listed misses it is SIGNOFF OPEN. At the
-one corner with figures the oip3 row fails and the gain rises, so no item
-of conversion_gain goes from pass to fail.
+as the plan names them. With R_L doubled the quad saturates at -20 dBm.
+The common mode of its bases, the LO buffer's collectors, then settles
+with a time constant of about 7 ns, read from the 50 ns means of the
+nodes over an 80 ns run of the patched copy at tt, while the tail loop's
+gate and NB move by under 0.001 mV. The clamp's reference settles more
+slowly, but the clamp carries at most 0.024 uA at the five corners. After the short form's former
+10 ns of settling the patched record did not repeat after its window at
+four corners, 1.05 to 1.55 % of its peak against the post-script's 1 %,
+and twotone_fft.py refused it. The twotone now settles for 20 ns, after
+which the patched record repeats within 0.24 % at the five corners and
+at the new kept end ff, 3.465 V, 0 C, bcs, wcs (section 14), and the
+unpatched one within 0.034 % at the five. On the unpatched design the change
+moves the gain by at most 0.0003 dB and OIP3 by at most 0.042 dB at the
+five corners (``signoff sim`` of both settlings, side by side). The oip3
+entry is then caught at every corner. The gain rises with R_L at four
+corners and falls to 1.92 dB at ff_3v465_85c, above the row's 0 dB, so no
+item of conversion_gain goes from pass to fail and that entry stays a
+listed miss.
+
+The long form's 200 ns window does not repeat on the patched copy even
+after 20 ns, by 1.5 to 7.5 % of its peak at the five corners. A run of it
+at fast_cold from the first step shows why. The gm_cell's slow loops see
+the saturated quad's even-order products, and over the window the input
+loop's SINK moves by 3.2 mV, the level-shift loop's SHIFT by 1.7 mV, Y by
+5.7 mV and the emitters by about 2 mV, while the tail loop's gate holds
+within 0.03 mV. Those loops settle over microseconds, which no settling
+of a two-tone run can cover, and the faults run the short form only.
 
 11 Start-up
 ===========
@@ -1613,11 +1634,12 @@ The benches below run on the mixer schematic. Each feeds the cell from
      - startup_check.py's deviation of each core and the worse of the
        two, the ramp end and the supply current peak
    * - twotone
-     - .tran of two baseband tones and the LO, 2 ps step, 10 ns settling
+     - .tran of two baseband tones and the LO, 2 ps step, 20 ns settling
        and a 50 ns window
      - twotone_fft.py's gain_db, oip3_dbm (the gain and OIP3 rows),
        oip3_usb_dbm, im3_dbc, rf_tone_dbm, the quad's least Vce
-       vce_min_quad_v, and the deck's idd_ma (the
+       vce_min_quad_v, the tails' least current over an LO period
+       tail_min_ma, and the deck's idd_ma (the
        supply row), clamp_peak_ua and clamp_sg_max_v, tone and LO levels,
        frequencies and window
    * - swing
@@ -2004,10 +2026,8 @@ The open items of the block are listed below.
 - The short and long swing forms lie 11.4 and 12.1 mV apart on veb_max_v
   at tt at -6 and -3 dBm of LO, over the plan's 10 mV (section 14.4, and
   design review, section 9, B9).
-- doubled_load's two entries are listed misses. Its patched twotone is
-  refused as unsettled at four corners, signoff reports both entries in
-  error, and both stand as listed misses in signoff/pending (section
-  10).
+- doubled_load's entry on conversion_gain is a listed miss, because the
+  patched gain stays above 0 dB at every corner (section 10).
 - The quad's least Vce at -20 dBm per tone is 0.490 V at its worst end,
   40 mV over the plan's 0.45 V, and the gain at slow_hot 1.06 dB, 0.06 dB
   over the plan's 1 dB (sections 7.1 and 14).

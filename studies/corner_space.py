@@ -73,9 +73,10 @@ def swing_case(level):
     return "swing:lo_dbm=%d" % level
 
 
-OP      = ("op_match",)
-TWOTONE = ("twotone", "extremes")
-SWING   = ("swing",)
+OP          = ("op_match",)
+TWOTONE     = ("twotone", "extremes")
+SWING       = ("swing",)
+FEEDTHROUGH = ("feedthrough",)
 
 COLUMNS = [
     Column("idd_op",   OP,      "op:",      ("idd_ma",),                      "max", 29.0, "%.3f"),
@@ -87,7 +88,10 @@ COLUMNS = [
     Column("oip3",     TWOTONE, "twotone:", ("oip3_dbm",),                    "min", None, "%.2f"),
     Column("idd_2t",   TWOTONE, "twotone:", ("idd_ma",),                      "max", 29.0, "%.3f"),
     Column("vce_on",   TWOTONE, "twotone:", ("vce_min_quad_v",),              "min", 0.45),
+    Column("tail_2t",  TWOTONE, "twotone:", ("tail_min_ma",),                 "min", 1.5, "%.3f"),
     Column("clamp_2t", TWOTONE, "twotone:", ("clamp_peak_ua",),               "max", 1.0, "%.2g"),
+    Column("lo_ft",    FEEDTHROUGH, "feedthrough:", ("lo_ft_dbc",),           "max", None, "%.2f"),
+    Column("clamp_ft", FEEDTHROUGH, "feedthrough:", ("clamp_peak_ua",),       "max", 1.0, "%.2g"),
 ] + [Column("quad%+d" % level, SWING, swing_case(level), ("vce_max_quad_v",), "max", 1.47, "%.4f")
      for level in LO_LEVELS
 ] + [Column("buffer%+d" % level, SWING, swing_case(level), ("vce_max_lo_v",), "max", 1.47, "%.4f")
@@ -100,9 +104,9 @@ COLUMNS = [
 
 # The passives of the ends that each group runs. The extremes group runs
 # start-up and twotone at the op bench's extremes, so its ends are the
-# folders that it holds. At an end with passives wcs the twotone then runs
-# twice, and the table takes the later run, the same simulation.
-GROUPS = {"op_match": None, "twotone": "wcs", "swing": "bcs"}
+# folders that it holds. The twotone then runs twice there, and the table
+# takes the later run, the same simulation.
+GROUPS = {"op_match": None, "twotone": None, "swing": "bcs", "feedthrough": None}
 
 
 def column_named(title):
@@ -308,7 +312,7 @@ def forms(study, worst_end, worst_level):
 
 
 def table(study):
-    cells, missed = read_study(study, OP + TWOTONE + SWING + ("extremes",))
+    cells, missed = read_study(study, OP + TWOTONE + SWING + FEEDTHROUGH)
     worst_end, worst_level = swing_end(cells)
 
     def cell(column, width, end):
@@ -322,7 +326,8 @@ def table(study):
              "# An end is MOS_VDD_TEMPERATURE_PASSIVES_NPN13G2, with res and cap together.",
              "# A star marks a value past the plan's own limit: supply over 29 mA, Vce",
              "# over 1.47 V, the quad's least Vce at -20 dBm per tone under 0.45 V, a",
-             "# clamp current over 1 uA. The last column names the rows that signoff sim",
+             "# tail under 1.5 mA, a clamp current over 1 uA. The feedthrough runs",
+             "# without mismatch. The last column names the rows that signoff sim",
              "# reported missed at the end, with the LO level of a swing run.",
              "",
              " ".join(["%-22s" % "end"] + [column.title.rjust(width) + " "

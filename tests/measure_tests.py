@@ -412,13 +412,14 @@ def finished_record(folder, file_name, lines, edit, log):
     return folder
 
 
-# The quad's collectors rest 1.1 V over its emitters in the two-tone records
-MIXER_QUAD = {"rfp": 2.8, "rfn": 2.8, "ep": 1.7, "en": 1.7}
+# The quad's collectors rest 1.1 V over its emitters in the two-tone records,
+# and its tails carry 5 mA each
+MIXER_QUAD = {"rfp": 2.8, "rfn": 2.8, "ep": 1.7, "en": 1.7, "tail_p": 5e-3, "tail_n": 5e-3}
 
 
 def mixer_record(name, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
                  f1=F1, f2=F2, lo=LO, step=MIXER_STEP, samples=None, log=None, edit=None,
-                 moves=()):
+                 moves=(), ripple=0.0):
     # usb and lsb are the gains of the two tones' sidebands, im3 and lsb_im3
     # the products at 2 f1 - f2 and 2 f2 - f1 over the tone beside each, all
     # as ratios. moves holds (node, sample, level) for the quad's nodes,
@@ -440,6 +441,7 @@ def mixer_record(name, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_im3=None,
     quad = {node: numpy.full(samples, level) for node, level in MIXER_QUAD.items()}
     for node, sample, level in moves:
         quad[node][1 + sample] = level
+    quad["tail_p"] = quad["tail_p"] + ripple * tone(lo, time)
     columns = [time, vout, vin] + [quad[node] for node in MIXER_QUAD]
     lines = ["time vout vin " + " ".join(MIXER_QUAD)] + [
         " ".join("%.10e" % value for value in row) for row in zip(*columns)]
@@ -467,6 +469,7 @@ def expect_mixer(name, folder, usb=(1.3, 1.3), lsb=None, im3=(1e-3, 1e-3), lsb_i
         "im3_dbc":      max(20 * math.log10(ratio) for ratio in im3 + lsb_im3),
         "rf_tone_dbm":  min(tone_dbm(gain) for gain in usb),
         "vce_min_quad_v": 1.1,
+        "tail_min_ma":  5.0,
     }
     expect_figures(name, MIXER, folder,
                    {figure: (value, tolerance) for figure, value in expected.items()})
@@ -483,6 +486,7 @@ expect_figures("mixer_hand_case", MIXER, folder, {
     "im3_dbc":      (-60.0, 1e-3),
     "rf_tone_dbm":  (-17.7211, 1e-3),
     "vce_min_quad_v": (1.1, 1e-6),
+    "tail_min_ma":  (5.0, 1e-6),
 })
 expect_mixer("mixer_formula_case", folder)
 expect_figures("mixer_environment_folder", MIXER, None,
@@ -533,6 +537,25 @@ expect_quad_least("mixer_quad_trailing_unused", [("rfn", WINDOW_STEPS + 3, 0.0)]
 expect_refusal("mixer_quad_missing_emitter", MIXER,
                mixer_record("mixer_quad_missing_emitter", edit=renamed_column(" en", " em")),
                "has no column en")
+
+# The least tail on either side, each over one LO period of 20 samples, so
+# that by hand a single sample 2 mA low takes the tail to 4.9 mA and one 1
+# mA low to 4.95 mA. A ripple of 4 mA at the LO rate averages out, and
+# samples outside the window do not count.
+def expect_tail_least(name, moves, least, ripple=0.0):
+    expect_figures(name, MIXER, mixer_record(name, moves=moves, ripple=ripple),
+                   {"tail_min_ma": (least, 1e-6), "gain_db": (2.2789, 1e-3)})
+
+
+expect_tail_least("mixer_tail_least_on_p", [("tail_p", 100, 3e-3), ("tail_n", 200, 4e-3)], 4.9)
+expect_tail_least("mixer_tail_least_on_n", [("tail_p", 100, 4e-3), ("tail_n", 200, 3e-3)], 4.9)
+expect_tail_least("mixer_tail_one_side", [("tail_n", 200, 4e-3)], 4.95)
+expect_tail_least("mixer_tail_lo_ripple", [], 5.0, ripple=4e-3)
+expect_tail_least("mixer_tail_leading_unused", [("tail_n", -1, 0.0)], 5.0)
+expect_tail_least("mixer_tail_trailing_unused", [("tail_p", WINDOW_STEPS + 3, 0.0)], 5.0)
+expect_refusal("mixer_tail_missing", MIXER,
+               mixer_record("mixer_tail_missing", edit=renamed_column(" tail_n", " tail_m")),
+               "has no column tail_n")
 
 # ------------------------------------------------------------------------------
 # Mixer two-tone refusals
@@ -657,7 +680,7 @@ expect_refusal("mixer_garbled_row", MIXER,
                mixer_record("mixer_garbled_row", edit=garbled_line(90)), "line 91 is not numeric")
 expect_refusal("mixer_short_row", MIXER,
                mixer_record("mixer_short_row", edit=shortened_line(90, 2)),
-               "has 2 fields for 7 columns")
+               "has 2 fields for 9 columns")
 expect_refusal("mixer_missing_column", MIXER,
                mixer_record("mixer_missing_column", edit=renamed_column("vout", "vrf")),
                "has no column vout")
@@ -1189,7 +1212,8 @@ STUDY_FIGURES = {
                  "i_clamp_p_ua": 0.001, "i_clamp_n_ua": 0.001},
     "match:":   {"s11_db": -14.0},
     "twotone:": {"gain_db": 2.0, "oip3_dbm": 10.0, "idd_ma": 26.2, "vce_min_quad_v": 0.7,
-                 "clamp_peak_ua": 0.01},
+                 "tail_min_ma": 2.2, "clamp_peak_ua": 0.01},
+    "feedthrough:": {"lo_ft_dbc": -45.0, "clamp_peak_ua": 0.02},
     "swing:":   {"vce_max_v": 1.40, "vce_max_quad_v": 1.40, "vce_max_lo_v": 1.20,
                  "veb_max_v": 0.60},
     "startup:": {"startup_error_pct": 1.0},
@@ -1216,7 +1240,8 @@ def study_run(folder, group, end, case, figures, rows=(), lines=None):
 def study_folder(name, changes=(), misses=(), skip=(), edit=None):
     folder = folder_for(name)
     plan = [("op_match", end, case) for end in ENDS_ALL for case in ("op:", "match:")]
-    plan += [("twotone", end, "twotone:") for end in ENDS_WCS]
+    plan += [("twotone", end, "twotone:") for end in ENDS_ALL]
+    plan += [("feedthrough", end, "feedthrough:") for end in ENDS_ALL]
     plan += [("swing", end, case) for end in ENDS_BCS for case in LO_CASES]
     plan += [("extremes", end, case) for end in EXTREME_ENDS for case in ("startup:", "twotone:")]
     plan += [("forms_tt", "tt", case) for case in LO_CASES]
@@ -1300,11 +1325,14 @@ folder = study_folder("study_at_rest")
 expect_study("study_at_rest", folder,
              cells=[(ENDS_ALL[0], "idd_op", "26.000"), (ENDS_WCS[0], "oip3", "10.00"),
                     (ENDS_BCS[0], "quad-6", "1.4000"), (ENDS_WCS[0], "quad-6", "-"),
-                    (ENDS_BCS[5], "gain", "-"), (ENDS_ALL[0], "gain", "2.00"),
+                    (ENDS_BCS[5], "gain", "2.00"), (ENDS_ALL[0], "gain", "2.00"),
+                    (ENDS_BCS[5], "tail_2t", "2.200"), (ENDS_WCS[5], "lo_ft", "-45.00"),
                     (ENDS_ALL[2], "start_pct", "-"), (ENDS_ALL[1], "start_pct", "1.00"),
                     (ENDS_ALL[0], "missed", "-")],
              lines=["worst idd_op max 26.000 %s 0 of 80 past 29" % ENDS_ALL[0],
-                    "worst vce_on min 0.700 %s 0 of 42 past 0.45" % ENDS_ALL[0],
+                    "worst vce_on min 0.700 %s 0 of 80 past 0.45" % ENDS_ALL[0],
+                    "worst tail_2t min 2.200 %s 0 of 80 past 1.5" % ENDS_ALL[0],
+                    "worst clamp_ft max 0.02 %s 0 of 80 past 1" % ENDS_ALL[0],
                     "missed none",
                     "tt -6 vce_max_v 1.4000 1.4000 +0.0000",
                     "%s -6 veb_max_v 0.6000 0.6000 +0.0000" % ENDS_BCS[0]])
@@ -1315,7 +1343,11 @@ PAST = [("op_match", "op:", "idd_ma", "idd_op", 29.01, 28.99, "29.010", "28.990"
         ("twotone", "twotone:", "idd_ma", "idd_2t", 29.01, 28.99, "29.010", "28.990", ENDS_WCS),
         ("twotone", "twotone:", "vce_min_quad_v", "vce_on", 0.4499, 0.4501, "0.450", "0.450",
          ENDS_WCS),
+        ("twotone", "twotone:", "tail_min_ma", "tail_2t", 1.499, 1.501, "1.499", "1.501",
+         ENDS_BCS),
         ("twotone", "twotone:", "clamp_peak_ua", "clamp_2t", 1.01, 0.99, "1", "0.99", ENDS_WCS),
+        ("feedthrough", "feedthrough:", "clamp_peak_ua", "clamp_ft", 1.01, 0.99, "1", "0.99",
+         ENDS_ALL),
         ("swing", LO_CASES[0], "vce_max_quad_v", "quad-6", 1.4701, 1.4699, "1.4701", "1.4699",
          ENDS_BCS),
         ("swing", LO_CASES[2], "vce_max_lo_v", "buffer+0", 1.4701, 1.4699, "1.4701", "1.4699",
@@ -1327,13 +1359,13 @@ for group, case, figure, title, past, within, past_text, within_text, ends in PA
     cells += [(ends[3], title, past_text + "*"), (ends[4], title, within_text)]
 expect_study("study_plan_limits", study_folder("study_plan_limits", changes), cells=cells,
              lines=["worst idd_op max 29.010 %s 1 of 80 past 29" % ENDS_ALL[3],
-                    "worst vce_on min 0.450 %s 1 of 42 past 0.45" % ENDS_WCS[3]])
+                    "worst vce_on min 0.450 %s 1 of 80 past 0.45" % ENDS_WCS[3]])
 
-# A twotone run at an extreme end with passives bcs counts like the others
+# At an extreme end the table takes the extremes group's twotone run
 changes = [("extremes", EXTREME_ENDS[1], "twotone:", "idd_ma", 34.5)]
 expect_study("study_twotone_at_extreme", study_folder("study_twotone_at_extreme", changes),
              cells=[(EXTREME_ENDS[1], "idd_2t", "34.500*")],
-             lines=["worst idd_2t max 34.500 %s 1 of 42 past 29" % EXTREME_ENDS[1]])
+             lines=["worst idd_2t max 34.500 %s 1 of 80 past 29" % EXTREME_ENDS[1]])
 
 # Each column's worst end, with the worse value on one end and then on the
 # other. Values move by a tenth of a unit, away from the plan's limits.
@@ -1346,7 +1378,10 @@ WORST = [("op_match", "op:", "idd_ma", "idd_op", "max"),
          ("twotone", "twotone:", "oip3_dbm", "oip3", "min"),
          ("twotone", "twotone:", "idd_ma", "idd_2t", "max"),
          ("twotone", "twotone:", "vce_min_quad_v", "vce_on", "min"),
+         ("twotone", "twotone:", "tail_min_ma", "tail_2t", "min"),
          ("twotone", "twotone:", "clamp_peak_ua", "clamp_2t", "max"),
+         ("feedthrough", "feedthrough:", "lo_ft_dbc", "lo_ft", "max"),
+         ("feedthrough", "feedthrough:", "clamp_peak_ua", "clamp_ft", "max"),
          ("extremes", "startup:", "startup_error_pct", "start_pct", "max")]
 for index, level in enumerate((-6, -3, 0)):
     case = LO_CASES[index]
@@ -1359,7 +1394,7 @@ def worst_changes(first, second):
     changes = []
     for group, case, figure, title, sense in WORST:
         ends = {"op_match": ENDS_ALL, "twotone": ENDS_WCS, "swing": ENDS_BCS,
-                "extremes": EXTREME_ENDS}[group]
+                "feedthrough": ENDS_ALL, "extremes": EXTREME_ENDS}[group]
         base = STUDY_FIGURES[case.split(":")[0] + ":"][figure]
         step = 0.1 if sense == "max" else -0.1
         if figure in ("vce_max_quad_v", "vce_max_lo_v"):
@@ -1374,7 +1409,7 @@ for name, first, second in (("study_worst_on_first", 0, 1), ("study_worst_on_sec
     expected = []
     for group, case, figure, title, sense in WORST:
         ends = {"op_match": ENDS_ALL, "twotone": ENDS_WCS, "swing": ENDS_BCS,
-                "extremes": EXTREME_ENDS}[group]
+                "feedthrough": ENDS_ALL, "extremes": EXTREME_ENDS}[group]
         expected.append((title, sense, ends[first]))
     expect_study(name, folder, worst=expected)
 
@@ -1546,7 +1581,7 @@ else:
 # The committed table and configuration
 expect_kept("kept_committed", os.path.join(ROOT, "doc", "corner_space.txt"),
             os.path.join(ROOT, "signoff", "mixer.toml"),
-            ["ff_3v465_85c_bcs_bcs", "tt_3v465_0c_bcs_wcs"])
+            ["ff_3v465_85c_bcs_bcs", "ff_3v465_0c_bcs_wcs"])
 
 # The rows that signoff sim reported missed, by end and LO level
 misses = [("swing", ENDS_BCS[2], LO_CASES[0], "vce_max"), ("twotone", ENDS_WCS[5], "twotone:", "supply_current"),

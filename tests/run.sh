@@ -247,7 +247,8 @@ done
 # (-17.5273 - 2 x 17.1035 + 76.6734) / 2 = 12.4695 dBm, the lower 5.5675
 # and 6.4930 dBm, so OIP3 is 5.5675 dBm and 12.4695 dBm on the upper
 # sideband. The worse IM3 product is -82.6940 + 23.5479 = -59.1461 dBc. The
-# lower sideband in place of the upper gives a gain 6.0 dB lower.
+# lower sideband in place of the upper gives a gain 6.0 dB lower. The
+# stand-in quad's tails are forced to 3 and 2 mA, so the least is 2 mA.
 standin_case multiplier_twotone
 cp "$scratch/multiplier_twotone.log" "$scratch/multiplier_twotone/run.log"
 python3 benches/twotone_fft.py "$scratch/multiplier_twotone" >> "$scratch/multiplier_twotone.log" 2>&1
@@ -258,6 +259,7 @@ expect_figure multiplier_twotone oip3_usb_dbm   12.4695  0.1
 expect_figure multiplier_twotone im3_dbc        -59.1461 0.1
 expect_figure multiplier_twotone rf_tone_dbm    -17.5273 0.1
 expect_figure multiplier_twotone clamp_sg_max_v -0.1     1e-6
+expect_figure multiplier_twotone tail_min_ma    2.0      1e-3
 
 # ------------------------------------------------------------------------------
 # Feedthrough bench on the quad with behavioural tails
