@@ -452,6 +452,9 @@ three corners.
    * - nine array cells of the transconductor (issue 22)
      - 666
      - 864
+   * - twotone settling, tails and faults, new kept end (issue 34, in part)
+     - 628
+     - 795
 
 The run of issue 15 was also made with the job held to two of the eight
 cores by taskset, as on the CI machine. It took 1355 s to the end of the
@@ -532,6 +535,15 @@ sign-off, 131 s for ``make mixer`` and 2535 s in all, with 305 s for lvs
 and pex of the 15 library cells. The new netlists draw new mismatch
 samples, and the feedthrough row gave -29.6 dBc at 496f2db against the
 -31.88 dBc of the run at 8b8929b (mixer datasheet, section 9.1).
+
+The first part of issue 34 lets the twotone settle for 20 ns and print
+the tails' least current, and moves vce_max's kept corner to ff, 3.465 V,
+0 C, bcs, wcs. signoff run then catches doubled_load_oip3, three of the
+four fault entries, and runs the same 25 twotone runs as before. The
+eight-core times of the table come from a run at 147a87f alone on the
+machine, in which the rows took 250 s and the faults 345 s. One twotone
+at tt on one core took 87 s with 20 ns of settling against 81 s with 10
+ns, while the corner study used five other cores.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
@@ -1202,7 +1214,12 @@ design and the study after the mend.
      - With P2. The twotone bench should print the tails' least current
        and the study should carry it against the plan's rule.
      - twotone with the tails' least current at the 80 ends
-     - open
+     - in part. The twotone prints tail_min_ma, each tail averaged over
+       one LO period, and ``make study-corners`` on the tree of 147a87f
+       carries it at the 80 ends. It falls under the plan's 1.5 mA at the
+       20 ends at 0 C with passives wcs, 1.169 mA at ff, 3.135 V, 0 C,
+       wcs, wcs, with OIP3 9.91 dBm there (mixer datasheet, section
+       14.2). The tails' spread is not mended.
    * - P4
      - VDD - V_E rises 26 to 27 mV over the supply range, differs by 44 to
        47 mV between passives bcs and wcs and by 25 mV between the npn13G2
@@ -1243,7 +1260,10 @@ design and the study after the mend.
        at all 80 ends, with a clamp column each.
      - the study's table with clamp_2t, a feedthrough clamp and oip3 at
        the 80 ends
-     - open
+     - closed. ``make study-corners`` on the tree of 147a87f runs both at
+       the 80 ends. The clamp reads 0.23 uA in the two-tone and 0.22 uA at
+       the feedthrough tone, both at ff, 3.465 V, 85 C, bcs, wcs, and OIP3
+       is 9.23 dBm worst at ff, 3.135 V, 0 C, bcs, wcs.
    * - P7
      - The start-up check judges the two cores only. At ss, 3.135 V, 0 C,
        wcs, wcs the tail loop's gate TG is at 1.99 V at the bench's end of
@@ -1292,3 +1312,29 @@ design and the study after the mend.
        tie (P1).
      - a tie case in ``make test``
      - closed
+   * - F3
+     - The doubled_load copy's twotone record repeated only to 1.05 to 1.55
+       % of its peak after 10 ns of settling at four corners, so signoff
+       reported the oip3 entry in error and no catch.
+     - high
+     - The quad's bases, the LO buffer's collectors, settle with about 7
+       ns when the quad nears saturation. The twotone settles for 20 ns,
+       with the tolerance, window, step and tones unchanged.
+     - the patched copy at 20 and 30 ns, the unpatched design at 10 and
+       20 ns at the five corners, and signoff run catching
+       doubled_load_oip3
+     - closed for the short form. The patched record repeats within 0.24
+       %, the unpatched within 0.034 %, whose gain moves by 0.0003 dB and
+       OIP3 by 0.042 dB (mixer datasheet, section 10). The long form does
+       not repeat on the patched copy, whose slow loops drift over its 200
+       ns window.
+   * - G4
+     - A longer settling makes every twotone dearer, and CI has 60 minutes
+       on 2 cores.
+     - medium
+     - 20 ns in place of the 30 ns that the plan review tried. One
+       twotone at tt on one core took 87 s against 81 s at 10 ns, while
+       the corner study used five other cores.
+     - the CI times of section 5
+     - in part. The times of 147a87f are in section 5, and the extracted
+       gm_cell twotone is not yet timed.

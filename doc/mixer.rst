@@ -1707,10 +1707,12 @@ benches run at the ends below.
      - all 80
      - supply at rest, VDD - V_E, V_E less VREF, clamp current at rest, S11
    * - twotone
-     - the 40 with passives wcs, where the on device has least room, and
-       the ends of the op bench's extremes, 42 in all
+     - all 80, and again at the ends of the op bench's extremes
      - gain, OIP3 of both sidebands, supply, the quad's least Vce, the
-       clamp's peak
+       tails' least current over an LO period, the clamp's peak
+   * - feedthrough, without mismatch
+     - all 80
+     - LO feedthrough, the clamp's peak
    * - swing, short form
      - the 40 with passives bcs, where V_E sits lowest against the
        collectors, at -6, -3 and 0 dBm of LO
@@ -1726,7 +1728,8 @@ benches run at the ends below.
 The table script picks the worst end of each figure and stars each value
 past the plan's own limits of section 1.4 of the plan, 29 mA of supply,
 1.47 V of Vce at any LO level, 0.45 V of least quad Vce at -20 dBm per
-tone and 1 uA of clamp current. Which row a figure misses is taken from
+tone and 1 uA of clamp current, and the 1.5 mA that the plan's budget
+(section 1.2) leaves in a tail at a tone peak. Which row a figure misses is taken from
 ``signoff sim``'s own verdict at that end. Its kept command checks that
 each kept corner of signoff/mixer.toml is the worst end of its row in the
 table, supply_current by the twotone's supply and vce_max by the largest
@@ -1737,9 +1740,13 @@ corners against doc/corner_space.txt.
 14.2 Results
 ------------
 
-The figures below come from ``make study-corners`` at 9b0cde8, whose
-circuit is that of this datasheet. The table gives the worst end of each
-figure. An end is written MOS, VDD, temperature, passives and npn13G2.
+The figures below come from ``make study-corners`` on the tree of
+147a87f, whose circuit is that of this datasheet with every MOS device of
+the transconductor in its array subcircuit. The twotone runs before the
+post-script's tail figure was averaged over an LO period had that post
+run again on their records, which left every other figure to the last
+digit. The table gives the worst end of each figure. An end is written
+MOS, VDD, temperature, passives and npn13G2.
 
 .. list-table::
    :header-rows: 1
@@ -1750,57 +1757,68 @@ figure. An end is written MOS, VDD, temperature, passives and npn13G2.
      - Limit
      - Ends past it
    * - supply at rest, op (mA)
-     - 28.54
+     - 28.55
      - ff, 3.465 V, 85 C, bcs, bcs
      - 29 (plan)
      - 0 of 80
    * - supply, twotone (mA)
-     - 28.75
+     - 28.76
      - ff, 3.465 V, 85 C, bcs, bcs
      - 30 (row), 29 (plan)
-     - 0 of 42
+     - 0 of 80
    * - VDD - V_E, greatest and least (V)
      - 1.621, 1.516
      - sf, 3.465 V, 85 C, bcs, wcs and fs, 3.135 V, 85 C, wcs, bcs
      -
      -
-   * - V_E less VREF at rest, greatest and least (V)
-     - +0.017, -0.057
-     - sf, 3.135 V, 85 C, bcs, wcs and ff, 3.465 V, 0 C, bcs, bcs
+   * - V_E less VREF at rest, greatest (V)
+     - +0.017
+     - sf, 3.135 V, 85 C, bcs, wcs
      -
      -
-   * - clamp current at rest, -20 dBm (uA)
-     - 0.0073, 0.18
-     - ff, 3.135 V, 85 C, wcs, wcs and ff, 3.465 V, 85 C, wcs, wcs
+   * - clamp current at rest, -20 dBm and the feedthrough tone (uA)
+     - 0.0073, 0.23, 0.22
+     - ff, 3.135 V, 85 C, wcs, wcs and ff, 3.465 V, 85 C, bcs, wcs
      - 1 (plan)
      - 0
    * - S11 to 500 MHz (dB)
-     - -11.07
+     - -10.87
      - ss, 3.135 V, 85 C, wcs, bcs
      - -10 (row), -11 (plan)
-     - 0
+     - 2 past the plan
    * - gain (dB)
      - 1.06
      - ss, 3.135 V, 85 C, wcs, wcs
      - 0 (row)
      - 0
    * - OIP3, both sidebands (dBm)
-     - 9.27
-     - ff, 3.135 V, 85 C, wcs, wcs
+     - 9.23
+     - ff, 3.135 V, 0 C, bcs, wcs
      - 8 (row)
      - 0
    * - quad's least Vce at -20 dBm (V)
-     - 0.490
+     - 0.489
      - ff, 3.465 V, 85 C, wcs, bcs
      - 0.45 (plan)
      - 0
+   * - tails' least current over an LO period at -20 dBm (mA)
+     - 1.169
+     - ff, 3.135 V, 0 C, wcs, wcs
+     - 1.5 (plan)
+     - 20 of 80
+   * - LO feedthrough without mismatch (dBc)
+     - -80.35
+     - ff, 3.135 V, 0 C, wcs, bcs
+     - -25 (row)
+     - 0
    * - quad's largest Vce at -6, -3 and 0 dBm of LO (V)
      - 1.423, 1.400, 1.365
-     - tt, 3.465 V, 0 C, bcs, wcs
+     - ff, 3.465 V, 0 C, bcs, wcs at -6 dBm, tt, 3.465 V, 0 C, bcs, wcs
+       at -3 and 0 dBm
      - 1.5 (row), 1.47 (plan)
      - 0 of 40
    * - buffer's largest Vce at -6, -3 and 0 dBm of LO (V)
-     - 1.363, 1.376, 1.388
+     - 1.363, 1.376, 1.387
      - sf, 3.465 V, 85 C, bcs, wcs
      - 1.47 (plan)
      - 0
@@ -1815,15 +1833,25 @@ figure. An end is written MOS, VDD, temperature, passives and npn13G2.
      - 10
      - 0
 
-No row misses at any end at which the study runs it, and the veb_max goal
-holds at every end. lo_feedthrough is not run at the ends. The twotone
-runs at the ends with passives wcs as the plan asks, so the ends with
-passives bcs and a cold, fast MOS corner are not run for OIP3, and it
-runs at -3 dBm of LO only. The two kept corners of signoff/mixer.toml are
-the supply's worst end, ff, 3.465 V, 85 C, bcs, bcs, and vce_max's worst,
-tt, 3.465 V, 0 C, bcs, wcs. At 0 dBm of LO the buffer's largest Vce
-passes the quad's at every end with passives bcs, 1.388 V at its worst
-against the quad's 1.365 V.
+No row misses at any end, and the veb_max goal holds at every end. The
+twotone now runs at all 80 ends at -3 dBm of LO, and the feedthrough
+without mismatch gives the quad's systematic leak only, -80 dBc or less,
+which leaves the row's margin to mismatch (section 9). The two kept
+corners of signoff/mixer.toml are the supply's worst end, ff, 3.465 V,
+85 C, bcs, bcs, and vce_max's worst, which moved from tt, 3.465 V, 0 C,
+bcs, wcs (1.4227 V) to ff, 3.465 V, 0 C, bcs, wcs (1.4231 V) with the
+arrays' dummies and is kept there. At 0 dBm of LO the buffer's largest
+Vce passes the quad's at every end with passives bcs, 1.387 V at its
+worst against the quad's 1.365 V.
+
+The tails' least current falls under the plan's 1.5 mA at 20 of the 80
+ends, all at 0 C with passives wcs, 1.169 mA at its worst, so a tail
+comes within about 1.2 mA of emptying on a tone peak there while OIP3
+holds 9.91 dBm. The tails' current and its spread over the corner space
+are the subject of the tails' own mend (design review, section 9, P3).
+S11 lies over the plan's -11 dB at the two ends ss, 3.135 V, 85 C, wcs,
+-10.87 and -10.90 dB, after the arrays' end dummies took 0.2 dB (gm_cell
+datasheet, section 9.4), and within the row's -10 dB.
 
 VDD - V_E spans 1.516 to 1.621 V over the 80 ends, against 1.544 to 1.587
 V at the three corners (section 4). From 0 to 85 C it moves by -3 to +10
@@ -1954,8 +1982,8 @@ in N2, whose drains follow VDD while its replica's drain does not.
 
 The short form of section 8 and its long form, the twotone's short form at
 -3 dBm per tone, ran side by side at tt over the LO range and at the
-study's worst swing end in ``make study-corners`` at 9b0cde8. The table
-gives the long form less the short.
+study's worst swing end in ``make study-corners`` on the tree of
+147a87f. The table gives the long form less the short.
 
 .. list-table::
    :header-rows: 1
@@ -1966,23 +1994,23 @@ gives the long form less the short.
      - veb_max_v, short and long (V)
    * - tt
      - -6
-     - 1.3625, 1.3677 (+5.2 mV)
-     - 0.5688, 0.5574 (-11.4 mV)
+     - 1.3620, 1.3672 (+5.1 mV)
+     - 0.5687, 0.5572 (-11.5 mV)
    * - tt
      - -3
-     - 1.3363, 1.3418 (+5.5 mV)
-     - 0.5976, 0.5855 (-12.1 mV)
+     - 1.3360, 1.3415 (+5.4 mV)
+     - 0.5975, 0.5852 (-12.3 mV)
    * - tt
      - 0
-     - 1.3297, 1.3313 (+1.6 mV)
-     - 0.6370, 0.6280 (-9.0 mV)
-   * - tt, 3.465 V, 0 C, bcs, wcs
+     - 1.3293, 1.3309 (+1.5 mV)
+     - 0.6368, 0.6279 (-8.9 mV)
+   * - ff, 3.465 V, 0 C, bcs, wcs
      - -6
-     - 1.4230, 1.4239 (+0.9 mV)
-     - 0.5688, 0.5645 (-4.3 mV)
+     - 1.4231, 1.4216 (-1.5 mV)
+     - 0.5081, 0.5070 (-1.2 mV)
 
-The two forms agree within 5.5 mV on vce_max_v at tt, against the plan's
-10 mV. On veb_max_v they lie 11.4 and 12.1 mV apart at -6 and -3 dBm of
+The two forms agree within 5.4 mV on vce_max_v at tt, against the plan's
+10 mV. On veb_max_v they lie 11.5 and 12.3 mV apart at -6 and -3 dBm of
 LO at tt, over the plan's 10 mV (design review, section 9, B9), with the
 short form the higher, on the side of the goal. Before the mend the forms
 agreed within 4 mV at tt, and lay 15 mV apart on veb_max_v at the worst
@@ -2023,16 +2051,19 @@ The open items of the block are listed below.
   24 to 27 mV over the supply range. vce_max keeps 47 mV under the plan's
   1.47 V at its worst end (section 14.2, and design review, section 9,
   B8).
-- The short and long swing forms lie 11.4 and 12.1 mV apart on veb_max_v
+- The short and long swing forms lie 11.5 and 12.3 mV apart on veb_max_v
   at tt at -6 and -3 dBm of LO, over the plan's 10 mV (section 14.4, and
   design review, section 9, B9).
 - doubled_load's entry on conversion_gain is a listed miss, because the
   patched gain stays above 0 dB at every corner (section 10).
-- The quad's least Vce at -20 dBm per tone is 0.490 V at its worst end,
-  40 mV over the plan's 0.45 V, and the gain at slow_hot 1.06 dB, 0.06 dB
+- The quad's least Vce at -20 dBm per tone is 0.489 V at its worst end,
+  39 mV over the plan's 0.45 V, and the gain at slow_hot 1.06 dB, 0.06 dB
   over the plan's 1 dB (sections 7.1 and 14).
-- S11 keeps 0.07 dB to the plan's -11 dB at its worst end, -11.07 dB
-  (section 14).
+- S11 misses the plan's -11 dB at two ends, -10.87 dB at its worst, and
+  holds the row's -10 dB (section 14.2).
+- The tails' least current over an LO period at -20 dBm falls under the
+  plan's 1.5 mA at the 20 ends at 0 C with passives wcs, 1.169 mA at its
+  worst (section 14.2, and design review, section 9, P3).
 - At -6 dBm of LO the oip3 row keeps only 0.10 dB at tt, 3.465 V, 0 C,
   bcs, wcs, and at 0 dBm the gain at slow_hot is 0.99 dB, under the
   plan's 1 dB. signoff and the corner-space study run the twotone at -3
