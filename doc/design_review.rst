@@ -541,9 +541,12 @@ the tails' least current, and moves vce_max's kept corner to ff, 3.465 V,
 0 C, bcs, wcs. signoff run then catches doubled_load_oip3, three of the
 four fault entries, and runs the same 25 twotone runs as before. The
 eight-core times of the table come from a run at 147a87f alone on the
-machine, in which the rows took 250 s and the faults 345 s. One twotone
-at tt on one core took 87 s with 20 ns of settling against 81 s with 10
-ns, while the corner study used five other cores.
+machine, in which the rows took 250 s and the faults 345 s. A run at
+f1f5239, with the same code, held to two cores by taskset and alone on
+the machine, took 1892 s to the end of the sign-off, 126 s for ``make
+mixer`` and 2116 s in all, against the 60 minutes that CI allows. One
+twotone at tt on one core took 87 s with 20 ns of settling against 81 s
+with 10 ns, while the corner study used five other cores.
 
 The table below gives the wall time of single bench runs on the mixer
 schematic, each in one ngspice thread on the same machine, from the
@@ -1336,5 +1339,5 @@ design and the study after the mend.
        twotone at tt on one core took 87 s against 81 s at 10 ns, while
        the corner study used five other cores.
      - the CI times of section 5
-     - in part. The times of 147a87f are in section 5, and the extracted
-       gm_cell twotone is not yet timed.
+     - in part. The whole job took 2116 s on two cores at f1f5239
+       (section 5), and the extracted gm_cell twotone is not yet timed.
