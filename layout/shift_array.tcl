@@ -53,7 +53,7 @@ foreach {cell orientation} $order {
     set origin [expr {$orientation eq "h" ? $x + $cx2 : $x - $cx1}]
     rusquad::place $cell [string map {shift_array_ ""} $cell] $origin [expr {-$cy1}] $orientation
     lappend placed [list $cell $origin [expr {-$cy1}] $orientation]
-    if {$previous in {shift_array_source_p shift_array_mirror} && $cell eq "shift_array_mirror"} {
+    if {$previous eq "shift_array_source_p" && $cell eq "shift_array_mirror"} {
         foreach y {1.00 4.00} {
             rusquad::rect [expr {$x - $space - 0.6}] $y [expr {$x + 0.6}] [expr {$y + 1.0}] metal1
         }
