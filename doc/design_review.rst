@@ -1341,3 +1341,10 @@ design and the study after the mend.
      - the CI times of section 5
      - in part. The whole job took 2116 s on two cores at f1f5239
        (section 5), and the extracted gm_cell twotone is not yet timed.
+   * - E1
+     - S11 fails with the arrays' extracted netlists, oip3 at -6 dBm of LO
+       with the port's centre tied, and no supply ramp was stated.
+     - high
+     - Written as failing in the datasheets and pending list.
+     - none
+     - open

@@ -109,7 +109,8 @@ The top cell has the eight pins below. The mend changed none of them.
      - input
      - baseband, DC-coupled, self-biased near 0.78 to 0.90 V, common-mode
        range 0.92 to 1.00 V from a 50 ohm source per pin (gm_cell
-       datasheet, section 5)
+       datasheet, section 5). With -6 dBm of LO the common-mode range
+       fails the oip3 row at ff, 3.465 V, 0 C, bcs, wcs (section 7.2)
    * - LOP, LON
      - input
      - LO, AC-coupled inside the cell and terminated in 100 ohm
@@ -695,9 +696,12 @@ The match bench drives the baseband pins from the 100 ohm port of the
 gm_cell benches with 0.25 pF per pin for wiring, and the LO and RF pins
 rest on their ports. signoff runs it with the port floating at the five
 corners, and ``make mixer`` with its centre tied at both ends of the
-common-mode range at the three corners of the specification. The kept
-ends are named ff_3v465_85c and tt_3v465_0c in this section's tables,
-for ff, 3.465 V, 85 C, bcs, bcs and tt, 3.465 V, 0 C, bcs, wcs.
+common-mode range at the three corners of the specification. The
+table's figures are those of the schematics, with no extraction of the
+gm_cell's array cells. Its fourth column, ff_3v465_85c, is the kept end
+ff, 3.465 V, 85 C, bcs, bcs, and its fifth, tt_3v465_0c, the former kept
+end tt, 3.465 V, 0 C, bcs, wcs. signoff now runs ff, 3.465 V, 0 C, bcs,
+wcs in its place.
 
 .. list-table::
    :header-rows: 1
@@ -738,7 +742,11 @@ band of plan section 1.2, as before the mend. IBP is 55.9 uA there, 12 %
 over the ideal 50 uA of the gm_cell's own benches, which raises gm1 and
 takes R_in from 45.3 to 42.2 ohm. The worst S11 at 500 MHz holds the row
 with 1.09 dB to spare at slow_hot, and the corner-space study's worst,
--11.07 dB, keeps 0.07 dB to the plan's -11 dB (section 14).
+-10.87 dB, misses the plan's -11 dB by 0.13 dB (section 14).
+
+With the array cells' extracted netlists in place of their schematics,
+the row fails at tt and slow_hot, through the wiring capacitance that
+n2_array adds to XP and XN and p1_array to Y.
 
 7 Two-tone
 ==========
@@ -758,10 +766,12 @@ intercept is printed beside it as oip3_usb_dbm.
 7.1 Short form
 --------------
 
-The table below gives the short form at the three corners of the
-specification and the two kept ends, named as in section 6, from signoff
-run at 8b8929b. The tone level is -20 dBm available per tone at every
-corner, and the bench prints it as tone_level_dbm.
+The table below gives the short form from signoff run at 8b8929b at the
+three corners of the specification, the kept end ff_3v465_85c and the
+former kept end tt_3v465_0c, named as in section 6. signoff now runs ff,
+3.465 V, 0 C, bcs, wcs in the former's place. The tone level is -20 dBm
+available per tone at every corner, and the bench prints it as
+tone_level_dbm.
 
 .. list-table::
    :header-rows: 1
@@ -841,8 +851,8 @@ Before the mend the same run gave gains of 2.37, 1.49 and 3.15 dB, OIP3
 of 10.62, 9.97 and 11.41 dBm and supplies of 25.90, 25.56 and 28.54 mA at
 tt, slow_hot and fast_cold. The gain at slow_hot keeps 0.06 dB over the
 plan's 1 dB for the layout (design review, section 9, B5). The lowest
-OIP3 is that of the cold kept end, whose upper sideband also gives only
-11.61 dBm.
+OIP3 is that of tt_3v465_0c, whose upper sideband also gives only 11.61
+dBm.
 
 7.2 Long form, LO range and common-mode range
 ---------------------------------------------
@@ -850,7 +860,9 @@ OIP3 is that of the cold kept end, whose upper sideband also gives only
 ``make mixer-twotone`` runs the long form, 100 and 105 MHz with a 200 ns
 window, and the short form at both ends of the LO range, both at the five
 corners, and the short form at both ends of the baseband common-mode
-range at tt and slow_hot.
+range at tt and slow_hot. The five corners are those of section 6, with
+the former kept end tt_3v465_0c, where signoff now runs ff, 3.465 V, 0 C,
+bcs, wcs.
 
 .. list-table::
    :header-rows: 1
@@ -903,15 +915,18 @@ IM3 at -58.9 dBc with the short form's tones and -58.3 dBc with the long
 form's. The spacing thus also acts through the rest of the mixer, and
 that part has not been traced.
 
-The rows hold at both ends of the LO range at every corner. At -6 dBm of
-LO the oip3 row keeps only 0.10 dB at the cold kept end and 0.58 dB at
-slow_hot. signoff and the corner-space study run the twotone at -3 dBm
-of LO only, so neither sees this margin. At 0 dBm the gain at slow_hot is
-0.99 dB, 0.01 dB under the plan's 1 dB for the layout, and the quad's
-least Vce at ff_3v465_85c is 0.488 V.
+With the port floating, the rows hold at both ends of the LO range at
+every corner of the table. With -6 dBm of LO and the port's centre tied
+at either end of the common-mode range, the oip3 row fails at ff, 3.465
+V, 0 C, bcs, wcs. At -6 dBm of LO with the port floating the row keeps
+only 0.10 dB at tt_3v465_0c and 0.58 dB at slow_hot. signoff and the
+corner-space study run the twotone at -3 dBm of LO only, so neither sees
+these cases. At 0 dBm the gain at slow_hot is 0.99 dB, 0.01 dB under the
+plan's 1 dB for the layout, and the quad's least Vce at ff_3v465_85c is
+0.488 V.
 
-With the port's centre tied at both ends of the baseband common-mode
-range, the rows hold at tt and slow_hot.
+With -3 dBm of LO and the port's centre tied at both ends of the
+baseband common-mode range, the rows hold at tt and slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -1112,9 +1127,11 @@ of the quad and of the buffer apart, the smallest of the quad and of the
 buffer, the largest reverse base-emitter voltage V_E - V_B of any of
 them, the larger half peak-to-peak swing of the two Y nodes, the
 smallest instantaneous tail current, the emitter current of a quad side,
-and the larger clamp current. The table gives the five corners at -3
-dBm of LO from the short form in signoff run at 8b8929b, and in brackets
-at tt the long form from ``make study-corners`` at 9b0cde8.
+and the larger clamp current. The table gives the five corners of
+section 6 at -3 dBm of LO from the short form in signoff run at 8b8929b,
+and in brackets at tt the long form from ``make study-corners`` at
+9b0cde8. Its fifth column is the former kept end tt_3v465_0c, where
+signoff now runs ff, 3.465 V, 0 C, bcs, wcs.
 
 .. list-table::
    :header-rows: 1
@@ -1204,7 +1221,9 @@ bias.
 The vce_max row and the project's stretch row veb_max run the swing bench
 at -6, -3 and 0 dBm of LO and share those runs, and a goal holds the
 largest veb_max_v at or below 1.0 V. The table gives both ends of the LO
-range from signoff run at 8b8929b.
+range from signoff run at 8b8929b at the five corners of section 6, with
+the former kept end tt_3v465_0c, where signoff now runs ff, 3.465 V, 0 C,
+bcs, wcs.
 
 .. list-table::
    :header-rows: 1
@@ -1231,12 +1250,12 @@ range from signoff run at 8b8929b.
      - 0.535, 1.310
      - 0.635, 1.378
 
-The vce_max row's worst is 1.423 V on the quad at the cold kept end and
--6 dBm, 77 mV under the row's 1.5 V and 47 mV under the plan's 1.47 V of
-section 1.4. Before the mend it missed at -6 dBm, at 1.50001 V at
-slow_hot in the short form and 1.5011 V at fast_cold in the long form
-(design review, M6). At 0 dBm the buffer sets vce_max at every corner.
-The goal's worst is 0.637 V at tt and 0 dBm.
+In that run the vce_max row's worst is 1.423 V on the quad at
+tt_3v465_0c and -6 dBm, 77 mV under the row's 1.5 V and 47 mV under the
+plan's 1.47 V of section 1.4. Before the mend it missed at -6 dBm, at
+1.50001 V at slow_hot in the short form and 1.5011 V at fast_cold in the
+long form (design review, M6). At 0 dBm the buffer sets vce_max at every
+corner. The goal's worst is 0.637 V at tt and 0 dBm.
 
 The short form settles for 15 ns because its figures fall as the settling
 grows. Before the mend, at tt and -3 dBm of LO, 5, 10, 20, 30 and 40 ns
@@ -1510,6 +1529,11 @@ operating-point value from the end of the ramp on, and reports the worst
 deviation of each and the worse of the two, which must stay within 10 %.
 The figures come from ``make mixer``, which fails if a corner exceeds
 that limit.
+
+The supply must not ramp much faster than the bench's 1 us. A ramp of
+tens of nanoseconds puts more reverse bias than the 1.0 V BVEBO rating on
+the LO buffer's emitter-base junctions, because xcrf lifts the buffer's
+emitters with VDD while its bases lag behind the LO coupling capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -2060,14 +2084,15 @@ The open items of the block are listed below.
   39 mV over the plan's 0.45 V, and the gain at slow_hot 1.06 dB, 0.06 dB
   over the plan's 1 dB (sections 7.1 and 14).
 - S11 misses the plan's -11 dB at two ends, -10.87 dB at its worst, and
-  holds the row's -10 dB (section 14.2).
+  holds the row's -10 dB (section 14.2). With the array cells' extracted
+  netlists it fails the row at tt and slow_hot (section 6).
 - The tails' least current over an LO period at -20 dBm falls under the
   plan's 1.5 mA at the 20 ends at 0 C with passives wcs, 1.169 mA at its
   worst (section 14.2, and design review, section 9, P3).
-- At -6 dBm of LO the oip3 row keeps only 0.10 dB at tt, 3.465 V, 0 C,
-  bcs, wcs, and at 0 dBm the gain at slow_hot is 0.99 dB, under the
-  plan's 1 dB. signoff and the corner-space study run the twotone at -3
-  dBm only (section 7.2).
+- With -6 dBm of LO and the port's centre tied the oip3 row fails at ff,
+  3.465 V, 0 C, bcs, wcs, and at 0 dBm the gain at slow_hot is 0.99 dB,
+  under the plan's 1 dB. signoff and the corner-space study run the
+  twotone at -3 dBm only (section 7.2).
 - R_in at fast_cold is 42.2 ohm, 0.3 ohm under the 15 % band of plan
   section 1.2, as IBP from the PTAT core is 12 % over the gm_cell's ideal
   50 uA there (section 6).
