@@ -1044,6 +1044,7 @@ section 9 at 9b0cde8. The state of each finding gives both runs.
      - closed. The corners kept are the worst ends of the study after
        the mend, and studies/corner_space.py kept checks them against the
        committed table in ``make test``.
+
 9 Findings of the corner-space mend
 ===================================
 
